@@ -1,0 +1,1 @@
+"""Measurements and build steps of the saclna LNA macro."""
