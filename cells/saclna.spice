@@ -1,6 +1,6 @@
 * saclna top level (schematic only)
 
-.subckt saclna vdd vss rfin out en tm iref test lg=6n ls=0.5n ld=12n
+.subckt saclna vdd vss rfin out en tm iref test lg=13.75n ls=0.52n ld=24n
 * input loop: gate coil, measured gate resistance of M1, core input
 Xlg rfin ng coil l={lg}
 Rg ng rfg {rg_m1}

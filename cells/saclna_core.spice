@@ -1,33 +1,73 @@
 * saclna LNA core
 
 .subckt saclna_core rfg out src iref rep bias en enb fc fcb vdd vss
-* input DC block and gate feed
-Xcin rfg g1 cap_cmim w=36.5u l=36.5u
-Xrb bias g1 vss rppd w=0.5u l=100u
+* input DC block, 1.5 pF: 43 ohm at 2.44 GHz, taken up by Lg. It is kept small because
+* iref charges it to Vgs at wake (0.8 pC of the 2.5 pC that iref delivers).
+Xcin rfg g1 cap_cmim w=31.6u l=31.6u
 
-* fast-charge transmission gate across Rb
-Xfn bias fc g1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xfp bias fcb g1 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* gate feed, 100 kohm: its noise is about 90 kohm^2/Rb = 0.9 ohm in series (0.08 dB),
+* and its time constant with Cin and Cgs (230 ns) is bypassed at wake by the FC gate
+Xrb bias g1 vss rppd w=0.5u l=190u
 
-* input device and cascode
+* fast-charge transmission gate across Rb. At ss_cold both halves sit near threshold
+* with the bias at 0.63 V, so they are wide: there the gate node settles to 1% within
+* 6 ns of the bias node. The NMOS half is half the PMOS width to cancel most of the charge the PMOS
+* injects when FC opens (2 mV left on the gate, 0.2 dB of gain, gone through Rb).
+Xfcn bias fc g1 vss sg13_lv_nmos w=12u l=0.13u ng=2
+Xfcp bias fcb g1 vdd sg13_lv_pmos w=24u l=0.13u ng=4
+
+* input device M1, 48 fingers of 4 um (192 um), 2.4 mA at 12.5 uA/um.
+* Channel noise is 4kT.gamma.gm ("Noise sources in MOSFET transistors", section 1.1), so
+* gm is bought with width at a moderate density: 192 um sets Lg's loss, 1/(Q.w.Cgs), near
+* 14 ohm, the largest term of the noise figure.
+* Gate poly adds 4kT.Rg.gm^2/(12n^2) with the n fingers contacted at both ends, four
+* times that from one end (same reference, section 1.3.1): as a series input resistance
+* R_eff = r_sq.W_f/(12.n.L) = 7 x 4/(12 x 48 x 0.13) = 0.37 ohm (0.03 dB), 1.5 ohm if
+* strapped at one end only. More, narrower fingers would halve it for 0.02 dB while
+* adding drain perimeter, so the gate is strapped at both ends on 4 um fingers.
+* Bulk noise enters through gmb, about 0.12 gm here (same reference, section 1.3.2);
+* substrate ties between every pair of fingers keep the lateral bulk resistance under
+* about 100 ohm, so 4kT.R_b.gmb^2 stays below 5% of the channel term. The schematic
+* carries no substrate network; the ties are a layout rule of this device.
+* The source is on src alone, so Ls degenerates M1 and nothing else.
 Xm1 x g1 src vss sg13_lv_nmos w=192u l=0.13u ng=48
-Xm2 out vcas x vss sg13_lv_nmos w=192u l=0.13u ng=48
 
-* cascode gate driven from enb, decoupled
-Xpc vcas enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xnc vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xccas vcas vss cap_cmim w=36.5u l=36.5u
+* cascode M2, the same 48 fingers of 4 um as M1, so that a single finger copies its Vgs
+Xm2 out iref x vss sg13_lv_nmos w=192u l=0.13u ng=48
 
-* mirror, one finger of M1's, with a cascode copy
-Xm3c iref vcas y vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xm3 y iref vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xsb iref en bias vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xdump iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* cascode gate decoupling, 0.75 pF: 21 ohm at 10 GHz against the 1.6 kohm diode behind
+* it; larger would add to the charge iref delivers at wake (it charges to 1.1 to 1.3 V)
+Xccas iref vss cap_cmim w=22.4u l=22.4u
 
-* replica
-Xm4c rep vcas z vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xm4 z bias vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* mirror: M3 is one finger of M1's (I_core = I_ref x 48), diode-connected under M3C, a
+* one-finger copy of M2 that is diode-connected too. The stack sets the cascode gate at
+* Vgs3 + Vgs3c, so M1's drain sits at vcas - Vgs2 = Vgs3, where M3's drain is, at every
+* supply: the ratio does not move through DIBL. The iref pin is the top of the stack
+* and is the cascode gate.
+Xm3c iref iref bias vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xm3 bias bias vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* tank load
-Xrl vdd out vss rppd w=2u l=10u
+* replica: one finger of M1's under a one-finger copy of M2, drain on rep (test pin)
+Xm4c rep iref repx vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xm4 repx bias vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* power-down: enb high pulls the iref input (and the cascode gate on it) and the bias
+* node to vss, so M1 to M4 and the cascodes have their gates at 0 V and iref is dumped.
+* NMOS only: the stack's top reaches 1.3 V at ss_cold, above the supply. The switches
+* run from enb alone, so en has no load in this cell.
+Xpdi iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xpdb bias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* tank load, about 120 ohm across Ld: gain about (wT/w).R_load/Rs, 16 to 22 dB with the
+* quad at every corner, and the tank under 150 mV peak at -30 dBm
+Xrl out vdd vss rppd w=20u l=9u
+
+* wire loads, 2 fF per 10 um of planned route
+XCw_g1 g1 vss cparasitic c=20f
+XCw_x x vss cparasitic c=12f
+XCw_iref iref vss cparasitic c=16f
+XCw_bias bias vss cparasitic c=8f
+XCw_repx repx vss cparasitic c=2f
+XCw_out out vss cparasitic c=12f
+XCw_src src vss cparasitic c=12f
 .ends saclna_core

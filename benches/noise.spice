@@ -1,0 +1,72 @@
+* saclna noise figure at 2.44 GHz
+.include ../cells/coil.spice
+.include ../cells/saclna.spice
+.include ../build/rgate.spice
+
+* supply, enable, test mode, reference
+Vdd vdd 0 {vdd}
+Ven enx 0 {vdd}
+Ren enx en 200
+Vtm tmx 0 0
+Rtm tmx tm 200
+Iref 0 iref dc 50u
+Riref iref 0 1meg
+
+* tester holding the test pin for the replica current
+Vtest test 0 0.8
+
+* 50 ohm source; its temperature is set to 290 K below
+Vs src 0 dc 0 ac 1
+Rs src rfin 50
+
+Xlna vdd 0 rfin out en tm iref test saclna
+
+* next stage at LO DC bias
+Xquad out lo vcm 0 mixer_quad
+Vlo lo 0 0.8
+Vvcm vcm 0 0.3
+
+.control
+* set the source resistor to 290 K whatever the corner's temperature
+* A dtemp written as an expression of temper makes the resistor behavioural and silent,
+* so the offset is set here by alter instead.
+op
+let temp_c = @rs[temp]
+let offset = 16.85 - temp_c
+alter rs dtemp = $&offset
+
+* transfer from the source voltage to the tank
+ac lin 1 2.44e9 2.44e9
+let transfer = mag(v(out))
+set transfer_value = "$&transfer"
+
+* spot noise; one summary point gives each device's share
+noise v(out) vs lin 1 2.44e9 2.44e9 1
+let n_total = onoise_spectrum^2
+let n_source = onoise_rs^2
+let source_k = n_source/(4*1.380649e-23*50*$transfer_value^2)
+let nf = 10*log10(n_total/n_source)
+echo "nf_db = $&nf"
+echo "source_temp_k = $&source_k"
+
+* noise figure each source costs: lg coil loss, gate feed, measured gate term, model gate term
+let n_lg = "onoise_r.xlna.xlg.r1"^2
+let n_rb = "onoise_n.xlna.xcore.xrb.nr1"^2
+let n_rg = "onoise_r.xlna.rg"^2
+let n_rint = "onoise_n.xlna.xcore.xm1.nsg13_lv_nmos_rgate"^2
+let n_m1 = "onoise_n.xlna.xcore.xm1.nsg13_lv_nmos"^2
+let n_rl = "onoise_n.xlna.xcore.xrl.nr1"^2
+let nf_lg = nf - 10*log10((n_total - n_lg)/n_source)
+let nf_rb = nf - 10*log10((n_total - n_rb)/n_source)
+let nf_rg = nf - 10*log10((n_total - n_rg)/n_source)
+let nf_rint = nf - 10*log10((n_total - n_rint)/n_source)
+let nf_m1 = nf - 10*log10((n_total - n_m1)/n_source)
+let nf_rl = nf - 10*log10((n_total - n_rl)/n_source)
+echo "nf_lg_db = $&nf_lg"
+echo "nf_rb_db = $&nf_rb"
+echo "nf_rg_db = $&nf_rg"
+echo "nf_m1_model_rgate_db = $&nf_rint"
+echo "nf_m1_db = $&nf_m1"
+echo "nf_rl_db = $&nf_rl"
+.endc
+.end

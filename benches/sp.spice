@@ -1,0 +1,61 @@
+* saclna two-port from rfin to the tank, quad as the only load
+.include ../cells/coil.spice
+.include ../cells/saclna.spice
+.include ../build/rgate.spice
+
+* supply, enable, test mode, reference
+Vdd vdd 0 {vdd}
+Ven enx 0 {vdd}
+Ren enx en 200
+Vtm tmx 0 0
+Rtm tmx tm 200
+Iref 0 iref dc 50u
+Riref iref 0 1meg
+
+* tester holding the test pin for the replica current
+Vtest test 0 0.8
+
+* 50 ohm source at rfin; the post removes it from the measured matrix
+Rs rfin 0 50
+
+* port excitations: 1 A into rfin, then 1 A into out
+I1 0 rfin dc 0 ac 1
+I2 0 out dc 0 ac 0
+
+Xlna vdd 0 rfin out en tm iref test saclna
+
+* next stage at LO DC bias
+Xquad out lo vcm 0 mixer_quad
+Vlo lo 0 0.8
+Vvcm vcm 0 0.3
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+echo "vd_m1_v = $&v(xlna.xcore.x)"
+echo "vd_m3_v = $&v(xlna.bias)"
+echo "vd_m4_v = $&v(xlna.xcore.repx)"
+echo "vcas_v = $&v(iref)"
+let i_vdd = -i(vdd)*1e3
+echo "i_vdd_ma = $&i_vdd"
+let i_ls = i(l.xlna.xls.l1)*1e3
+echo "i_ls_ma = $&i_ls"
+let i_rep = -i(vtest)*1e6
+echo "i_replica_ua = $&i_rep"
+
+* excitation at port 1: band for S11 and gain, wide for mu
+ac lin 81 2.40e9 2.48e9
+wrdata sp_band_port1.dat v(rfin) v(out)
+ac dec 100 0.1e9 10e9
+wrdata sp_wide_port1.dat v(rfin) v(out)
+
+* excitation at port 2
+alter i1 acmag=0
+alter i2 acmag=1
+ac lin 81 2.40e9 2.48e9
+wrdata sp_band_port2.dat v(rfin) v(out)
+ac dec 100 0.1e9 10e9
+wrdata sp_wide_port2.dat v(rfin) v(out)
+.endc
+.end

@@ -1,0 +1,59 @@
+"""Gain, S11 and stability from the sp bench."""
+
+import os
+import sys
+from pathlib import Path
+
+from saclna import sparams
+
+CENTRE_HZ = 2.44e9
+BAND_HZ = (2.40e9, 2.48e9)
+STABILITY_HZ = (0.1e9, 10e9)
+
+
+def two_port(folder, name):
+    """Z of the two-port without the source resistor, from the two excitations of one sweep."""
+    port1 = sparams.read_port_file(folder / f"sp_{name}_port1.dat")
+    port2 = sparams.read_port_file(folder / f"sp_{name}_port2.dat")
+    frequency, z_measured = sparams.z_from_excitations(port1, port2)
+    return frequency, sparams.remove_port1_shunt(z_measured)
+
+
+def figures(folder):
+    """Return gain_db at the centre, worst s11_db in band and mu_min over the wide sweep.
+
+    s11_db is the input match in use, port 2 open with the quad as its only load, so it
+    comes from Z11; s11_terminated_db is the two-port's S11 with 50 ohm at port 2, for
+    comparison with the usual S-parameter view.
+    """
+    # read the band sweep: gain and input match
+    frequency, z = two_port(folder, "band")
+    band = sparams.network_from_z(frequency, z)
+    gain = sparams.value_at(frequency, sparams.gain_db(z), CENTRE_HZ)
+    s11 = sparams.worst_in_band(frequency, sparams.input_reflection_db(z), *BAND_HZ)
+    s11_terminated = sparams.worst_in_band(frequency, sparams.s11_db(band.s), *BAND_HZ)
+
+    # read the wide sweep: stability
+    frequency, z = two_port(folder, "wide")
+    wide = sparams.network_from_z(frequency, z)
+    mu_min = sparams.least_in_band(frequency, sparams.mu(wide.s), *STABILITY_HZ)
+    return {"gain_db": gain, "s11_db": s11, "s11_terminated_db": s11_terminated, "mu_min": mu_min}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("sp_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        values = figures(Path(folder))
+    except sparams.SparamsError as error:
+        print(f"sp_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
