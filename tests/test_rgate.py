@@ -34,6 +34,11 @@ def test_netlist_instance_is_read():
     assert rgate.effective_resistance(geometry) == pytest.approx(0.504808, rel=1e-5)
 
 
+def test_instance_name_is_case_blind():
+    geometry = rgate.instance_geometry("xm1 d g s b sg13_lv_nmos w=20u l=0.13u ng=5\n", "XM1", 2)
+    assert (geometry.fingers, geometry.finger_width_um) == (5, pytest.approx(4.0))
+
+
 def test_written_parameter(tmp_path):
     output = tmp_path / "rgate.spice"
     assert rgate.main(["--netlist", str(CASES / "rgate_core.spice"), "--ends", "1", "--output", str(output)]) == 0
