@@ -1,0 +1,53 @@
+saclna test mode: detector at -30 dBm, replica current, gain at 2.44 GHz
+.include ../cells/coil.spice
+.include ../cells/saclna.spice
+.include ../build/rgate.spice
+
+* macro and its next stage
+Xdut vdd 0 rfin out en tm iref test saclna
+Xquad out lo vcm 0 mixer_quad
+Vlo lo 0 0.8
+Vvcm vcm 0 0.3
+
+* supply, enable, bench reference current with its 1 Mohm compliance
+Vdd vdd 0 {vdd}
+Ven ens 0 {vdd}
+Ren ens en 200
+Iref 0 iref 50u
+Rref iref 0 1meg
+
+* 50 ohm source: 20 mV open-circuit amplitude is -30 dBm available, on at 200 ns
+Vrf rfs 0 dc 0 ac 1 sin(0 20m 2.44g 200n)
+Rs rfs rfin 50
+
+* test mode low until 20 ns, then high
+Vtm tms 0 pwl(0 0 20n 0 21n {vdd})
+Rtm tms tm 200
+
+* tester: reads a voltage (10 Mohm, 10 pF), and holds the pin at 0.8 V through its own
+* relay while tm is low to read the replica current
+Rtester test 0 10meg
+Ctester test 0 10p
+Vhold hold 0 0.8
+Shold hold test relay 0 relay_model
+Vrelay relay 0 pwl(0 1 20n 1 21n 0)
+.model relay_model sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* gain at 2.44 GHz with tm low, as in the gain row
+ac lin 1 2.44g 2.44g
+wrdata testmode_ac.dat v(out)
+
+* replica over 10 to 20 ns; with tm high, V0 over 170 to 200 ns and V1 over 360 to 400 ns
+* Gear damps the 2.44 GHz tank by 0.37 dB at 17 ps steps, by 0.01 dB at 6 ps.
+save v(out) v(test) v(tm) i(vhold) i(vdd)
+tran 6p 400n 0 6p
+meas tran replica_a avg i(vhold) from=10n to=20n
+let i_replica_ua = -replica_a*1e6
+echo "i_replica_ua = $&i_replica_ua"
+wrdata testmode_tran.dat v(out) v(test) v(tm) i(vdd)
+.endc
+.end

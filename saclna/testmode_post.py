@@ -1,0 +1,166 @@
+"""Test-mode bench post-processing: tank amplitude, detector constant, inferred gain."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from saclna.detector import (CONSTANT_FILE, DetectorError, gain_error_db, inferred_gain_db,
+                             measured_constant, read_constant)
+
+# tone and timing of benches/testmode.spice
+FREQUENCY = 2.44e9
+SOURCE_AMPLITUDE = 20e-3
+TONE_START = 200e-9
+REPLICA = (10e-9, 20e-9)
+BEFORE_TONE = (170e-9, 200e-9)
+WITH_TONE = (360e-9, 400e-9)
+
+# tm counts as high above this (the lowest supply is 1.08 V)
+TM_HIGH = 0.9
+# a tone this far below the one in the settled window counts as absent
+TONE_ABSENT = 0.01
+
+
+class BenchDataError(ValueError):
+    """Missing or garbled bench output."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise BenchDataError(f"{path}: empty")
+    header = lines[0].split()
+    expected = [header[0]] + list(names)
+    if header != expected:
+        raise BenchDataError(f"{path}: columns {header}, expected {expected}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as problem:
+        raise BenchDataError(f"{path}: unreadable number ({problem})") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(expected):
+        raise BenchDataError(f"{path}: expected rows of {len(expected)} numbers")
+    if not np.all(np.isfinite(table)):
+        raise BenchDataError(f"{path}: values that are not finite")
+    return {name: table[:, column] for column, name in enumerate(["scale"] + list(names))}
+
+
+def read_ac_gain(path):
+    """Gain 2|V(out)| in dB from a one-point .ac run with 1 V at the source."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) != 2 or lines[0].split() != ["frequency", "v(out)", "v(out)"]:
+        raise BenchDataError(f"{path}: expected a header and one row of frequency, real, imaginary")
+    try:
+        frequency, real, imaginary = (float(word) for word in lines[1].split())
+    except ValueError:
+        raise BenchDataError(f"{path}: unreadable row {lines[1]!r}") from None
+    if not math.isclose(frequency, FREQUENCY, rel_tol=1e-6):
+        raise BenchDataError(f"{path}: frequency {frequency:g} Hz, expected {FREQUENCY:g} Hz")
+    magnitude = math.hypot(real, imaginary)
+    if not math.isfinite(magnitude) or magnitude <= 0:
+        raise BenchDataError(f"{path}: no signal at the tank")
+    return 20 * math.log10(2 * magnitude)
+
+
+def window(time, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or time[0] > start or time[-1] < stop:
+        raise BenchDataError(f"the run does not cover {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    return inside
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of a non-uniformly sampled signal over [start, stop]."""
+    inside = window(time, start, stop)
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    """Peak amplitude of the component at frequency, over whole cycles from start."""
+    window(time, start, stop)
+    cycles = math.floor((stop - start) * frequency)
+    if cycles < 1:
+        raise BenchDataError("window shorter than one cycle")
+    points = cycles * 64
+    uniform = start + np.arange(points) * (cycles / frequency / points)
+    samples = np.interp(uniform, time, signal)
+    return float(2 * abs(np.mean(samples * np.exp(-2j * np.pi * frequency * uniform))))
+
+
+def measure(folder, constant):
+    """Return the bench's figures as a dict."""
+    folder = Path(folder)
+    gain_ac = read_ac_gain(folder / "testmode_ac.dat")
+    data = read_wrdata(folder / "testmode_tran.dat", ["v(out)", "v(test)", "v(tm)", "i(vdd)"])
+    time = data["scale"]
+
+    # both windows in test mode, tone only in the second
+    for start, stop in (BEFORE_TONE, WITH_TONE):
+        if np.min(data["v(tm)"][window(time, start, stop)]) < TM_HIGH:
+            raise BenchDataError(f"tm is not high from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    tank = tone_amplitude(time, data["v(out)"], FREQUENCY, *WITH_TONE)
+    quiet = tone_amplitude(time, data["v(out)"], FREQUENCY, *BEFORE_TONE)
+    if tank <= 0 or quiet > TONE_ABSENT * tank:
+        raise BenchDataError(f"tone of {quiet * 1e3:.3g} mV before {TONE_START * 1e9:.0f} ns "
+                             f"against {tank * 1e3:.3g} mV after")
+
+    # detector step and constant
+    before = mean_over(time, data["v(test)"], *BEFORE_TONE)
+    after = mean_over(time, data["v(test)"], *WITH_TONE)
+    step = after - before
+
+    # detector supply current: vdd's in test mode less vdd's with the replica on the tester
+    if np.max(data["v(tm)"][window(time, *REPLICA)]) > TM_HIGH:
+        raise BenchDataError("tm is high while the replica is read")
+    detector_current = mean_over(time, -data["i(vdd)"], *BEFORE_TONE) - mean_over(time, -data["i(vdd)"], *REPLICA)
+    figures = {
+        "gain_ac_db": gain_ac,
+        "tank_mv": tank * 1e3,
+        "det_v0_v": before,
+        "det_step_mv": step * 1e3,
+        "i_detector_ua": detector_current * 1e6,
+        "k_measured": measured_constant(step, tank),
+        "k_committed": constant,
+    }
+    figures["gain_inferred_db"] = inferred_gain_db(step, constant, SOURCE_AMPLITUDE)
+    figures["gain_err_db"] = abs(gain_error_db(figures["gain_inferred_db"], gain_ac))
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("testmode_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        constant = read_constant(CONSTANT_FILE)
+    except DetectorError as problem:
+        constant = None
+        missing = problem
+    try:
+        if constant is None:
+            # print the raw constant so that a first constant can be written, then fail
+            figures = measure(folder, 1.0)
+            print(f"k_measured = {figures['k_measured']:.6g}")
+            print(f"testmode_post: {missing}", file=sys.stderr)
+            return 1
+        figures = measure(folder, constant)
+    except (BenchDataError, DetectorError) as problem:
+        print(f"testmode_post: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+* Detector constant at tt 27 C
+.param det_k=0,25
