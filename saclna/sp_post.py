@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from saclna import sparams
+from saclna.wrdata import BenchDataError
 
 CENTRE_HZ = 2.44e9
 BAND_HZ = (2.40e9, 2.48e9)
@@ -47,7 +48,7 @@ def main():
         return 2
     try:
         values = figures(Path(folder))
-    except sparams.SparamsError as error:
+    except BenchDataError as error:
         print(f"sp_post: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

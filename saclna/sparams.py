@@ -1,15 +1,12 @@
 """Two-port figures from the sp bench's AC runs."""
 
-from pathlib import Path
-
 import numpy as np
 import skrf
 
+from saclna import wrdata
+from saclna.wrdata import BenchDataError
+
 REFERENCE_OHMS = 50.0
-
-
-class SparamsError(ValueError):
-    """Raised when a data file is missing, garbled or does not fit the others."""
 
 
 def read_port_file(path):
@@ -17,37 +14,10 @@ def read_port_file(path):
 
     Returns (frequency_hz, v_rfin, v_out) as numpy arrays.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise SparamsError(f"{path}: no such data file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise SparamsError(f"{path}: empty data file")
-
-    # check the header written by wr_vecnames and wr_singlescale
-    header = lines[0].split()
-    expected = ["frequency", "v(rfin)", "v(rfin)", "v(out)", "v(out)"]
-    if header != expected:
-        raise SparamsError(f"{path}: header {header} is not {expected}")
-
-    # parse the rows, five numbers each
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 5:
-            raise SparamsError(f"{path}:{number}: {len(fields)} columns, expected 5")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise SparamsError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise SparamsError(f"{path}: fewer than two frequency points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SparamsError(f"{path}: values that are not finite")
+    data = wrdata.read(path, ["frequency", "v(rfin)", "v(rfin)", "v(out)", "v(out)"])
     frequency = data[:, 0]
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise SparamsError(f"{path}: frequencies not positive and rising")
+        raise BenchDataError(f"{path}: frequencies not positive and rising")
     return frequency, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
 
 
@@ -60,7 +30,7 @@ def z_from_excitations(port1, port2):
     frequency1, v1_port1, v2_port1 = port1
     frequency2, v1_port2, v2_port2 = port2
     if frequency1.shape != frequency2.shape or not np.allclose(frequency1, frequency2, rtol=1e-9):
-        raise SparamsError("the two excitations have different frequency points")
+        raise BenchDataError("the two excitations have different frequency points")
     z = np.empty((len(frequency1), 2, 2), dtype=complex)
     z[:, 0, 0] = v1_port1
     z[:, 1, 0] = v2_port1
@@ -90,7 +60,7 @@ def network_from_z(frequency, z, reference_ohms=REFERENCE_OHMS):
 def value_at(frequency, values, target):
     """Linear interpolation of values at target, which must lie inside frequency."""
     if not frequency[0] <= target <= frequency[-1]:
-        raise SparamsError(f"{target:g} Hz lies outside {frequency[0]:g} to {frequency[-1]:g} Hz")
+        raise BenchDataError(f"{target:g} Hz lies outside {frequency[0]:g} to {frequency[-1]:g} Hz")
     return float(np.interp(target, frequency, values))
 
 
@@ -98,7 +68,7 @@ def worst_in_band(frequency, values, low, high):
     """Highest value with low <= frequency <= high; the band must hold two points at least."""
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     if np.count_nonzero(inside) < 2:
-        raise SparamsError(f"fewer than two points between {low:g} and {high:g} Hz")
+        raise BenchDataError(f"fewer than two points between {low:g} and {high:g} Hz")
     return float(np.max(values[inside]))
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from saclna import wrdata
+from saclna.wrdata import BenchDataError
 from saclna.detector import (CONSTANT_FILE, DetectorError, gain_error_db, inferred_gain_db,
                              measured_constant, read_constant)
 
@@ -22,33 +24,6 @@ WITH_TONE = (360e-9, 400e-9)
 TM_HIGH = 0.9
 # a tone this far below the one in the settled window counts as absent
 TONE_ABSENT = 0.01
-
-
-class BenchDataError(ValueError):
-    """Missing or garbled bench output."""
-
-
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise BenchDataError(f"{path}: empty")
-    header = lines[0].split()
-    expected = [header[0]] + list(names)
-    if header != expected:
-        raise BenchDataError(f"{path}: columns {header}, expected {expected}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as problem:
-        raise BenchDataError(f"{path}: unreadable number ({problem})") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(expected):
-        raise BenchDataError(f"{path}: expected rows of {len(expected)} numbers")
-    if not np.all(np.isfinite(table)):
-        raise BenchDataError(f"{path}: values that are not finite")
-    return {name: table[:, column] for column, name in enumerate(["scale"] + list(names))}
 
 
 def read_ac_gain(path):
@@ -100,8 +75,8 @@ def measure(folder, constant):
     """Return the bench's figures as a dict."""
     folder = Path(folder)
     gain_ac = read_ac_gain(folder / "testmode_ac.dat")
-    data = read_wrdata(folder / "testmode_tran.dat", ["v(out)", "v(test)", "v(tm)", "i(vdd)"])
-    time = data["scale"]
+    data = wrdata.columns(folder / "testmode_tran.dat", "time", ["v(out)", "v(test)", "v(tm)", "i(vdd)"])
+    time = data["time"]
 
     # both windows in test mode, tone only in the second
     for start, stop in (BEFORE_TONE, WITH_TONE):

@@ -1,62 +1,14 @@
 """Tone envelope and wake-up time."""
 
 import math
-from pathlib import Path
-
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-
-class WakeDataError(ValueError):
-    """The data a bench wrote is missing or cannot be read."""
+from saclna.wrdata import BenchDataError
 
 
 class NotSettledError(ValueError):
     """The tone does not stay within the band before its slot ends."""
-
-
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-
-    Return a dict of float arrays for the scale (first column) under "time"
-    or the first header name, and for each of names.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise WakeDataError(f"{path}: no such file (did the deck run its wrdata?)")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise WakeDataError(f"{path}: empty file")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise WakeDataError(f"{path}: header {header} lacks {missing}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise WakeDataError(
-                f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise WakeDataError(f"{path}:{number}: not a number in {line!r}") from None
-    if len(rows) < 2:
-        raise WakeDataError(f"{path}: fewer than two data rows")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise WakeDataError(f"{path}: non-finite values")
-    scale = table[:, 0]
-    if np.any(np.diff(scale) < 0):
-        raise WakeDataError(f"{path}: scale column {header[0]} is not monotonic")
-    columns = {header[0]: scale}
-    for name in names:
-        columns[name] = table[:, header.index(name)]
-    return columns
 
 
 def crossings(time, signal, level, rising=True):
@@ -84,7 +36,7 @@ def envelope(time, signal, frequency, points=32):
     period = 1.0 / frequency
     cycles = int(math.floor((time[-1] - time[0]) / period))
     if cycles < 1:
-        raise WakeDataError("record shorter than one cycle of the tone")
+        raise BenchDataError("record shorter than one cycle of the tone")
     grid = time[0] + np.arange(cycles * points) * (period / points)
     samples = CubicSpline(time, signal)(grid).reshape(cycles, points)
     phasor = np.exp(-2j * np.pi * np.arange(points) / points)
@@ -100,11 +52,11 @@ def settling_time(ends, amplitude, final, start, stop, band_db=1.0, hold=50e-9):
     the band over at least hold before stop, else NotSettledError.
     """
     if not final > 0:
-        raise WakeDataError(f"final amplitude {final} is not positive")
+        raise BenchDataError(f"final amplitude {final} is not positive")
     inside = (ends > start) & (ends <= stop)
     ends, amplitude = ends[inside], amplitude[inside]
     if ends.size == 0:
-        raise WakeDataError(f"no whole cycle between {start:.4g} s and {stop:.4g} s")
+        raise BenchDataError(f"no whole cycle between {start:.4g} s and {stop:.4g} s")
     low = final * 10 ** (-band_db / 20)
     high = final * 10 ** (band_db / 20)
     outside = np.nonzero((amplitude < low) | (amplitude > high))[0]
@@ -127,5 +79,5 @@ def settling_time(ends, amplitude, final, start, stop, band_db=1.0, hold=50e-9):
 def worst_wake(times):
     """The longest of several wake times."""
     if len(times) == 0:
-        raise WakeDataError("no wake time to compare")
+        raise BenchDataError("no wake time to compare")
     return max(times)

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from saclna.wake import (NotSettledError, WakeDataError, crossings, envelope,
-                         read_wrdata, settling_time, worst_wake)
+from saclna import wrdata
+from saclna.wake import NotSettledError, crossings, envelope, settling_time, worst_wake
+from saclna.wrdata import BenchDataError
 
 # tone of benches/wake.spice
 FREQUENCY = 2.44e9
@@ -25,15 +26,15 @@ def mean_over(time, signal, start, stop):
     """Time average of a non-uniformly sampled signal over [start, stop]."""
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
-        raise WakeDataError(f"no samples between {start:.4g} s and {stop:.4g} s")
+        raise BenchDataError(f"no samples between {start:.4g} s and {stop:.4g} s")
     return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
 def measure(folder):
     """Return the bench's figures as a dict, and the errors of unsettled wakes."""
-    data = read_wrdata(Path(folder) / "wake_tran.dat",
-                       ["v(en)", "v(out)", "v(xdut.fc)", "v(vdd)", "i(vdd)"])
-    reference = read_wrdata(Path(folder) / "wake_reference.dat", ["v(en)", "v(out)"])
+    data = wrdata.columns(Path(folder) / "wake_tran.dat", "time",
+                          ["v(en)", "v(out)", "v(xdut.fc)", "v(vdd)", "i(vdd)"])
+    reference = wrdata.columns(Path(folder) / "wake_reference.dat", "time", ["v(en)", "v(out)"])
     time = data["time"]
     supply = float(np.median(data["v(vdd)"]))
 
@@ -41,19 +42,19 @@ def measure(folder):
     rises = crossings(time, data["v(en)"], supply / 2, rising=True)
     falls = crossings(time, data["v(en)"], supply / 2, rising=False)
     if data["v(en)"][0] > 0.1 * supply:
-        raise WakeDataError("enable does not start low, so the first wake is not from standby")
+        raise BenchDataError("enable does not start low, so the first wake is not from standby")
     if len(rises) != 2:
-        raise WakeDataError(f"expected two rising enable edges, found {len(rises)}")
+        raise BenchDataError(f"expected two rising enable edges, found {len(rises)}")
     slots = []
     for rise in rises:
         later = falls[falls > rise]
         slots.append((rise, later[0] if later.size else time[-1]))
     if slots[0][1] >= rises[1]:
-        raise WakeDataError("enable never falls between the two wakes")
+        raise BenchDataError("enable never falls between the two wakes")
 
     # final amplitude from the run held enabled from its settled state
     if np.min(reference["v(en)"]) < 0.9 * supply:
-        raise WakeDataError("enable was not held high in the reference run")
+        raise BenchDataError("enable was not held high in the reference run")
     reference_ends, reference_amplitude = envelope(reference["time"], reference["v(out)"], FREQUENCY)
     tail = reference_ends > reference_ends[-1] - SETTLED_WINDOW
     final = float(np.mean(reference_amplitude[tail]))
@@ -72,12 +73,12 @@ def measure(folder):
             errors.append(f"{number} wake: {problem}")
         tail = (ends > stop - SETTLED_WINDOW) & (ends <= stop)
         if not np.any(tail):
-            raise WakeDataError(f"{number} wake: no cycle at the end of its slot")
+            raise BenchDataError(f"{number} wake: no cycle at the end of its slot")
         figures[f"gain_{number}_db"] = 20 * math.log10(2 * np.mean(amplitude[tail]) / SOURCE_AMPLITUDE)
         fc = data["v(xdut.fc)"]
         late = (time >= start + FC_READ_AFTER) & (time <= stop - 2e-9)
         if not np.any(late):
-            raise WakeDataError(f"{number} wake: slot shorter than {FC_READ_AFTER * 1e9:.0f} ns")
+            raise BenchDataError(f"{number} wake: slot shorter than {FC_READ_AFTER * 1e9:.0f} ns")
         figures[f"fc_after_{number}_v"] = float(np.max(fc[late]))
     if not errors:
         figures["t_wake_ns"] = worst_wake(waits) * 1e9
@@ -94,7 +95,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures, errors = measure(folder)
-    except WakeDataError as problem:
+    except BenchDataError as problem:
         print(f"wake_post: {problem}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from saclna import detector, testmode_post
+from saclna import detector, testmode_post, wrdata
 from saclna.detector import DetectorError
-from saclna.testmode_post import BenchDataError
+from saclna.wrdata import BenchDataError
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 2.44e9
@@ -206,14 +206,14 @@ def test_post_tm_high_during_replica_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("testmode_tran_garbled.dat", "unreadable number"),
+    ("testmode_tran_garbled.dat", "not a number"),
     ("testmode_tran_no_tm.dat", "columns"),
-    ("testmode_tran_missing.dat", "missing"),
+    ("testmode_tran_missing.dat", "no such file"),
 ])
 def test_post_bad_transient_fails(name, message):
     print(f"post: {name} fails")
     with pytest.raises(BenchDataError, match=message):
-        testmode_post.read_wrdata(CASES / name, ["v(out)", "v(test)", "v(tm)", "i(vdd)"])
+        wrdata.columns(CASES / name, "time", ["v(out)", "v(test)", "v(tm)", "i(vdd)"])
 
 
 def test_post_bad_ac_fails(tmp_path):

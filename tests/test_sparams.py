@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from saclna import sp_post, sparams
+from saclna.wrdata import BenchDataError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -94,19 +95,19 @@ def test_least_mu_either_order():
 
 def test_value_outside_sweep_fails():
     print("asking for a frequency outside the sweep")
-    with pytest.raises(sparams.SparamsError):
+    with pytest.raises(BenchDataError):
         sparams.value_at(np.array([2.40e9, 2.48e9]), np.array([1.0, 2.0]), 2.5e9)
 
 
 def test_missing_file_fails(tmp_path):
     print("reading a missing data file")
-    with pytest.raises(sparams.SparamsError, match="no such data file"):
+    with pytest.raises(BenchDataError, match="no such file"):
         sp_post.figures(tmp_path)
 
 
 def test_garbled_file_fails():
     print("reading a data file with a row cut short")
-    with pytest.raises(sparams.SparamsError, match="columns"):
+    with pytest.raises(BenchDataError, match="columns"):
         sp_post.figures(CASES / "sp_garbled")
 
 
@@ -115,7 +116,7 @@ def test_text_in_data_fails(tmp_path):
     text = (CASES / "sp_tee" / "sp_band_port1.dat").read_text().replace("2.4400000000e+09", "2.44GHz", 1)
     path = tmp_path / "sp_band_port1.dat"
     path.write_text(text)
-    with pytest.raises(sparams.SparamsError):
+    with pytest.raises(BenchDataError):
         sparams.read_port_file(path)
 
 

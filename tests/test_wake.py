@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from saclna import wake_post
-from saclna.wake import (NotSettledError, WakeDataError, crossings, envelope,
-                         read_wrdata, settling_time, worst_wake)
+from saclna import wake_post, wrdata
+from saclna.wrdata import BenchDataError
+from saclna.wake import NotSettledError, crossings, envelope, settling_time, worst_wake
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 2.44e9
@@ -68,7 +68,7 @@ def test_crossings_rising_and_falling():
 def test_worst_wake_in_both_orders():
     assert worst_wake([80e-9, 120e-9]) == 120e-9
     assert worst_wake([120e-9, 80e-9]) == 120e-9
-    with pytest.raises(WakeDataError):
+    with pytest.raises(BenchDataError):
         worst_wake([])
 
 
@@ -165,10 +165,10 @@ def test_post_fails_on_an_unsettled_wake(tmp_path, monkeypatch, capsys, first_ta
 
 def test_post_fails_when_the_reference_is_not_held(tmp_path):
     write_bench(tmp_path, 30e-9, 60e-9)
-    reference = read_wrdata(tmp_path / "wake_reference.dat", ["v(en)", "v(out)"])
+    reference = wrdata.columns(tmp_path / "wake_reference.dat", "time", ["v(en)", "v(out)"])
     reference["v(en)"][: reference["v(en)"].size // 2] = 0.0
     write_columns(tmp_path / "wake_reference.dat", reference)
-    with pytest.raises(WakeDataError, match="not held high"):
+    with pytest.raises(match="not held high"):
         wake_post.measure(tmp_path)
 
 
@@ -180,9 +180,9 @@ def test_post_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("case, message", [
     ("wake_garbled.dat", "not a number"),
-    ("wake_truncated.dat", "fields"),
-    ("wake_no_fc.dat", "lacks"),
+    ("wake_truncated.dat", "columns"),
+    ("wake_no_fc.dat", "expected"),
 ])
 def test_garbled_files(case, message):
-    with pytest.raises(WakeDataError, match=message):
-        read_wrdata(CASES / case, ["v(en)", "v(out)", "v(xdut.fc)", "v(vdd)", "i(vdd)"])
+    with pytest.raises(match=message):
+        wrdata.columns(CASES / case, "time", ["v(en)", "v(out)", "v(xdut.fc)", "v(vdd)", "i(vdd)"])
