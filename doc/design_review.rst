@@ -128,4 +128,5 @@ Second review
      - Hides a testmode miss
      - Every CI run measures the constant afresh at tt, 27 C and fails when the committed value
        differs by more than 0.05 dB of inferred gain.
-     - ``make detector-check``, run by ``make check``.
+     - ``make detector-check``, run by ``make check``. The planted fault detector_load_resized
+       resizes the detector load without a new constant, and the check must refuse it.

@@ -96,6 +96,16 @@ make check    # the test command: build, pytest, detector-constant check, signof
 `benches/detector_k.spice`. `make check` fails when the committed constant no longer matches the
 circuit by 0.05 dB of inferred gain.
 
+## Planted faults
+
+The sign-off's faults check applies each patch in `tests/faults/` to a copy of the project and
+requires a check that passes on the product to fail on the copy.
+
+| fault | slip | caught by |
+|---|---|---|
+| lg_ls_swapped | gate and source coil values exchanged in the top netlist | row s11 (-0.47 dB at every corner) |
+| detector_load_resized | detector load resized without measuring the detector constant again | `make detector-check` (constant stale) |
+
 ## Layout of the tree
 
 | folder | contents |
