@@ -23,14 +23,20 @@ class DetectorError(ValueError):
     """Missing, garbled or impossible detector data."""
 
 
-def positive(name, value):
-    """Return value as a finite float above zero, or raise DetectorError."""
+def finite(name, value):
+    """Return value as a finite float, or raise DetectorError."""
     try:
         number = float(value)
     except (TypeError, ValueError):
         raise DetectorError(f"{name} is not a number: {value!r}") from None
     if not math.isfinite(number):
         raise DetectorError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def positive(name, value):
+    """Return value as a finite float above zero, or raise DetectorError."""
+    number = finite(name, value)
     if number <= 0:
         raise DetectorError(f"{name} must be positive, got {number:g}")
     return number
@@ -58,14 +64,7 @@ def inferred_gain_db(step, constant, source_amplitude):
 
 def gain_error_db(inferred_db, reference_db):
     """Inferred gain less the reference gain, in dB (positive when the detector reads high)."""
-    for name, value in (("inferred gain", inferred_db), ("reference gain", reference_db)):
-        try:
-            number = float(value)
-        except (TypeError, ValueError):
-            raise DetectorError(f"{name} is not a number: {value!r}") from None
-        if not math.isfinite(number):
-            raise DetectorError(f"{name} is not finite: {value!r}")
-    return float(inferred_db) - float(reference_db)
+    return finite("inferred gain", inferred_db) - finite("reference gain", reference_db)
 
 
 def stale_error_db(fresh, committed):

@@ -1,11 +1,9 @@
 """Gain, S11 and stability from the sp bench."""
 
-import os
 import sys
 from pathlib import Path
 
-from saclna import sparams
-from saclna.wrdata import BenchDataError
+from saclna import post, sparams
 
 CENTRE_HZ = 2.44e9
 BAND_HZ = (2.40e9, 2.48e9)
@@ -42,18 +40,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("sp_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        values = figures(Path(folder))
-    except BenchDataError as error:
-        print(f"sp_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return post.run("sp_post", lambda folder: (figures(Path(folder)), []))
 
 
 if __name__ == "__main__":

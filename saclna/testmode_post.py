@@ -1,13 +1,13 @@
 """Test-mode bench post-processing: tank amplitude, detector constant, inferred gain."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from saclna import wrdata
+from saclna import post, wrdata
+from saclna.post import mean_over
 from saclna.wrdata import BenchDataError
 from saclna.detector import (CONSTANT_FILE, DetectorError, gain_error_db, inferred_gain_db,
                              measured_constant, read_constant)
@@ -51,12 +51,6 @@ def window(time, start, stop):
     if np.count_nonzero(inside) < 2 or time[0] > start or time[-1] < stop:
         raise BenchDataError(f"the run does not cover {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
     return inside
-
-
-def mean_over(time, signal, start, stop):
-    """Time average of a non-uniformly sampled signal over [start, stop]."""
-    inside = window(time, start, stop)
-    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def tone_amplitude(time, signal, frequency, start, stop):
@@ -111,30 +105,17 @@ def measure(folder, constant):
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("testmode_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
+def figures_with_committed_constant(folder):
+    """The bench's figures; with no committed constant, only k_measured, so that a first one can be written."""
     try:
         constant = read_constant(CONSTANT_FILE)
-    except DetectorError as problem:
-        constant = None
-        missing = problem
-    try:
-        if constant is None:
-            # print the raw constant so that a first constant can be written, then fail
-            figures = measure(folder, 1.0)
-            print(f"k_measured = {figures['k_measured']:.6g}")
-            print(f"testmode_post: {missing}", file=sys.stderr)
-            return 1
-        figures = measure(folder, constant)
-    except (BenchDataError, DetectorError) as problem:
-        print(f"testmode_post: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    except DetectorError as missing:
+        return {"k_measured": measure(folder, 1.0)["k_measured"]}, [str(missing)]
+    return measure(folder, constant), []
+
+
+def main():
+    return post.run("testmode_post", figures_with_committed_constant)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,13 @@
 """Wake bench figures."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from saclna import wrdata
+from saclna import post, wrdata
+from saclna.post import mean_over
 from saclna.wake import NotSettledError, crossings, envelope, settling_time, worst_wake
 from saclna.wrdata import BenchDataError
 
@@ -20,14 +20,6 @@ FC_READ_AFTER = 200e-9
 # settled gain is averaged over the last 50 ns of each slot, active power over
 # the last 100 ns of the first
 SETTLED_WINDOW = 50e-9
-
-
-def mean_over(time, signal, start, stop):
-    """Time average of a non-uniformly sampled signal over [start, stop]."""
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise BenchDataError(f"no samples between {start:.4g} s and {stop:.4g} s")
-    return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
 def measure(folder):
@@ -70,7 +62,7 @@ def measure(folder):
             waits.append(wait)
             figures[f"t_wake_{number}_ns"] = wait * 1e9
         except NotSettledError as problem:
-            errors.append(f"{number} wake: {problem}")
+            errors.append(f"no wake time, {number} wake: {problem}")
         tail = (ends > stop - SETTLED_WINDOW) & (ends <= stop)
         if not np.any(tail):
             raise BenchDataError(f"{number} wake: no cycle at the end of its slot")
@@ -92,17 +84,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures, errors = measure(folder)
-    except BenchDataError as problem:
-        print(f"wake_post: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for error in errors:
-        print(f"wake_post: no wake time, {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return post.run("wake_post", measure)
 
 
 if __name__ == "__main__":

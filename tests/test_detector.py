@@ -181,27 +181,16 @@ def test_post_reads_ac_gain():
     assert testmode_post.read_ac_gain(CASES / "testmode_ac.dat") == pytest.approx(20.0, abs=1e-9)
 
 
-def test_post_falling_detector_fails(tmp_path):
-    write_run(tmp_path, step=-2.5e-3)
-    with pytest.raises(DetectorError, match="must be positive"):
-        testmode_post.measure(tmp_path, 0.25)
-
-
-def test_post_tone_before_its_window_fails(tmp_path):
-    write_run(tmp_path, tone_start=150e-9)
-    with pytest.raises(BenchDataError, match="tone of"):
-        testmode_post.measure(tmp_path, 0.25)
-
-
-def test_post_tm_low_fails(tmp_path):
-    write_run(tmp_path, tm_rise=180e-9)
-    with pytest.raises(BenchDataError, match="tm is not high"):
-        testmode_post.measure(tmp_path, 0.25)
-
-
-def test_post_tm_high_during_replica_fails(tmp_path):
-    write_run(tmp_path, tm_rise=5e-9)
-    with pytest.raises(BenchDataError, match="replica"):
+@pytest.mark.parametrize("change, error, message", [
+    ({"step": -2.5e-3}, DetectorError, "must be positive"),
+    ({"tone_start": 150e-9}, BenchDataError, "tone of"),
+    ({"tm_rise": 180e-9}, BenchDataError, "tm is not high"),
+    ({"tm_rise": 5e-9}, BenchDataError, "replica"),
+])
+def test_post_run_out_of_order_fails(tmp_path, change, error, message):
+    print(f"post: run with {change} fails")
+    write_run(tmp_path, **change)
+    with pytest.raises(error, match=message):
         testmode_post.measure(tmp_path, 0.25)
 
 

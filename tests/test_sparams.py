@@ -134,6 +134,7 @@ def test_post_prints_figures():
     environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "sp_tee"))
     result = subprocess.run([sys.executable, "-m", "saclna.sp_post"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, check=True)
-    assert "gain_db = 1.4116" in result.stdout
-    assert "s11_db = -7.7070" in result.stdout
-    assert "mu_min = 2.0000" in result.stdout
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(1.4116, abs=1e-4)
+    assert float(figures["s11_db"]) == pytest.approx(-7.7070, abs=1e-4)
+    assert float(figures["mu_min"]) == pytest.approx(2.0, abs=1e-4)
