@@ -1,19 +1,25 @@
 * saclna top level (schematic only)
 
+* Lg 13.75 nH with Ls tunes the input loop (Cgs of M1 in series with Cin, about 0.3 pF) to 2.44 GHz.
+* Ls 0.52 nH: wT.Ls with the losses of Lg and the gate term puts Re(Zin) near 50 ohm (S11 -21.6 dB at tt).
+* Ld 24 nH resonates the tank's 180 fF (M2 drain, Rl, detector coupling, quad and wires) at 2.44 GHz.
 .subckt saclna vdd vss rfin out en tm iref test lg=13.75n ls=0.52n ld=24n
 * input loop: gate coil, measured gate resistance of M1, core input
 Xlg rfin ng coil l={lg}
 Rg ng rfg {rg_m1}
+* wire loads, 2 fF per 10 um of planned route: 50 um from the gate coil pad
 XCw_rfg rfg vss cparasitic c=10f
 
 * LNA core between its source coil and the tank coil
 Xcore rfg out src iref rep bias en enb fc fcb vdd vss saclna_core
 Xls src vss coil l={ls}
 Xld vdd out coil l={ld}
+* 100 um of tank route to the quad and the detector
 XCw_out out vss cparasitic c=20f
 
 * wake-up control
 Xwake en enb fc fcb vdd vss saclna_wake
+* 50 um each between the wake cell and the core
 XCw_en en vss cparasitic c=10f
 XCw_enb enb vss cparasitic c=10f
 XCw_fc fc vss cparasitic c=10f
@@ -22,6 +28,7 @@ XCw_fcb fcb vss cparasitic c=10f
 * test mode: detector and mux onto the test pin
 Xdet out det bias en tm vdd vss saclna_det
 Xmux det rep test tm vdd vss saclna_mux
+* 50 um each between the core, detector and mux
 XCw_det det vss cparasitic c=10f
 XCw_rep rep vss cparasitic c=10f
 XCw_bias bias vss cparasitic c=10f

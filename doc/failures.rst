@@ -66,3 +66,17 @@ Detector baseline not settled
    The baseline V0 still drifted by 40 uV (1.7 % of the step) 140 ns after tm rose, while the
    tester's capacitance moved away from 0.8 V. tm now rises at 20 ns and V0 is read 150 to 180 ns
    later.
+
+Measurements
+------------
+
+Input device not found by the gate-term measurement
+   The first gate-resistance measurement looked for the instance XM1 with its case as written, and
+   the core names it Xm1, so ``make`` stopped with "no instance XM1". SPICE names are not case
+   sensitive, and the measurement now compares them that way. A test reads a lower-case instance.
+
+First detector constant unreadable
+   With no committed constant, the testmode post failed, and ``signoff sim`` then shows none of a
+   failing post's figures, so the first constant could not be taken from its output. With no
+   constant file, ``make detector-constant`` now reads k_measured from the post's own log, whose
+   path signoff names in its failure message.

@@ -49,9 +49,10 @@ the replica and the switches sit on vss.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/saclna.toml` on the schematic
-(transistors with junction areas and estimated wire loads, coils as lumped Q 15 models) and is not
-yet from an extracted layout. The run is that of the commit that added the detector, the mux and
-the testmode bench. The worst corner is named, and the mismatch rows take 10 fixed-seed samples at tt.
+(transistors with junction areas and estimated wire loads, coils as lumped Q 15 models), in
+`.ci/run` on a fresh clone of commit 6ec0340. None is from an extracted layout yet. Later commits
+changed no circuit or bench figure. The worst corner is named, and the mismatch rows take 10
+fixed-seed samples at tt.
 
 | row | limit | worst | at | all corners | from |
 |---|---|---|---|---|---|
