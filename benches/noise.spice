@@ -2,6 +2,7 @@
 .include ../cells/coil.spice
 .include ../cells/saclna.spice
 .include ../build/rgate.spice
+.include reference.spice
 
 * supply, enable, test mode, reference
 Vdd vdd 0 {vdd}
@@ -9,8 +10,8 @@ Ven enx 0 {vdd}
 Ren enx en 200
 Vtm tmx 0 0
 Rtm tmx tm 200
-Iref 0 iref dc 50u
-Riref iref 0 1meg
+Vref vref 0 {vdd}
+Xref iref vref 0 bench_reference sink=50u
 
 * tester holding the test pin for the replica current
 Vtest test 0 0.8

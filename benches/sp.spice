@@ -2,6 +2,7 @@
 .include ../cells/coil.spice
 .include ../cells/saclna.spice
 .include ../build/rgate.spice
+.include reference.spice
 
 * supply, enable, test mode, reference
 Vdd vdd 0 {vdd}
@@ -9,8 +10,12 @@ Ven enx 0 {vdd}
 Ren enx en 200
 Vtm tmx 0 0
 Rtm tmx tm 200
-Iref 0 iref dc 50u
-Riref iref 0 1meg
+Vref vref 0 {vdd}
+Xref iref vref 0 bench_reference sink=50u
+
+* bond wire and board on the reference pin: 1.5 nH and 20 pF in the second case, open in the first
+Lpin iref pinw 1.5n
+Cpin pinw 0 1e-18
 
 * tester holding the test pin for the replica current
 Vtest test 0 0.8
@@ -39,9 +44,12 @@ let m1_ad = @n.xlna.xcore.xm1.nsg13_lv_nmos[ad]*1e12
 echo "m1_as_um2 = $&m1_as"
 echo "m1_ad_um2 = $&m1_ad"
 echo "vd_m1_v = $&v(xlna.xcore.x)"
-echo "vd_m3_v = $&v(xlna.bias)"
+echo "vd_m3_v = $&v(xlna.xcore.m3d)"
 echo "vd_m4_v = $&v(xlna.xcore.repx)"
-echo "vcas_v = $&v(iref)"
+echo "vcas_v = $&v(xlna.xcore.vcas)"
+echo "iref_v = $&v(iref)"
+let headroom = v(vdd) - v(iref)
+echo "iref_headroom_v = $&headroom"
 let i_vdd = -i(vdd)*1e3
 echo "i_vdd_ma = $&i_vdd"
 let i_ls = i(l.xlna.xls.l1)*1e3
@@ -62,5 +70,14 @@ ac lin 81 2.40e9 2.48e9
 wrdata sp_band_port2.dat v(rfin) v(out)
 ac dec 100 0.1e9 10e9
 wrdata sp_wide_port2.dat v(rfin) v(out)
+
+* both excitations again, wide, with the bond wire and board on the reference pin
+alter cpin = 20p
+ac dec 100 0.1e9 10e9
+wrdata sp_pin_port2.dat v(rfin) v(out)
+alter i1 acmag=1
+alter i2 acmag=0
+ac dec 100 0.1e9 10e9
+wrdata sp_pin_port1.dat v(rfin) v(out)
 .endc
 .end

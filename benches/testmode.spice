@@ -2,6 +2,7 @@ saclna test mode: detector at -30 dBm, replica current, gain at 2.44 GHz
 .include ../cells/coil.spice
 .include ../cells/saclna.spice
 .include ../build/rgate.spice
+.include reference.spice
 
 * macro and its next stage
 Xdut vdd 0 rfin out en tm iref test saclna
@@ -9,12 +10,12 @@ Xquad out lo vcm 0 mixer_quad
 Vlo lo 0 0.8
 Vvcm vcm 0 0.3
 
-* supply, enable, bench reference current with its 1 Mohm compliance
+* supply, enable, bench reference from a PMOS mirror
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}
 Ren ens en 200
-Iref 0 iref 50u
-Rref iref 0 1meg
+Vref vref 0 {vdd}
+Xref iref vref 0 bench_reference sink=50u
 
 * 50 ohm source: 20 mV open-circuit amplitude is -30 dBm available, on at 200 ns
 Vrf rfs 0 dc 0 ac 1 sin(0 20m 2.44g 200n)

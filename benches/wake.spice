@@ -2,6 +2,7 @@ saclna wake-up: two enable edges, -40 dBm tone at 2.44 GHz, quad load
 .include ../cells/coil.spice
 .include ../cells/saclna.spice
 .include ../build/rgate.spice
+.include reference.spice
 
 * macro and its next stage
 Xdut vdd 0 rfin out en tm iref test saclna
@@ -26,9 +27,9 @@ Vtm tms 0 0
 Rtm tms tm 200
 Vtest test 0 0.8
 
-* bench reference current with its 1 Mohm compliance
-Iref 0 iref 50u
-Rref iref 0 1meg
+* bench reference from a PMOS mirror
+Vref vref 0 {vdd}
+Xref iref vref 0 bench_reference sink=50u
 
 .control
 save v(out) v(en) v(xdut.fc) v(vdd) i(vdd)

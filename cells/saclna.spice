@@ -11,7 +11,7 @@ Rg ng rfg {rg_m1}
 XCw_rfg rfg vss cparasitic c=10f
 
 * LNA core between its source coil and the tank coil
-Xcore rfg out src iref rep bias en enb fc fcb vdd vss saclna_core
+Xcore rfg out src iref rep enb fc fcb vdd vss saclna_core
 Xls src vss coil l={ls}
 Xld vdd out coil l={ld}
 * 100 um of tank route to the quad and the detector
@@ -26,10 +26,10 @@ XCw_fc fc vss cparasitic c=10f
 XCw_fcb fcb vss cparasitic c=10f
 
 * test mode: detector and mux onto the test pin
-Xdet out det bias en tm vdd vss saclna_det
-Xmux det rep test tm vdd vss saclna_mux
+Xdet out det iref en tm vdd vss saclna_det
+Xmux det rep test en tm vdd vss saclna_mux
 * 50 um each between the core, detector and mux
 XCw_det det vss cparasitic c=10f
 XCw_rep rep vss cparasitic c=10f
-XCw_bias bias vss cparasitic c=10f
+XCw_iref iref vss cparasitic c=10f
 .ends saclna

@@ -1,20 +1,20 @@
 * saclna LNA core
 
-.subckt saclna_core rfg out src iref rep bias en enb fc fcb vdd vss
+.subckt saclna_core rfg out src iref rep enb fc fcb vdd vss
 * input DC block, 1.5 pF: 43 ohm at 2.44 GHz, taken up by Lg. It is kept small because
-* iref charges it to Vgs at wake (0.8 pC of the 2.5 pC that iref delivers).
+* iref charges it to Vgs at wake (0.8 pC of the charge that iref delivers).
 Xcin rfg g1 cap_cmim w=31.6u l=31.6u
 
 * gate feed, 100 kohm: its noise is about 90 kohm^2/Rb = 0.9 ohm in series (0.08 dB),
 * and its time constant with Cin and Cgs (230 ns) is bypassed at wake by the FC gate
-Xrb bias g1 vss rppd w=0.5u l=190u
+Xrb iref g1 vss rppd w=0.5u l=190u
 
 * fast-charge transmission gate across Rb. At ss_cold both halves sit near threshold
 * with the bias at 0.63 V, so they are wide: there the gate node settles to 1% within
 * 6 ns of the bias node. The NMOS half is half the PMOS width to cancel most of the charge the PMOS
 * injects when FC opens (2 mV left on the gate, 0.2 dB of gain, gone through Rb).
-Xfcn bias fc g1 vss sg13_lv_nmos w=12u l=0.13u ng=2
-Xfcp bias fcb g1 vdd sg13_lv_pmos w=24u l=0.13u ng=4
+Xfcn iref fc g1 vss sg13_lv_nmos w=12u l=0.13u ng=2
+Xfcp iref fcb g1 vdd sg13_lv_pmos w=24u l=0.13u ng=4
 
 * input device M1, 48 fingers of 4 um (192 um), 2.4 mA at 12.5 uA/um.
 * Channel noise is 4kT.gamma.gm ("Noise sources in MOSFET transistors", section 1.1), so
@@ -33,30 +33,40 @@ Xfcp bias fcb g1 vdd sg13_lv_pmos w=24u l=0.13u ng=4
 Xm1 x g1 src vss sg13_lv_nmos w=192u l=0.13u ng=48
 
 * cascode M2, the same 48 fingers of 4 um as M1, so that a single finger copies its Vgs
-Xm2 out iref x vss sg13_lv_nmos w=192u l=0.13u ng=48
+Xm2 out vcas x vss sg13_lv_nmos w=192u l=0.13u ng=48
 
-* cascode gate decoupling, 0.75 pF: 21 ohm at 10 GHz against the 1.6 kohm diode behind
-* it; larger would add to the charge iref delivers at wake (it charges to 1.1 to 1.3 V)
-Xccas iref vss cap_cmim w=22.4u l=22.4u
+* cascode gate decoupling, 0.75 pF: 21 ohm at 10 GHz; larger would lengthen the wake,
+* since the cascode bias branch charges it
+Xccas vcas vss cap_cmim w=22.4u l=22.4u
 
-* mirror: M3 is one finger of M1's (I_core = I_ref x 48), diode-connected under M3C, a
-* one-finger copy of M2 that is diode-connected too. The stack sets the cascode gate at
-* Vgs3 + Vgs3c, so M1's drain sits at vcas - Vgs2 = Vgs3, where M3's drain is, at every
-* supply: the ratio does not move through DIBL. The iref pin is the top of the stack
-* and is the cascode gate.
-Xm3c iref iref bias vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xm3 bias bias vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* mirror: iref enters M3C's drain, which is M3's gate, so the pin sits at Vgs3 alone.
+* M3 is one finger of M1's (I_core = I_ref x 48) and M3C a one-finger copy of M2 on the
+* same cascode gate, so M3's drain sits where M1's does at every supply and the ratio
+* does not move through DIBL.
+Xm3c iref vcas m3d vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xm3 m3d iref vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* low-voltage cascode bias: a mirror finger copies iref into a PMOS mirror, whose output
+* feeds a one-finger copy of M2 over Rc. The copy runs at M2's density with its source
+* at I.Rc, so vcas = Vgs2 + I.Rc and M1's drain sits at I.Rc, about 0.25 V, at every
+* corner, whatever the supply. PMOS at L 0.5 um and 16 um so that the output half keeps
+* its current with 0.15 V across it at ss_cold.
+Xm5 pg iref vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xmp5 pg pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+Xmp6 vcas pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+Xmd vcas vcas cy vss sg13_lv_nmos w=4u l=0.13u ng=1
+* Rc 5 kohm, 19.2 squares
+Xrc cy vss vss rppd w=1u l=19.2u
 
 * replica: one finger of M1's under a one-finger copy of M2, drain on rep (test pin)
-Xm4c rep iref repx vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xm4 repx bias vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xm4c rep vcas repx vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xm4 repx iref vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* power-down: enb high pulls the iref input (and the cascode gate on it) and the bias
-* node to vss, so M1 to M4 and the cascodes have their gates at 0 V and iref is dumped.
-* NMOS only: the stack's top reaches 1.3 V at ss_cold, above the supply. The switches
-* run from enb alone, so en has no load in this cell.
+* power-down: enb high pulls the iref input (the bias node) and the cascode gate to vss,
+* so M1 to M5, the cascodes and the PMOS mirror carry no current and iref is dumped.
+* The switches run from enb alone, so the core takes no en.
 Xpdi iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xpdb bias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xpdc vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * tank load, about 120 ohm across Ld: gain about (wT/w).R_load/Rs, 16 to 22 dB with the
 * quad at every corner, and the tank under 150 mV peak at -30 dBm
@@ -66,7 +76,7 @@ Xrl out vdd vss rppd w=20u l=9u
 XCw_g1 g1 vss cparasitic c=20f
 XCw_x x vss cparasitic c=12f
 XCw_iref iref vss cparasitic c=16f
-XCw_bias bias vss cparasitic c=8f
+XCw_vcas vcas vss cparasitic c=16f
 XCw_repx repx vss cparasitic c=2f
 XCw_out out vss cparasitic c=12f
 XCw_src src vss cparasitic c=12f

@@ -1,17 +1,21 @@
 * saclna squaring envelope detector
 
-.subckt saclna_det out det bias en tm vdd vss
+.subckt saclna_det out det iref en tm vdd vss
 * load current from iref
 * Four fingers of the core's mirror finger (4 um, L 0.13 um): 190 uA at tt, 155 to
 * 225 uA over corners through DIBL. It comes from iref, so it moves with neither beta
 * nor the rppd sheet.
-Xsink sink bias vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xsink raw iref vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
-* power switches, on only with en and tm both high
-* Wide so that the pair drops about 50 mV and the mirror's drain stays at 0.30 V at
-* ss_cold, still in saturation.
-Xen enx en sink vss sg13_lv_nmos w=20u l=0.13u ng=4
-Xtm raw tm enx vss sg13_lv_nmos w=20u l=0.13u ng=4
+* supply switch, on only with en and tm both high
+* A NAND of en and tm drives a PMOS header, so in standby with tm high nothing of the
+* detector reaches vdd and the tester at 0.8 V draws no current through the load.
+* The header is wide so that it drops about 30 mV at the sink's 225 uA at ss_cold.
+Xnandp1 off en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xnandp2 off tm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xnandn1 off en nandx vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xnandn2 nandx tm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xhead supply off vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
 
 * squarer and its diode load, same type and L
 * The two share the sink's current, about 95 uA each at 24 uA/um, so Vov is near 0.25 V,
@@ -20,8 +24,8 @@ Xtm raw tm enx vss sg13_lv_nmos w=20u l=0.13u ng=4
 * sqrt(beta.I): K follows sqrt(beta). PMOS is used because its beta has the smaller
 * temperature exponent (1.70 against 2.42), and because the load's Vsg puts raw at
 * 0.35 V at ss_cold, below the mux's dead zone.
-Xload raw raw vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xsquare raw gate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xload raw raw supply vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xsquare raw gate supply vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * squarer gate bias from raw, 50 kohm
 * A mirror of the load at DC. Its corner with Cc is 30 MHz, and it carries no current,

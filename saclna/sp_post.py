@@ -19,7 +19,8 @@ def two_port(folder, name):
 
 
 def figures(folder):
-    """Return gain_db at the centre, worst s11_db in band and mu_min over the wide sweep.
+    """Return gain_db at the centre, worst s11_db in band, mu_min over the wide sweep, and mu_pin_min
+    over the wide sweep with the bond wire and board on the reference pin.
 
     s11_db is the input match in use, port 2 open with the quad as its only load, so it
     comes from Z11; s11_terminated_db is the two-port's S11 with 50 ohm at port 2, for
@@ -36,7 +37,13 @@ def figures(folder):
     frequency, z = two_port(folder, "wide")
     wide = sparams.network_from_z(frequency, z)
     mu_min = sparams.least_in_band(frequency, sparams.mu(wide.s), *STABILITY_HZ)
-    return {"gain_db": gain, "s11_db": s11, "s11_terminated_db": s11_terminated, "mu_min": mu_min}
+
+    # read the wide sweep with the bond wire and board on the reference pin
+    frequency, z = two_port(folder, "pin")
+    pin = sparams.network_from_z(frequency, z)
+    mu_pin_min = sparams.least_in_band(frequency, sparams.mu(pin.s), *STABILITY_HZ)
+    return {"gain_db": gain, "s11_db": s11, "s11_terminated_db": s11_terminated, "mu_min": mu_min,
+            "mu_pin_min": mu_pin_min}
 
 
 def main():

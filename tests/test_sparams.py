@@ -37,6 +37,10 @@ def test_tee_from_files():
     # S22 -3/31, S21 20/31: mu = (1 - 1/961) / (|S22 - delta S11*| + |S12 S21|) = 2
     assert values["mu_min"] == pytest.approx(2.0, abs=1e-9)
 
+    # pin case: the tee with 30 ohm more in series at port 2, Z22 130. S11 13/103, S22 18/103,
+    # S21 50/103, delta -22/103: mu = 10440 / 4640 = 2.25, so a swapped sweep reads 2
+    assert values["mu_pin_min"] == pytest.approx(2.25, abs=1e-9)
+
 
 def test_unilateral_amplifier():
     # Z11 75, Z12 0, Z21 500, Z22 100, port 1 shunted by 50 ohm: 1 A into port 1 gives 30 V and
@@ -138,3 +142,4 @@ def test_post_prints_figures():
     assert float(figures["gain_db"]) == pytest.approx(1.4116, abs=1e-4)
     assert float(figures["s11_db"]) == pytest.approx(-7.7070, abs=1e-4)
     assert float(figures["mu_min"]) == pytest.approx(2.0, abs=1e-4)
+    assert float(figures["mu_pin_min"]) == pytest.approx(2.25, abs=1e-4)
