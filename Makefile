@@ -5,14 +5,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise wake standby testmode
 CORNER ?= tt
 
-.PHONY: all build results check test signoff-run pending crossings clean
+.PHONY: all build results check test gate-term-check signoff-run pending clean
 
 all: build results
 
 build: build/rgate.spice
 
-build/rgate.spice: cells/saclna_core.spice saclna/rgate.py
-	$(PYTHON) -m saclna.rgate --netlist cells/saclna_core.spice --instance XM1 --ends 2 --output $@
+build/rgate.spice: build/gds/saclna_core.gds saclna/rgate.py
+	$(PYTHON) -m saclna.rgate --gds build/gds/saclna_core.gds --cell saclna_core --output $@
+
+# every finger of the drawn M1 must be strapped at both gate ends
+gate-term-check: build/gds/saclna_core.gds
+	$(PYTHON) -m saclna.rgate --gds build/gds/saclna_core.gds --cell saclna_core --require-both-ends
 
 results: build
 	signoff sim signoff/saclna.toml $(BENCHES) --corner $(CORNER)
@@ -20,7 +24,7 @@ results: build
 test: build
 	$(PYTHON) -m pytest
 
-check: build test detector-check signoff-run pending
+check: build test detector-check gate-term-check rules signoff-run pending
 
 signoff-run: build
 	@for config in $(CONFIGS); do \

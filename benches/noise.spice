@@ -50,24 +50,16 @@ let nf = 10*log10(n_total/n_source)
 echo "nf_db = $&nf"
 echo "source_temp_k = $&source_k"
 
-* noise figure each source costs: lg coil loss, gate feed, measured gate term, model gate term
+* noise figure the coil loss and the measured gate term cost
 let n_lg = "onoise_r.xlna.xlg.r1"^2
-let n_rb = "onoise_n.xlna.xcore.xrb.nr1"^2
 let n_rg = "onoise_r.xlna.rg"^2
-let n_rint = "onoise_n.xlna.xcore.xm1.nsg13_lv_nmos_rgate"^2
-let n_m1 = "onoise_n.xlna.xcore.xm1.nsg13_lv_nmos"^2
-let n_rl = "onoise_n.xlna.xcore.xrl.nr1"^2
 let nf_lg = nf - 10*log10((n_total - n_lg)/n_source)
-let nf_rb = nf - 10*log10((n_total - n_rb)/n_source)
 let nf_rg = nf - 10*log10((n_total - n_rg)/n_source)
-let nf_rint = nf - 10*log10((n_total - n_rint)/n_source)
-let nf_m1 = nf - 10*log10((n_total - n_m1)/n_source)
-let nf_rl = nf - 10*log10((n_total - n_rl)/n_source)
 echo "nf_lg_db = $&nf_lg"
-echo "nf_rb_db = $&nf_rb"
 echo "nf_rg_db = $&nf_rg"
-echo "nf_m1_model_rgate_db = $&nf_rint"
-echo "nf_m1_db = $&nf_m1"
-echo "nf_rl_db = $&nf_rl"
+
+* every device's spot noise for the post, which finds the core's devices by their connections
+set filetype=ascii
+write noise_spectrum.txt all
 .endc
 .end

@@ -38,11 +38,6 @@ Vvcm vcm 0 0.3
 set wr_singlescale
 set wr_vecnames
 op
-* junction areas that the kit's subcircuit computes for M1 (as=0 in the netlist)
-let m1_as = @n.xlna.xcore.xm1.nsg13_lv_nmos[as]*1e12
-let m1_ad = @n.xlna.xcore.xm1.nsg13_lv_nmos[ad]*1e12
-echo "m1_as_um2 = $&m1_as"
-echo "m1_ad_um2 = $&m1_ad"
 echo "vd_m1_v = $&v(xlna.xcore.x)"
 echo "vd_m3_v = $&v(xlna.xcore.m3d)"
 echo "vd_m4_v = $&v(xlna.xcore.repx)"

@@ -31,6 +31,9 @@ Vtest test 0 0.8
 Vref vref 0 {vdd}
 Xref iref vref 0 bench_reference sink=50u
 
+* the most the reference pin may carry: at each wake the reference charges it from 0 V
+Cpin iref 0 2p
+
 .control
 save v(out) v(en) v(xdut.fc) v(vdd) i(vdd)
 set wr_singlescale

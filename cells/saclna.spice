@@ -1,9 +1,12 @@
 * saclna top level (schematic only)
 
-* Lg 13.75 nH with Ls tunes the input loop (Cgs of M1 in series with Cin, about 0.3 pF) to 2.44 GHz.
-* Ls 0.52 nH: wT.Ls with the losses of Lg and the gate term puts Re(Zin) near 50 ohm (S11 -21.6 dB at tt).
-* Ld 24 nH resonates the tank's 180 fF (M2 drain, Rl, detector coupling, quad and wires) at 2.44 GHz.
-.subckt saclna vdd vss rfin out en tm iref test lg=13.75n ls=0.52n ld=24n
+* Lg 11.5 nH with Ls tunes the input loop (Cgs of M1 in series with Cin, and the drawn core's 68 fF
+* on the gate node) to 2.44 GHz.
+* Ls 0.56 nH: wT.Ls with the losses of Lg and the gate term puts Re(Zin) near 50 ohm (S11 -20 dB at tt,
+* extracted core).
+* Ld 24 nH resonates the tank's capacitance near 2.44 GHz. Rl loads the tank to a Q under 1, so
+* the gain moves by under 0.1 dB for Ld from 17 to 24 nH.
+.subckt saclna vdd vss rfin out en tm iref test lg=11.5n ls=0.56n ld=24n
 * input loop: gate coil, measured gate resistance of M1, core input
 Xlg rfin ng coil l={lg}
 Rg ng rfg {rg_m1}

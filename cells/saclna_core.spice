@@ -6,8 +6,9 @@
 Xcin rfg g1 cap_cmim w=31.6u l=31.6u
 
 * gate feed, 100 kohm: its noise is about 90 kohm^2/Rb = 0.9 ohm in series (0.08 dB),
-* and its time constant with Cin and Cgs (230 ns) is bypassed at wake by the FC gate
-Xrb iref g1 vss rppd w=0.5u l=190u
+* and its time constant with Cin and Cgs (230 ns) is bypassed at wake by the FC gate.
+* Drawn as six segments of 30.87 um with five bends, written here as the PCell takes it.
+Xrb iref g1 vss rppd w=0.5u l=30.87u b=5
 
 * fast-charge transmission gate across Rb. At ss_cold both halves sit near threshold
 * with the bias at 0.63 V, so they are wide: there the gate node settles to 1% within
@@ -26,9 +27,10 @@ Xfcp iref fcb g1 vdd sg13_lv_pmos w=24u l=0.13u ng=4
 * strapped at one end only. More, narrower fingers would halve it for 0.02 dB while
 * adding drain perimeter, so the gate is strapped at both ends on 4 um fingers.
 * Bulk noise enters through gmb, about 0.12 gm here (same reference, section 1.3.2);
-* substrate ties between every pair of fingers keep the lateral bulk resistance under
-* about 100 ohm, so 4kT.R_b.gmb^2 stays below 5% of the channel term. The schematic
-* carries no substrate network; the ties are a layout rule of this device.
+* the drawn device is six groups of eight fingers with a substrate tie column between
+* groups and a ring around them, so no channel is more than four fingers (2 um) from a
+* tie and 4kT.R_b.gmb^2 stays small against the channel term (an estimate: the kit has
+* no substrate network, and the schematic carries none).
 * The source is on src alone, so Ls degenerates M1 and nothing else.
 Xm1 x g1 src vss sg13_lv_nmos w=192u l=0.13u ng=48
 
@@ -47,10 +49,12 @@ Xm3c iref vcas m3d vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xm3 m3d iref vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * low-voltage cascode bias: a mirror finger copies iref into a PMOS mirror, whose output
-* feeds a one-finger copy of M2 over Rc. The copy runs at M2's density with its source
-* at I.Rc, so vcas = Vgs2 + I.Rc and M1's drain sits at I.Rc, about 0.25 V, at every
-* corner, whatever the supply. PMOS at L 0.5 um and 16 um so that the output half keeps
-* its current with 0.15 V across it at ss_cold.
+* feeds a one-finger copy of M2 over Rc. The copy runs near M2's density with its source
+* at I.Rc, so vcas = Vgs2 + I.Rc and M1's drain sits near I.Rc. M5's drain is at vdd less
+* the PMOS Vsg, so it copies iref 17 to 41 % high through DIBL, and Mp6 is at the edge of
+* saturation at ss_cold: M1's drain sits at 0.27 V at ss_cold and 0.37 V at ff_hot, and
+* moves with the supply by about 0.3 V/V. PMOS at L 0.5 um and 16 um to keep Mp6 near
+* saturation with 0.16 V across it.
 Xm5 pg iref vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xmp5 pg pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 Xmp6 vcas pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
@@ -72,12 +76,4 @@ Xpdc vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * quad at every corner, and the tank under 150 mV peak at -30 dBm
 Xrl out vdd vss rppd w=20u l=9u
 
-* wire loads, 2 fF per 10 um of planned route
-XCw_g1 g1 vss cparasitic c=20f
-XCw_x x vss cparasitic c=12f
-XCw_iref iref vss cparasitic c=16f
-XCw_vcas vcas vss cparasitic c=16f
-XCw_repx repx vss cparasitic c=2f
-XCw_out out vss cparasitic c=12f
-XCw_src src vss cparasitic c=12f
 .ends saclna_core

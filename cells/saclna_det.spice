@@ -2,9 +2,9 @@
 
 .subckt saclna_det out det iref en tm vdd vss
 * load current from iref
-* Four fingers of the core's mirror finger (4 um, L 0.13 um): 190 uA at tt, 155 to
-* 225 uA over corners through DIBL. It comes from iref, so it moves with neither beta
-* nor the rppd sheet.
+* Four fingers of the core's mirror finger (4 um, L 0.13 um): 233 uA at tt, 202 to
+* 266 uA over corners through DIBL, since its drain is raw. It comes from iref, so it
+* moves with neither beta nor the rppd sheet.
 Xsink raw iref vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * supply switch, on only with en and tm both high
@@ -18,12 +18,12 @@ Xnandn2 nandx tm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xhead supply off vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
 
 * squarer and its diode load, same type and L
-* The two share the sink's current, about 95 uA each at 24 uA/um, so Vov is near 0.25 V,
+* The two share the sink's current, about 115 uA each at 29 uA/um, so Vov is near 0.25 V,
 * above the 150 mV peak on the gate. The squarer's mean current rises by beta.A^2/4
 * against a fixed sink, and raw rises by that over gm_load + gm_squarer, which go as
 * sqrt(beta.I): K follows sqrt(beta). PMOS is used because its beta has the smaller
 * temperature exponent (1.70 against 2.42), and because the load's Vsg puts raw at
-* 0.35 V at ss_cold, below the mux's dead zone.
+* 0.29 V at ss_cold, below the mux's dead zone.
 Xload raw raw supply vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xsquare raw gate supply vdd sg13_lv_pmos w=4u l=0.13u ng=1
 

@@ -12,7 +12,7 @@ Xinvn sel selb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * detector path, on with sel
 * At ss_cold and 1.08 V neither half conducts between 0.45 and 0.65 V. The detector sits
-* at 0.35 V there, so the NMOS carries it: 10 um gives 340 ohm. The PMOS helps at the
+* at 0.29 V there, so the NMOS carries it: 10 um gives about 340 ohm. The PMOS helps at the
 * fast corners, where det reaches 0.72 V, so 4 um is enough: 320 to 370 ohm at every corner.
 Xdetn det sel test vss sg13_lv_nmos w=10u l=0.13u ng=2
 Xdetp det selb test vdd sg13_lv_pmos w=4u l=0.13u ng=1

@@ -130,3 +130,108 @@ Second review
        differs by more than 0.05 dB of inferred gain.
      - ``make detector-check``, run by ``make check``. The planted fault detector_load_resized
        resizes the detector load without a new constant, and the check must refuse it.
+
+Review of the first landing
+---------------------------
+
+The landed schematic was reviewed once more, each case simulated on a copy at one corner. The
+fixes below reworked the bias, the detector's supply and the mux select.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The iref pin was the top of a two-diode stack and the cascode gate, at 1.305 V at ss_cold
+       with vdd at 1.08 V. Fed from a PMOS mirror off vdd (W 10 um, L 1 um), as an on-chip
+       reference would feed it, it delivered 5.3 uA of 50 uA, and the gain fell to 8.9 dB.
+     - Blocks every row at the slow corners in a real system
+     - The reference enters M3C's drain, which is M3's gate, so the pin sits at Vgs3 alone. A
+       low-voltage cascode branch in the core (M5, a PMOS mirror, Md over Rc) makes the cascode
+       gate at Vgs2 + I.Rc, so M1's and M3's drains both sit near I.Rc at either supply end.
+     - Every bench feeds iref from a PMOS mirror off vdd. Own row iref_headroom (at least 0.3 V,
+       every corner; 0.435 V at ss_cold on the schematic, ``signoff sim`` sp) and the crossings
+       record.
+   * - L2
+     - The cascode gate was the iref pin. With 1.5 nH and 20 pF on the pin, mu fell to -1.15 at
+       4.37 GHz at tt.
+     - Fails stability in a real assembly
+     - The cascode gate is internal (L1), decoupled by Ccas, and reaches no pin. The pin sees the
+       mirror's diode, which is 100 kohm away from M1's gate.
+     - Own row stability_iref_pin: the sp bench's second case with 1.5 nH and 20 pF on iref,
+       mu at least 1 from 0.1 to 10 GHz (1.93 at ss_cold on the schematic).
+   * - L3
+     - In standby with tm high, the detector's PMOS load fed the tester at 0.8 V through a mux path
+       selected by tm alone: 70.2 uA at ff_hot.
+     - Fails standby
+     - The mux selects the detector path with a NAND of en and tm, and a PMOS header driven by
+       another NAND of en and tm cuts the detector from vdd unless both are high.
+     - Row standby: the bench runs tm low and tm high and prints the worse (0.199 uA at ff_hot,
+       tm high, on the schematic).
+
+Review of the reworked bias
+---------------------------
+
+The reworked core, detector and mux were reviewed before the core was drawn, with only the
+specification, the plan and the netlists in hand. The reviewer simulated each case at tt, ss_cold,
+ff_hot and one crossing (16 ngspice runs, seed 1, mismatch seeds 101 to 110).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With 20 pF on the iref pin the first wake took 584 ns at tt and the second 491 ns. The pin
+       falls to 18 mV in standby, and the reference needs about 220 ns to charge 20 pF back to
+       0.56 V, far past the 94 ns fast-charge window. With 3 pF the wake at ss, bcs, -40 C and
+       1.08 V still took 83.9 ns, but the pin settled only 8 ns before the window closed.
+     - Blocks wake with more than about 3 pF on the pin
+     - No change to the core. The reference is off in standby (the standby row is taken so), so
+       the pin must be charged at every wake whatever the core does with it. The pin is therefore
+       specified for an on-chip reference with at most 2 pF on it. The 1.5 nH and 20 pF case stays
+       as a stability case only.
+     - The wake bench carries 2 pF on iref at every corner (row wake, 120 ns at ss_cold on the
+       extracted core) and at the crossings; the README's pin table states the limit.
+   * - N2
+     - M5's drain sits at vdd - Vsg of the PMOS mirror (0.45 to 0.79 V) against M3's 0.25 to
+       0.32 V, so M5 copies iref 17 to 41 % high through DIBL. I.Rc then reaches 0.32 V at ff_hot,
+       and M3C has 0.154 V across it against a Vdsat of 0.198 V (0.111 V at ff, wcs, 85 C,
+       1.32 V). The core's ratio to iref moves from 47.8 to 50.0.
+     - Cosmetic (0.2 to 0.4 dB of gain over corners)
+     - None. A cascode on M5 would need a start-up path, since vcas at 0 V is then a second
+       stable state, and every row holds with margin. The comments now give the drain voltages as
+       they are.
+     - Rows gain and s11 at every corner and at the crossings; the sp bench prints the drain
+       voltages of M1, M3 and M4 and vcas.
+   * - N3
+     - Mp6 is at the edge of triode at ss_cold (0.162 V across it against 0.177 V), so vcas follows
+       the supply by 0.25 to 0.32 V/V and M1's drain sits at 0.24 to 0.42 V over corners, not at
+       0.25 V whatever the supply.
+     - Cosmetic (M1 keeps at least 90 mV above Vdsat)
+     - The comments in the core now say what the branch does.
+     - Row gain at every corner and crossing; M1's drain voltage in the sp bench.
+   * - N4
+     - Stale figures: the new branch draws 0.15 mW at tt, above the 0.1 mW line for bias and
+       replica; the detector sink draws 202 to 266 uA, not 155 to 225 uA; the detector sits at
+       0.294 V at ss_cold, not 0.35 V.
+     - Cosmetic
+     - The comments of the core and the detector now carry the simulated figures.
+     - Row power (3.07 mW at tt); the testmode bench prints i_detector_ua and det_v0_v.
+   * - N5
+     - The detector's output follows the supply at 0.93 to 0.95 V/V, and its step at -30 dBm is
+       1.25 mV at ff_hot. A supply shift of 0.3 mV between the readings with the tone off and on
+       gives 0.9 dB of gain error on a tester.
+     - Risks testmode on a tester, not in simulation
+     - The tester procedure must hold the supply within 0.1 mV between the two readings and
+       average each.
+     - The datasheet's tester procedure, which is not written yet (signoff/pending, datasheet).

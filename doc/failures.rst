@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while the macro was sized and its benches were written, with its cause and the fix
-that was taken. Figures are from schematic simulations at the corner named.
+that was taken. Each figure names its corner and whether it comes from the schematic or the extracted
+core.
 
 Core
 ----
@@ -25,6 +26,15 @@ Too much charge at wake
    The first core (Cin 2 pF, Ccas 1 pF) needed about 3.4 pC from iref at tt before the gain
    settled. Cin of 1.5 pF and Ccas of 0.75 pF bring it to about 2.6 pC, for 0.2 dB of gain and
    0.03 dB of noise figure.
+
+
+Input match lost after extraction
+   With the drawn core in place of the schematic, S11 rose to -7.9 dB at tt and -7.0 dB at
+   ss_cold. The gate node g1 carries 68 fF of wiring in the drawing against the 20 fF estimate
+   (Cin's bottom plate over M1's gate bar, the gate bars' stack to Metal5, and the wires to Rb and
+   the fast-charge gate), so the input loop tuned low. Lg went from 13.75 to 11.5 nH and Ls from
+   0.52 to 0.56 nH, which gives -20.2 dB at tt and -15.7 dB at ff_hot on the extracted core. The
+   extra capacitance on g1 and on M1's drain also costs about 1.3 dB of gain at tt.
 
 Wake-up
 -------
@@ -67,6 +77,12 @@ Detector baseline not settled
    tester's capacitance moved away from 0.8 V. tm now rises at 20 ns and V0 is read 150 to 180 ns
    later.
 
+Detector constant moved with the supply header
+   Once the detector's NMOS enable switches gave way to a PMOS header, the sink's drain sat at the
+   detector output instead of behind two switches. Its current rose from 190 to 233 uA at tt
+   through DIBL, and the constant fell from 0.350 to 0.252 V/V^2. The constant was measured again;
+   the test-mode error stays within 0.62 dB at the five corners.
+
 Measurements
 ------------
 
@@ -80,3 +96,52 @@ First detector constant unreadable
    failing post's figures, so the first constant could not be taken from its output. With no
    constant file, ``make detector-constant`` now reads k_measured from the post's own log, whose
    path signoff names in its failure message.
+
+Noise shares lost with the extracted core
+   The noise bench named the core's devices (``xm1``, ``xrb``, ``xrl``) in its ``let`` lines. The
+   extracted netlist numbers devices afresh (``X12`` for Rb) and splits M1 into 48 one-finger
+   devices with drain and source in either order, so every run failed. The bench now writes
+   every device's spot noise to an ASCII raw file, and its post finds M1, Rb and Rl by their
+   connections in the bench's own netlist.
+
+Junction areas printed from a device name
+   The sp bench printed M1's junction areas from the kit model's instance parameters, which
+   exist only in the schematic. The extracted netlist gives each finger its own areas, so the
+   print was dropped.
+
+Standby run with tm high lost the supply
+   The second standby transient took tm high to ``$supply``, but the bench saved only ``i(vdd)``,
+   so ``v(vdd)`` did not exist and ngspice stopped with "no assignment found". The bench now saves
+   ``v(vdd)`` and reads it after an operating point.
+
+Layout
+------
+
+Instances placed turned
+   ``db.DTrans(10, 0)`` with whole numbers is read as a rotation code, so instances landed
+   rotated. Instances are placed with ``DTrans(rotation, mirror, DVector(x, y))``.
+
+Wrong device size read from the PCell
+   The kit's nmos PCell draws Activ as several boxes, so reading the first box gave a 0.3 um
+   device. Each layer of a placed PCell is merged before it is read.
+
+Bent Rb failed LVS
+   The rppd PCell's l is per segment. Magic adds 1.18 um per bend and the model 0.73 um, so five
+   segments of 38 um with four bends extracted as 194.7 um, 2.5 % over. Rb is six segments of
+   30.87 um with five bends (191.1 um to Magic, 188.9 um to the model), and the schematic gives
+   the same l and b, so it simulates what is drawn.
+
+Metal1 notch at the guard ring's corners
+   Each ring side's Metal1 stopped 0.05 um short of the corner and left a notch (M1.b). The side
+   Metal1 runs through the corners.
+
+Metal2 buses too close
+   The iref and g1 buses south of the ring were 0.20 um apart (M2.b); they are 0.25 um apart.
+
+Via1 at the end of a widened strip
+   216 Via1s sat 0.04 um from the end of the 0.21 um pad, past which the strip narrows to
+   0.16 um (V1.c1). Via rows on strips keep 0.05 um from the pad's ends.
+
+Via-stack pads under the minimum area
+   A 0.30 by 0.29 um pad on the PMOS gate bar was under the 0.144 um2 minimum of Metal2 and
+   Metal3. The pads are taller.
