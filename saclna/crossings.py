@@ -32,12 +32,11 @@ def read_config(path):
 
 
 def read_values(path):
-    """Values of the run as {(row, corner): value}, and the netlists they were simulated on."""
+    """Values of the run as {(row, corner): value}."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such file (did the run finish?)")
     values = {}
-    netlists = set()
     with path.open(newline="") as stream:
         reader = csv.DictReader(stream)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
@@ -47,19 +46,19 @@ def read_values(path):
                 values[(line["row"], line["where"])] = float(line["value"])
             except (TypeError, ValueError):
                 raise RecordError(f"{path}:{number}: not a number in {line!r}") from None
-            netlists.add(line.get("netlist") or "unnamed")
-    return values, netlists
+    return values
 
 
 def read_report(path):
-    """Verdict and the spec check's items {row: (status, text)}."""
+    """Verdict, the spec check's items {row: (status, text)} and its notes."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such file (did the run finish?)")
     try:
         report = json.loads(path.read_text())
         items = report["checks"]["spec"]["items"]
-        return report["verdict"], {item["name"]: (item["status"], item.get("text", "")) for item in items}
+        notes = report["checks"]["spec"].get("notes", [])
+        return report["verdict"], {item["name"]: (item["status"], item.get("text", "")) for item in items}, notes
     except (ValueError, KeyError, TypeError) as problem:
         raise RecordError(f"{path}: unreadable report ({problem})") from None
 
@@ -73,7 +72,7 @@ def meets(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
-def record(corners, rows, values, netlists, verdict, items, commit):
+def record(corners, rows, values, verdict, items, notes, commit):
     """Markdown text of the record."""
     names = [corner["name"] for corner in corners]
     lines = [
@@ -88,7 +87,10 @@ def record(corners, rows, values, netlists, verdict, items, commit):
     for corner in corners:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | "
                      f"{corner.get('res', 'typical')} |")
-    lines += ["", f"Verdict of the run: {verdict}. Simulated on: {', '.join(sorted(netlists))}.", "",
+    lines += ["", f"Verdict of the run: {verdict}."]
+    if notes:
+        lines += ["", "Notes of the run:", ""] + [f"- {note}" for note in notes]
+    lines += ["",
               "| row | limit | " + " | ".join(names) + " | status |",
               "|---|---|" + "---|" * len(names) + "---|"]
     misses = []
@@ -129,9 +131,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         corners, rows = read_config(arguments.config)
-        values, netlists = read_values(arguments.run / "spec" / "values.csv")
-        verdict, items = read_report(arguments.run / "report.json")
-        text = record(corners, rows, values, netlists, verdict, items, commit_name())
+        values = read_values(arguments.run / "spec" / "values.csv")
+        verdict, items, notes = read_report(arguments.run / "report.json")
+        text = record(corners, rows, values, verdict, items, notes, commit_name())
     except RecordError as problem:
         print(f"crossings: {problem}", file=sys.stderr)
         return 1

@@ -25,7 +25,8 @@ def test_misses_on_both_bounds(tmp_path):
     assert "| wake | at most 400 ns | **420** (missed) | 90 | fail |" in text
     assert "- gain at fast: 10.5, limit at least 11 dB" in text
     assert "- wake at slow: 420, limit at most 400 ns" in text
-    assert "Verdict of the run: FAIL. Simulated on: schematic." in text
+    assert "Verdict of the run: FAIL." in text
+    assert "- saclna_wake: simulated from the SPICE netlist" in text
     assert "| slow | ss | 1.08 V | -40 C | bcs |" in text
 
 

@@ -2,16 +2,18 @@
 
 saclna is a duty-cycled 2.44 GHz low-noise amplifier macro for a low-power radio receiver, on IHP
 SG13G2 with sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C). It is a cascode common-source LNA
-with inductive source degeneration, whose tank drives a mixer switch quad. A mirror bias with a
-switched fast-charge path wakes it within about 120 ns, power-down switches cut the core and bias in
-standby, and a DC test mode puts a squaring detector's output or a bias-current replica on one test
-pin. Enable and test mode are pins, and there is no logic.
+with inductive source degeneration, whose tank drives a mixer switch quad. A low-voltage cascode
+mirror takes a 50 uA reference and biases the input device, a switched fast-charge path wakes it
+within about 120 ns, power-down switches cut the core and bias in standby, and a DC test mode puts a
+squaring detector's output or a bias-current replica on one test pin. Enable and test mode are pins.
+There is no logic in saclna: its few gates are transistors inside their cells, so there is no logic
+bench and no place-and-route flow.
 
 The input device's layout follows MOSFET noise theory: its finger count, double-sided gate strapping
 and close substrate ties come from the budget of channel, gate-poly and bulk noise ("Noise sources in
-MOSFET transistors", sections 1.1 and 1.3). The gate-poly resistance is computed from the device
-geometry and the salicided gate-poly sheet resistance, and it is inserted in series with the gate in
-the noise and S11 benches.
+MOSFET transistors", sections 1.1 and 1.3). The core is drawn by a klayout.db script, and the gate
+resistance is measured on the drawing: fingers, their width and length, and which finger ends reach
+the gate net. That resistance is inserted in series with the gate in the noise and S11 benches.
 
 ## Block diagram
 
@@ -20,19 +22,21 @@ the noise and S11 benches.
                               Ld (coil, Q 15) ∥ Rl (in core)    │
 rfin ─Lg─Rg─┐                 │                                 │
  (coil)     │   ┌─────────────┴─ out (tank) ──┬─► mixer_quad (next stage, bench load)
-            └──►│ saclna_core                 ├─► saclna_det ─ det ─┐
+            └──►│ saclna_core  [drawn]        ├─► saclna_det ─ det ─┐
                 │ M1 input, M2 cascode,       │                     ├─ saclna_mux ─► test
-                │ M3 mirror, M4 replica,      ├─ rep ───────────────┘      ▲ tm
- iref ─────────►│ Rb, Cin, Ccas, power-down   │
-                │ and fast-charge switches    │◄─ enb, fc, fcb ─ saclna_wake ◄─ en
-                └──────┬──────────────┬───────┘   (buffers, rppd + cap_cmim delay)
-                       src            vss
-                       Ls (coil, Q 15)
-            vss ───────┘
+                │ M3/M3C mirror, M4 replica,  ├─ rep ───────────────┘   ▲ en, tm
+ iref ──────┬──►│ cascode bias (M5, Mp5/Mp6,  │
+            │   │ Md, Rc), Rb, Cin, Ccas,     │◄─ enb, fc, fcb ─ saclna_wake ◄─ en
+            │   │ power-down and FC switches  │   (buffers, rppd + cap_cmim delay)
+            │   └──────┬──────────────┬───────┘
+            │          src            vss
+            │          Ls (coil, Q 15)
+            └─► saclna_det (sink mirror)
 ```
 
 M1's source has a port of its own (`src`), so that Ls degenerates M1 alone. Every tie, the mirror,
-the replica and the switches sit on vss.
+the replica and the switches sit on vss. The cascode gate is made inside the core and reaches no
+pin.
 
 ## Pins
 
@@ -42,60 +46,82 @@ the replica and the switches sit on vss.
 | rfin | RF input from a 50 ohm source, DC 0 V |
 | out | tank (cascode drain), DC at vdd through Ld; drives the mixer quad and the detector |
 | en | enable, CMOS level; 0 is standby |
-| tm | test mode: 1 puts the detector voltage on `test` and powers the detector, 0 puts the replica current there |
-| iref | reference current, 50 uA into the pin. The pin is the top of the mirror's diode stack and sits at 1.0 to 1.3 V |
+| tm | test mode: with en high, 1 puts the detector voltage on `test` and powers the detector, 0 puts the replica current there |
+| iref | reference current, 50 uA into the pin from an on-chip PMOS mirror off vdd. The pin is the mirror's diode and sits at 0.47 to 0.65 V, at least 0.43 V below vdd. It must carry at most 2 pF, because the reference charges it from 0 V at every wake |
 | test | test pin: detector voltage (tester 10 Mohm, 10 pF), or replica current into a tester held at 0.8 V |
+
+The reference is off in standby, and the core pulls the pin to vss then. In standby the detector is
+cut from vdd whatever the level of tm, and its mux path is open.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/saclna.toml` on the schematic
-(transistors with junction areas and estimated wire loads, coils as lumped Q 15 models), in
-`.ci/run` on a fresh clone of commit 6ec0340. None is from an extracted layout yet. Later commits
-changed no circuit or bench figure. The worst corner is named, and the mismatch rows take 10
-fixed-seed samples at tt.
+The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core extracted
+(capacitance only) and the wake, detector, mux and quad as schematics with junction areas, coils as
+lumped Q 15 models, run in `.ci/run` on a fresh clone of commit 32b76c8. signoff labels a row "met on
+the schematic" whenever any block of its bench is a schematic; its note lists those blocks, and
+saclna_core is not among them. The worst corner is named, and the mismatch rows take 10 fixed-seed
+samples at tt.
 
 | row | limit | worst | at | all corners | from |
 |---|---|---|---|---|---|
-| gain | >= 11 dB | 16.98 dB | ff_hot | 16.98 to 21.21 dB | schematic |
-| nf | <= 4.5 dB | 2.40 dB | ff_hot | 1.48 to 2.40 dB | schematic |
-| s11 (2.40 to 2.48 GHz) | <= -7 dB | -15.9 dB | ss_cold | -22.6 to -15.9 dB | schematic |
-| power | <= 10 mW, tt | 2.79 mW | tt | | schematic |
-| wake | <= 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | schematic |
-| standby | <= 2 uA, ff_hot | 0.139 uA | ff_hot | | schematic |
-| testmode | <= 2.5 dB | 0.55 dB | ss_cold | 0.02 to 0.55 dB | schematic |
-| function_typical | >= 11 dB, tt | 19.01 dB | tt | | schematic |
-| function | >= 11 dB | 16.70 dB | ff_hot | 16.70 to 20.83 dB | schematic |
-| stability (mu, 0.1 to 10 GHz) | >= 1 | 1.79 | ss_cold | 1.79 to 2.35 | schematic |
-| gain_mismatch | >= 11 dB | 18.70 dB | tt, sample 5 | 18.70 to 19.83 dB | schematic |
-| testmode_mismatch | <= 2.5 dB | 0.56 dB | tt, sample 5 | 0.01 to 0.56 dB | schematic |
-| nf_typical (stretch) | <= 3.5 dB, tt | 1.95 dB | tt | | schematic |
+| gain | >= 11 dB | 15.88 dB | ff_hot | 15.88 to 19.94 dB | extracted core |
+| nf | <= 4.5 dB | 2.42 dB | ff_hot | 1.47 to 2.42 dB | extracted core |
+| s11 (2.40 to 2.48 GHz) | <= -7 dB | -15.7 dB | ff_hot | -20.2 to -15.7 dB | extracted core |
+| power | <= 10 mW, tt | 3.07 mW | tt | | extracted core |
+| wake | <= 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | extracted core |
+| standby | <= 2 uA, ff_hot | 0.198 uA | ff_hot, tm high | | extracted core |
+| testmode | <= 2.5 dB | 0.63 dB | ff_cold | 0.02 to 0.63 dB | extracted core |
+| function_typical | >= 11 dB, tt | 17.85 dB | tt | | extracted core |
+| function | >= 11 dB | 15.63 dB | ff_hot | 15.63 to 19.60 dB | extracted core |
+| stability (mu, 0.1 to 10 GHz) | >= 1 | 1.73 | ss_cold | 1.73 to 2.27 | extracted core |
+| gain_mismatch | >= 11 dB | 17.60 dB | tt, sample 9 | 17.60 to 18.28 dB | extracted core |
+| testmode_mismatch | <= 2.5 dB | 0.50 dB | tt, sample 10 | 0.05 to 0.50 dB | extracted core |
+| nf_typical (stretch) | <= 3.5 dB, tt | 1.94 dB | tt | | extracted core |
+| iref_headroom (own) | >= 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | extracted core |
+| stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 1.75 | ss_cold | 1.75 to 2.32 | extracted core |
 | model_gain | <= 0.5 dB | not measured | | | the model is not built yet |
 | iip3 (stretch) | >= -12 dBm | not measured | | | the model is not built yet |
 
-The gate-poly resistance in these runs is 0.374 ohm, an estimate from the planned geometry of M1
-(48 fingers of 4 um, L 0.13 um, contacted at both ends). Contacted at one end only, it would be
-1.50 ohm. The detector constant is 0.350 V/V² at tt and 27 C (benches/detector_k.spice). Over the
-five corners it moves from -0.44 to +0.67 dB.
+`signoff run signoff/saclna_core.toml` signs off the drawn core alone: zero DRC errors, an LVS
+match, extraction, and its own row core_gain (the core with the lumped coils and the quad, at least
+11 dB), 15.98 dB at ff_hot to 20.15 dB at ss_cold, extracted. The core is 50.5 by 71.6 um
+(3618 um2); doc/saclna_core_layout.png shows it.
+
+The gate resistance of M1, measured on the drawing (48 fingers of 4 um, L 0.13 um, every finger
+contacted at both ends), is 0.374 ohm of gate poly at 7.0 ohm/sq (process specification, section
+"Rsil") and 0.156 ohm of contacts (96 contacts at 15 ohm), 0.530 ohm in all. Strapped at one end it
+reads 1.496 ohm of poly. In the noise bench the gate term costs 0.03 dB at tt. The detector constant
+is 0.2506 V/V² at tt and 27 C (benches/detector_k.spice).
+
+Before the corners were closed, every bench ran once at the four crossings of process, supply,
+temperature and passives that the ranges allow. doc/records/crossings.md holds that run, made by
+`make crossings` on the extracted core; every row held there.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which `make check`
 prints.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3.11 with the packages in
-`requirements.txt`, and the sign-off command `signoff`. The project needs `signoff` as a tool: it
-runs the benches at every corner and judges each figure against the specification's limits. Only a
-run whose last line is SIGNOFF PASS is signed off. While items stay in `signoff/pending`, the run
-ends SIGNOFF OPEN.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's Python module for the kit's
+PCells (`$PYTHON_EXE`), Python 3.11 with the packages in `requirements.txt`, and the sign-off
+command `signoff`. The project needs `signoff` as a tool: it runs DRC, LVS and extraction on the
+drawn core, runs the benches at every corner, and judges each figure against the specification's
+limits. Only a run whose last line is SIGNOFF PASS is signed off. While items stay in
+`signoff/pending`, the whole macro's run ends SIGNOFF OPEN.
 
 ```
-make          # gate-resistance term, then every bench of the whole macro at tt, with its table
-make check    # the test command: build, pytest, detector-constant check, signoff run, open items
+make               # draw the core, measure its gate term, then every bench at tt
+make check         # the test command: build, pytest, detector constant, gate straps, rules, signoff run
+make gds           # build/gds/saclna_core.gds (never committed)
+make rules         # LU.b and the wide-line metal spacing on the drawn core, worst case of each
+make layout-png    # doc/saclna_core_layout.png
+make crossings     # every bench at the four crossings, outside CI; writes doc/records/crossings.md
 ```
 
 `make detector-constant` measures the detector constant at tt and 27 C again and writes
 `benches/detector_k.spice`. `make check` fails when the committed constant no longer matches the
-circuit by 0.05 dB of inferred gain.
+circuit by 0.05 dB of inferred gain, and when any finger of the drawn M1 is strapped at one end
+only.
 
 ## Planted faults
 
@@ -104,7 +130,8 @@ requires a check that passes on the product to fail on the copy.
 
 | fault | slip | caught by |
 |---|---|---|
-| lg_ls_swapped | gate and source coil values exchanged in the top netlist | row s11 (-0.47 dB at every corner) |
+| lg_ls_swapped | gate and source coil values exchanged in the top netlist | row s11 |
+| m1_one_end_strap | M1's gate fingers strapped at one end in the layout script; DRC and LVS still pass | `make gate-term-check` (contacted at one end) |
 | detector_load_resized | detector load resized without measuring the detector constant again | `make detector-check` (constant stale) |
 
 ## Layout of the tree
@@ -112,8 +139,10 @@ requires a check that passes on the product to fail on the copy.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: saclna (top), saclna_core, saclna_wake, saclna_det, saclna_mux, mixer_quad (the next stage, used as the load), coil |
-| benches/ | ngspice decks: sp, noise, wake, standby, testmode, and the detector constant |
-| saclna/ | measurements: gate resistance, S-parameters and mu, wake envelope, detector inference |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| layout/ | the core's klayout.db script, its picture, and the own rule check |
+| benches/ | ngspice decks: sp, noise, wake, standby, testmode, the core alone, the bench reference, and the detector constant |
+| saclna/ | measurements: gate resistance, S-parameters and mu, noise shares, wake envelope, detector inference, crossings record |
+| signoff/ | the sign-off configurations, the locked limits, the shared cells and benches, and the list of open items |
+| crossings/ | the configuration that runs every bench at the crossings, outside CI |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, records and the layout picture |
