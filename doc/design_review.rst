@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before transistors were sized. Each finding below is a failing case that
-was worked through by hand against the plan, with its severity, the fix taken and the test or run
-that covers it. Where a later part of the work brings the covering run, the row says so.
+The plan was reviewed twice before transistors were sized, and the design again after it landed and
+after its bias was reworked. Each finding below is a failing case, worked through by hand in the
+first two reviews and simulated in the later ones, with its severity, the fix taken or the reason for
+none, and the test or run that covers it. Where a later part of the work brings the covering run, the
+row says so.
 
 First review
 ------------
@@ -55,8 +57,8 @@ First review
      - The square-law current is read by a diode load of the same type and length, fed from an
        iref mirror, so the constant moves as the square root of beta. The coupling capacitor is at
        least five times the detector's gate capacitance.
-     - Row testmode at every corner; the crossings with bcs and wcs passives come with the closing
-       of the corners.
+     - Row testmode at every corner, and at the crossings with bcs and wcs passives
+       (doc/records/crossings.md).
    * - R6
      - While the fast charge is on, the gate sees 1/gm3 and the tone is held low, so the wake time
        is the fast-charge delay. A 200 ns delay grows to about 400 ns at ff, wcs passives, 85 C and
@@ -64,7 +66,8 @@ First review
      - Risks wake at a crossing
      - The fast charge ends just past the iref-limited charge (70 to 120 ns at tt), and the delayed
        enable is squared up by two inverters.
-     - Row wake; the crossings are recorded with the closing of the corners.
+     - Row wake, and at the crossings (111.5 ns at ff, wcs, 85 C, 1.08 V, in
+       doc/records/crossings.md).
    * - R7
      - The mirror ratio moves with supply through DIBL when the mirror device sits at Vds = Vgs and
        M1 at vdd - Vgs2: about 1 dB of gain and 10 % of Re(Zin), and the replica reads 17 % high.
@@ -85,7 +88,8 @@ First review
      - Costs a fault
      - It is caught by the project's own test of the drawn device, which measures the gate
        resistance of the drawn core and requires both ends.
-     - Comes with the drawn core (a fault with a command and its expected message).
+     - The planted fault m1_one_end_strap, which ``make gate-term-check`` refuses with "both gate
+       ends must be strapped".
    * - R10
      - CI would take about 28 to 33 min, mostly in the wake transient and the test-mode mismatch
        run.
@@ -155,7 +159,7 @@ fixes below reworked the bias, the detector's supply and the mux select.
        low-voltage cascode branch in the core (M5, a PMOS mirror, Md over Rc) makes the cascode
        gate at Vgs2 + I.Rc, so M1's and M3's drains both sit near I.Rc at either supply end.
      - Every bench feeds iref from a PMOS mirror off vdd. Own row iref_headroom (at least 0.3 V,
-       every corner; 0.435 V at ss_cold on the schematic, ``signoff sim`` sp) and the crossings
+       every corner; 0.435 V at ss_cold in the sign-off run) and the crossings
        record.
    * - L2
      - The cascode gate was the iref pin. With 1.5 nH and 20 pF on the pin, mu fell to -1.15 at
@@ -164,15 +168,15 @@ fixes below reworked the bias, the detector's supply and the mux select.
      - The cascode gate is internal (L1), decoupled by Ccas, and reaches no pin. The pin sees the
        mirror's diode, which is 100 kohm away from M1's gate.
      - Own row stability_iref_pin: the sp bench's second case with 1.5 nH and 20 pF on iref,
-       mu at least 1 from 0.1 to 10 GHz (1.93 at ss_cold on the schematic).
+       mu at least 1 from 0.1 to 10 GHz (1.75 at ss_cold in the sign-off run, extracted core).
    * - L3
      - In standby with tm high, the detector's PMOS load fed the tester at 0.8 V through a mux path
        selected by tm alone: 70.2 uA at ff_hot.
      - Fails standby
      - The mux selects the detector path with a NAND of en and tm, and a PMOS header driven by
        another NAND of en and tm cuts the detector from vdd unless both are high.
-     - Row standby: the bench runs tm low and tm high and prints the worse (0.199 uA at ff_hot,
-       tm high, on the schematic).
+     - Row standby: the bench runs tm low and tm high and prints the worse (0.198 uA at ff_hot,
+       tm high, in the sign-off run).
 
 Review of the reworked bias
 ---------------------------

@@ -57,9 +57,9 @@ cut from vdd whatever the level of tm, and its mux path is open.
 
 The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core extracted
 (capacitance only) and the wake, detector, mux and quad as schematics with junction areas, coils as
-lumped Q 15 models, run in `.ci/run` on a fresh clone of commit 32b76c8. signoff labels a row "met on
-the schematic" whenever any block of its bench is a schematic; its note lists those blocks, and
-saclna_core is not among them. The worst corner is named, and the mismatch rows take 10 fixed-seed
+lumped Q 15 models, run in `.ci/run` on a fresh clone of commit ab39cd7 (12 min on 8 cores). Later
+commits changed no circuit or bench figure. signoff labels a row "met on the schematic" whenever any
+block of its bench is a schematic; its note lists those blocks, and saclna_core is not among them. The worst corner is named, and the mismatch rows take 10 fixed-seed
 samples at tt.
 
 | row | limit | worst | at | all corners | from |
