@@ -40,39 +40,23 @@ def test_missing_spectrum_fails(tmp_path):
         noise_post.figures(tmp_path)
 
 
-def test_garbled_spectrum_fails(tmp_path):
-    print("reading a spectrum with a variable line cut short")
-    shutil.copy(CASES / "cells.spice", tmp_path)
-    text = (CASES / "noise_spectrum.txt").read_text().replace("\t3\tonoise_n.xlna.xcore.x3.nsg13_lv_nmos\tvoltage-density",
-                                                              "\t3\tonoise_n")
-    (tmp_path / "noise_spectrum.txt").write_text(text)
-    with pytest.raises(BenchDataError, match="garbled variable line"):
-        noise_post.figures(tmp_path)
+def damaged_run(tmp_path, file, old, new):
+    """The hand-made case with one replacement in one of its files."""
+    for name in ("cells.spice", "noise_spectrum.txt"):
+        text = (CASES / name).read_text()
+        (tmp_path / name).write_text(text.replace(old, new) if name == file else text)
+    return tmp_path
 
 
-def test_short_values_fail(tmp_path):
-    print("reading a spectrum with its last value missing")
-    shutil.copy(CASES / "cells.spice", tmp_path)
-    lines = (CASES / "noise_spectrum.txt").read_text().splitlines()
-    (tmp_path / "noise_spectrum.txt").write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(BenchDataError, match="fewer values"):
-        noise_post.figures(tmp_path)
-
-
-def test_core_without_gate_feed_fails(tmp_path):
-    print("reading a core with no resistor between iref and g1")
-    shutil.copy(CASES / "noise_spectrum.txt", tmp_path)
-    text = (CASES / "cells.spice").read_text().replace("X12 iref g1", "X12 iref gx")
-    (tmp_path / "cells.spice").write_text(text)
-    with pytest.raises(BenchDataError, match="no rb"):
-        noise_post.figures(tmp_path)
-
-
-def test_missing_device_vector_fails(tmp_path):
-    print("reading a spectrum without Rl's noise")
-    shutil.copy(CASES / "cells.spice", tmp_path)
-    text = (CASES / "cells.spice").read_text().replace("X47 vdd out", "X48 vdd out")
-    (tmp_path / "cells.spice").write_text(text)
-    shutil.copy(CASES / "noise_spectrum.txt", tmp_path)
-    with pytest.raises(BenchDataError, match="no noise vector onoise_n.xlna.xcore.x48.nr1"):
-        noise_post.figures(tmp_path)
+@pytest.mark.parametrize("file, old, new, message", [
+    ("noise_spectrum.txt", "\t3\tonoise_n.xlna.xcore.x3.nsg13_lv_nmos\tvoltage-density", "\t3\tonoise_n",
+     "garbled variable line"),
+    ("noise_spectrum.txt", "\t5.000000000000000e-01\n", "", "fewer values"),
+    ("cells.spice", "X12 iref g1", "X12 iref gx", "no rb"),
+    ("cells.spice", "X47 vdd out", "X48 vdd out", "no noise vector onoise_n.xlna.xcore.x48.nr1"),
+])
+def test_damaged_case_fails(tmp_path, file, old, new, message):
+    print(f"reading the case with {old.strip()!r} changed in {file}")
+    folder = damaged_run(tmp_path, file, old, new)
+    with pytest.raises(BenchDataError, match=message):
+        noise_post.figures(folder)
