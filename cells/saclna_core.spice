@@ -68,7 +68,8 @@ Xm4 repx iref vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * power-down: enb high pulls the iref input (the bias node) and the cascode gate to vss,
 * so M1 to M5, the cascodes and the PMOS mirror carry no current and iref is dumped.
-* The switches run from enb alone, so the core takes no en.
+* The switches run from enb alone, so the core takes no en. 2 um on iref sinks a reference
+* left on in standby with tens of mV; vcas has no outside source, so 1 um holds it.
 Xpdi iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xpdc vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 

@@ -10,7 +10,8 @@ Xsink raw iref vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 * supply switch, on only with en and tm both high
 * A NAND of en and tm drives a PMOS header, so in standby with tm high nothing of the
 * detector reaches vdd and the tester at 0.8 V draws no current through the load.
-* The header is wide so that it drops about 30 mV at the sink's 225 uA at ss_cold.
+* The NAND is minimum size, since it drives only the header's gate. The header is wide
+* so that it drops only 17 to 22 mV at the sink's 202 to 266 uA.
 Xnandp1 off en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xnandp2 off tm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xnandn1 off en nandx vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -18,8 +19,8 @@ Xnandn2 nandx tm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xhead supply off vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
 
 * squarer and its diode load, same type and L
-* The two share the sink's current, about 115 uA each at 29 uA/um, so Vov is near 0.25 V,
-* above the 150 mV peak on the gate. The squarer's mean current rises by beta.A^2/4
+* The two share the sink's current, 101 to 133 uA each over corners, so Vov is 0.25 to
+* 0.32 V, above the tank's peak of at most 111 mV at -30 dBm. The squarer's mean current rises by beta.A^2/4
 * against a fixed sink, and raw rises by that over gm_load + gm_squarer, which go as
 * sqrt(beta.I): K follows sqrt(beta). PMOS is used because its beta has the smaller
 * temperature exponent (1.70 against 2.42), and because the load's Vsg puts raw at

@@ -2,7 +2,8 @@
 
 .subckt saclna_mux det rep test en tm vdd vss
 * select: the detector path only with en and tm both high
-* Minimum sizes: the gates drive only the two small halves, 6 um of gate each.
+* Near-minimum sizes, the NAND's series NMOS doubled: the gates drive only the two small
+* halves, 6 um of gate each.
 Xnandp1 selb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xnandp2 selb tm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xnandn1 selb en nandx vss sg13_lv_nmos w=2u l=0.13u ng=1
