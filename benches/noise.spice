@@ -61,5 +61,15 @@ echo "nf_rg_db = $&nf_rg"
 * every device's spot noise for the post, which finds the core's devices by their connections
 set filetype=ascii
 write noise_spectrum.txt all
+
+* noise figure over 2.3 to 2.6 GHz, in a file of its own
+noise v(out) vs lin 61 2.3e9 2.6e9 1
+
+* back to the spectrum, since a sweep leaves its integrated noise as the current plot
+setplot previous
+let nf_band_db = 10*log10(onoise_spectrum^2/onoise_rs^2)
+set wr_singlescale
+set wr_vecnames
+wrdata noise_band.dat nf_band_db
 .endc
 .end

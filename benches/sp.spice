@@ -53,7 +53,9 @@ let i_rep = -i(vtest)*1e6
 echo "i_replica_ua = $&i_rep"
 
 * excitation at port 1: band for S11 and gain, wide for mu
-ac lin 81 2.40e9 2.48e9
+* The band sweep reaches 2.3 to 2.6 GHz for the datasheet's curves, in 1 MHz steps, so that
+* 2.40, 2.44 and 2.48 GHz stay points of the sweep.
+ac lin 301 2.30e9 2.60e9
 wrdata sp_band_port1.dat v(rfin) v(out)
 ac dec 100 0.1e9 10e9
 wrdata sp_wide_port1.dat v(rfin) v(out)
@@ -61,7 +63,7 @@ wrdata sp_wide_port1.dat v(rfin) v(out)
 * excitation at port 2
 alter i1 acmag=0
 alter i2 acmag=1
-ac lin 81 2.40e9 2.48e9
+ac lin 301 2.30e9 2.60e9
 wrdata sp_band_port2.dat v(rfin) v(out)
 ac dec 100 0.1e9 10e9
 wrdata sp_wide_port2.dat v(rfin) v(out)

@@ -8,6 +8,7 @@ import numpy as np
 
 from saclna import post, wrdata
 from saclna.post import mean_over
+from saclna.tones import tone_amplitude, window
 from saclna.wrdata import BenchDataError
 from saclna.detector import (CONSTANT_FILE, DetectorError, gain_error_db, inferred_gain_db,
                              measured_constant, read_constant)
@@ -44,25 +45,6 @@ def read_ac_gain(path):
     if not math.isfinite(magnitude) or magnitude <= 0:
         raise BenchDataError(f"{path}: no signal at the tank")
     return 20 * math.log10(2 * magnitude)
-
-
-def window(time, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2 or time[0] > start or time[-1] < stop:
-        raise BenchDataError(f"the run does not cover {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
-    return inside
-
-
-def tone_amplitude(time, signal, frequency, start, stop):
-    """Peak amplitude of the component at frequency, over whole cycles from start."""
-    window(time, start, stop)
-    cycles = math.floor((stop - start) * frequency)
-    if cycles < 1:
-        raise BenchDataError("window shorter than one cycle")
-    points = cycles * 64
-    uniform = start + np.arange(points) * (cycles / frequency / points)
-    samples = np.interp(uniform, time, signal)
-    return float(2 * abs(np.mean(samples * np.exp(-2j * np.pi * frequency * uniform))))
 
 
 def measure(folder, constant):

@@ -21,7 +21,9 @@ def tee_z():
 
 
 def test_tee_from_files():
-    # the files hold the tee with the 50 ohm source across port 1, as the bench measures it
+    # the files hold the tee with the 50 ohm source across port 1, as the bench measures it; the
+    # band files also hold 2.30 and 2.60 GHz, where Z11 is 150 ohm and both S11 are worse
+    # (-6.02 and -12.04 dB), so a post that read past 2.40 to 2.48 GHz would pick them
     print("reading the tee case through the post")
     values = sp_post.figures(CASES / "sp_tee")
 

@@ -1,0 +1,353 @@
+"""Compression and two-tone runs of the macro."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from saclna import decks, tones, wrdata
+from saclna.wrdata import BenchDataError
+
+ROOT = Path(__file__).resolve().parents[1]
+FREQUENCY = 2.44e9
+PERIOD = 1 / FREQUENCY
+
+# Trapezoidal steps of a 24th of a cycle. Trap does not damp the tank as gear does: on
+# the linear stand-in of the tests gear at this step reads the gain 0.42 dB low, trap
+# 0.05 dB. Against 128 steps a cycle trap reads the macro's compression 0.025 dB short
+# at -15 dBm and 0.05 dB short at -10 dBm.
+STEPS_PER_CYCLE = 24
+STEP = PERIOD / STEPS_PER_CYCLE
+# Hazard: under truncation-error control the step shrinks as the level rises (fourfold
+# at -10 dBm), and the levels of a linear circuit disagree by 0.004 dB (trap) or 0.01 dB
+# (gear). trtol 1e7 holds every step at STEP, so that all levels share one integration
+# error. The header's reltol of 1e-4 moves small-signal gains by up to 4e-5 dB.
+OPTIONS = "method=trap trtol=1e7 reltol=1e-6 vntol=1e-9 abstol=1e-14"
+
+# Settled window. The quad's floating IF nodes (5 pF hold caps) re-bias under the tone,
+# in about 75 ns at tt and slower at ss_cold, and at small signal that halves the cubic's
+# expansion at tt. 810 cycles (332 ns) leave 3e-5 dB of it at -45 dBm at tt and 1.5e-4 dB
+# at ss_cold: k3 within 1% and 7% of its value after 820 ns, with six levels in under
+# 4 minutes of one core. 49 cycles (20 ns) of window cost little; the gain over the 49
+# cycles before is read too, to refuse a run still moving.
+SETTLE_CYCLES = 810
+WINDOW_CYCLES = 49
+
+# Early window, 20 to 40 ns after the tone starts. Two tones 10 MHz apart beat faster than the
+# IF nodes re-bias (the bias follows a 10 MHz beat by about a fifth), so the small-signal cubic
+# that two tones see is the one before the re-bias, not the settled one: at tt the settled
+# cubic reads the two-tone IIP3 3.7 dB high, the early one 0.9 dB high.
+EARLY_START_CYCLES = 49
+# largest change between the two windows
+SETTLED_DB = 0.01
+
+# Two tones 10 MHz apart about FREQUENCY: 2.435 and 2.445 GHz, their products 2.425 and 2.455 GHz,
+# all whole cycles in 200 ns. The tones settle as the single one does, so 400 ns.
+TONE_SPACING = 10e6
+TWO_TONE_WINDOW = 200e-9
+TWO_TONE_SETTLE = 400e-9
+
+SMALL_SIGNAL_DBM = (-55.0, -50.0, -45.0)
+LARGE_SIGNAL_DBM = (-20.0, -15.0, -10.0)
+TWO_TONE_DBM = (-60.0, -50.0, -40.0)
+# the highest level in the small-signal fit: with -40 dBm in it, k3 reads 3% low at tt
+SMALL_SIGNAL_MAX_DBM = -45.0
+
+# the macro in use, enabled, with the bench reference on
+MACRO = decks.MACRO_IN_USE + ".param reference_sink=50u\nVen enx 0 {vdd}\n"
+
+# the kit's compact models, loaded as signoff loads them
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+DATA_FILE = "tones.dat"
+ERROR_LINE = re.compile(r"^\s*(error|.*timestep too small|.*aborted)", re.IGNORECASE)
+
+
+class RunError(BenchDataError):
+    """A run that could not be set up or that ngspice did not finish."""
+
+
+@dataclass
+class Level:
+    """One single-tone run: complex gain 2 V(out) / Vs over the window, its change from the window
+    before, and the run's CPU time."""
+    level_dbm: float
+    gain: complex
+    drift_db: float
+    cpu_s: float
+
+
+@dataclass
+class TwoToneLevel:
+    """One two-tone run. Each entry is 2 V(out) at that frequency over the tone's source phasor
+    (fundamentals) or over the tones' mean source amplitude (products)."""
+    level_dbm: float
+    lower_tone: complex
+    upper_tone: complex
+    lower_product: complex
+    upper_product: complex
+    cpu_s: float
+
+
+def kit_osdi():
+    """The kit's OSDI files under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RunError("PDK_ROOT is not set: the kit's compact models cannot be loaded")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    paths = [folder / name for name in OSDI]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise RunError(f"missing OSDI models: {', '.join(missing)}")
+    return paths
+
+
+def macro_includes(header, netlist):
+    """Files a macro deck includes: signoff's header and netlist, then the project's own cells."""
+    paths = [Path(header), Path(netlist)] + [ROOT / name for name in decks.PROJECT_CELLS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise RunError(f"missing include files: {', '.join(missing)} (build/rgate.spice comes from make build)")
+    return [path.resolve() for path in paths]
+
+
+def deck(title, includes, circuit, sources, stop, save_from):
+    """A transient deck at the fixed step and options, saving v(out) and the source from save_from."""
+    lines = [title]
+    lines += [f".include {path}" for path in includes]
+    lines += ["", "* fixed trapezoidal step, tight solver tolerances", f".option {OPTIONS}", "", circuit.rstrip(), ""]
+    lines += sources
+    lines += [
+        "Rs rfs rfin 50",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "save v(out) v(rfs)",
+        f"tran {STEP:.12e} {stop:.12e} {save_from:.12e} {STEP:.12e}",
+        f"wrdata {DATA_FILE} v(out) v(rfs)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def single_tone_deck(level_dbm, includes, circuit, window_start_cycles=SETTLE_CYCLES):
+    """Deck of one tone at FREQUENCY, level_dbm available from the 50 ohm source, run until a window
+    of WINDOW_CYCLES from window_start_cycles has passed."""
+    amplitude = tones.source_amplitude(level_dbm)
+    # Hazard: the tone must start at zero. A cosine puts Vs on the input in the operating
+    # point, Cin keeps it, and the gain at -45 dBm reads 0.1 dB low while g1 recovers
+    # through Rb (230 ns).
+    stop = (window_start_cycles + WINDOW_CYCLES) * PERIOD
+    save_from = max(window_start_cycles - WINDOW_CYCLES - 2, 0) * PERIOD
+    sources = [f"* 50 ohm source, {level_dbm:g} dBm available: {amplitude * 1e3:.6g} mV open-circuit peak",
+               f"Vrf rfs 0 dc 0 sin(0 {amplitude:.10e} {FREQUENCY:.10e})"]
+    return deck(f"saclna single tone at {level_dbm:g} dBm", includes, circuit, sources, stop, save_from)
+
+
+def two_tone_frequencies():
+    """Lower tone, upper tone, lower and upper third-order products."""
+    lower, upper = FREQUENCY - TONE_SPACING / 2, FREQUENCY + TONE_SPACING / 2
+    return lower, upper, 2 * lower - upper, 2 * upper - lower
+
+
+def two_tone_deck(level_dbm, includes, circuit):
+    """Deck of two equal tones, each level_dbm available from the 50 ohm source."""
+    amplitude = tones.source_amplitude(level_dbm)
+    lower, upper, *_ = two_tone_frequencies()
+    sources = [f"* 50 ohm source, two tones of {level_dbm:g} dBm available each",
+               f"Vlower rfs rfm dc 0 sin(0 {amplitude:.10e} {lower:.10e})",
+               f"Vupper rfm 0 dc 0 sin(0 {amplitude:.10e} {upper:.10e})"]
+    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    return deck(f"saclna two tones at {level_dbm:g} dBm each", includes, circuit, sources, stop,
+                TWO_TONE_SETTLE - 2 * PERIOD)
+
+
+def spiceinit(osdi):
+    """.spiceinit of a run folder: one thread, and the compact models."""
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, text, osdi):
+    """Run text with ngspice -b in its own folder; return the columns it wrote and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    (folder / "run.sp").write_text(text)
+    (folder / DATA_FILE).unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    except OSError as problem:
+        raise RunError(f"cannot run ngspice: {problem}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    errors = [line.strip() for line in (folder / "run.log").read_text(errors="replace").splitlines()
+              if ERROR_LINE.match(line)]
+    if result.returncode != 0 or errors:
+        raise RunError(f"{folder / 'run.log'}: ngspice exit status {result.returncode}"
+                       + (f", {errors[0]}" if errors else ""))
+    return read_tones(folder / DATA_FILE), cpu
+
+
+def read_tones(path):
+    """Time, v(out) and v(rfs) of a run's data file."""
+    return wrdata.columns(path, "time", ["v(out)", "v(rfs)"])
+
+
+def window_gain(data, level_dbm, start_cycles=SETTLE_CYCLES, settled=True):
+    """Gain over the window from start_cycles and its change in dB from the window before; with
+    settled, a run still moving by more than SETTLED_DB fails."""
+    time = data["time"]
+    window = WINDOW_CYCLES * PERIOD
+    start = start_cycles * PERIOD
+    gains = []
+    for begin in (start - window, start):
+        source = tones.phasor(time, data["v(rfs)"], FREQUENCY, begin, begin + window)
+        if abs(source) == 0:
+            raise BenchDataError(f"no source tone at {level_dbm:g} dBm")
+        gains.append(2 * tones.phasor(time, data["v(out)"], FREQUENCY, begin, begin + window) / source)
+    expected = tones.source_amplitude(level_dbm)
+    measured = abs(tones.phasor(time, data["v(rfs)"], FREQUENCY, start, start + window))
+    if not math.isclose(measured, expected, rel_tol=1e-3):
+        raise BenchDataError(f"source tone of {measured:.6g} V, expected {expected:.6g} V for {level_dbm:g} dBm")
+    drift = 20 * math.log10(abs(gains[1]) / abs(gains[0]))
+    if settled and abs(drift) > SETTLED_DB:
+        raise BenchDataError(f"the gain at {level_dbm:g} dBm still moves {drift:+.4f} dB between its last "
+                             f"two windows (at most {SETTLED_DB} dB)")
+    return gains[1], drift
+
+
+def measure_single_tone(folder, includes, circuit, levels_dbm, osdi=(), early=False):
+    """One transient a level, in turn, each in its own folder; a Level for each, read in the settled
+    window or, with early, in the early one."""
+    start = EARLY_START_CYCLES if early else SETTLE_CYCLES
+    results = []
+    for level in levels_dbm:
+        level = tones.finite("level", level)
+        text = single_tone_deck(level, includes, circuit, start)
+        name = f"tone_{level:+.1f}dBm" + ("_early" if early else "")
+        data, cpu = run_deck(Path(folder) / name, text, osdi)
+        gain, drift = window_gain(data, level, start, settled=not early)
+        results.append(Level(level, gain, drift, cpu))
+    return results
+
+
+def measure_two_tone(folder, includes, circuit, levels_dbm, osdi=()):
+    """One two-tone transient a level, in turn, each in its own folder; a TwoToneLevel for each."""
+    frequencies = two_tone_frequencies()
+    start = TWO_TONE_SETTLE
+    stop = start + TWO_TONE_WINDOW
+    results = []
+    for level in levels_dbm:
+        level = tones.finite("level", level)
+        text = two_tone_deck(level, includes, circuit)
+        data, cpu = run_deck(Path(folder) / f"two_tone_{level:+.1f}dBm", text, osdi)
+        time = data["time"]
+        out = [tones.phasor(time, data["v(out)"], frequency, start, stop) for frequency in frequencies]
+        source = [tones.phasor(time, data["v(rfs)"], frequency, start, stop) for frequency in frequencies[:2]]
+        expected = tones.source_amplitude(level)
+        for phasor in source:
+            if not math.isclose(abs(phasor), expected, rel_tol=1e-3):
+                raise BenchDataError(f"source tone of {abs(phasor):.6g} V, expected {expected:.6g} V "
+                                     f"for {level:g} dBm")
+        mean = (abs(source[0]) + abs(source[1])) / 2
+        results.append(TwoToneLevel(level, 2 * out[0] / source[0], 2 * out[1] / source[1],
+                                    2 * out[2] / mean, 2 * out[3] / mean, cpu))
+    return results
+
+
+def single_tone(folder, header, netlist, levels_dbm, early=False):
+    """Complex gain of the macro at each single-tone level (dBm available), from one transient each."""
+    runs = measure_single_tone(folder, macro_includes(header, netlist), MACRO, levels_dbm, kit_osdi(), early)
+    return np.array([run.gain for run in runs])
+
+
+def two_tone(folder, header, netlist, levels_dbm):
+    """TwoToneLevel of the macro at each level of two tones (dBm available each), one transient each."""
+    return measure_two_tone(folder, macro_includes(header, netlist), MACRO, levels_dbm, kit_osdi())
+
+
+def compression_figures(levels_dbm, gains):
+    """Small-signal gain, k3, k5, P1dB and the IIP3 that k3 gives, from a single-tone gain curve."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    small = levels <= SMALL_SIGNAL_MAX_DBM
+    fit = tones.small_signal_fit(levels[small], gains[small])
+    return {
+        "gain_small_signal_db": fit.gain_db,
+        "k3_per_v2": fit.k3,
+        "k5_per_v4": fit.k5,
+        "p1db_dbm": tones.p1db_dbm(levels, gains, fit.gain_db),
+        "iip3_from_k3_dbm": tones.iip3_from_k3_dbm(fit.k3),
+    }
+
+
+def two_tone_figures(runs):
+    """Intercepts from the lower and upper products, and the lower IIP3 of the two at each level."""
+    levels = [run.level_dbm for run in runs]
+    # scale gains to output amplitudes
+    amplitude = [tones.source_amplitude(level) / 2 for level in levels]
+    output = {name: [abs(getattr(run, name)) * scale for run, scale in zip(runs, amplitude)]
+              for name in ("lower_tone", "upper_tone", "lower_product", "upper_product")}
+    lower = tones.intercepts(levels, output["lower_tone"], output["lower_product"])
+    upper = tones.intercepts(levels, output["upper_tone"], output["upper_product"])
+    return lower, upper, np.minimum(lower.iip3_dbm, upper.iip3_dbm)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="default $SIGNOFF_DIR")
+    parser.add_argument("--levels", type=float, nargs="+", help="levels in dBm")
+    parser.add_argument("--two-tone", action="store_true", help="two tones 10 MHz apart in place of one")
+    arguments = parser.parse_args(argv)
+    for name in ("header", "netlist", "folder"):
+        if not getattr(arguments, name):
+            print(f"compression: no --{name} and no $SIGNOFF_{'DIR' if name == 'folder' else name.upper()}",
+                  file=sys.stderr)
+            return 1
+    try:
+        includes = macro_includes(arguments.header, arguments.netlist)
+        osdi = kit_osdi()
+        if arguments.two_tone:
+            levels = arguments.levels or TWO_TONE_DBM
+            runs = measure_two_tone(arguments.folder, includes, MACRO, levels, osdi)
+            lower, upper, worst = two_tone_figures(runs)
+            print("level_dbm  iip3_lower_dbm  iip3_upper_dbm  cpu_s")
+            for run, low, high in zip(runs, lower.iip3_dbm, upper.iip3_dbm):
+                print(f"{run.level_dbm:9.2f}  {low:14.3f}  {high:14.3f}  {run.cpu_s:5.1f}")
+            for index in range(len(runs) - 1):
+                span = f"{lower.level_dbm[index]:g} to {lower.level_dbm[index + 1]:g} dBm"
+                print(f"im3 slope {span}: lower {lower.im3_slope[index]:.3f}, upper {upper.im3_slope[index]:.3f} dB/dB")
+            print(f"iip3_dbm = {worst[0]:.6g}")
+            return 0
+        levels = arguments.levels or SMALL_SIGNAL_DBM + LARGE_SIGNAL_DBM
+        runs = measure_single_tone(arguments.folder, includes, MACRO, levels, osdi)
+        print("level_dbm  gain_db     phase_deg  drift_db   cpu_s")
+        for run in runs:
+            print(f"{run.level_dbm:9.2f}  {20 * math.log10(abs(run.gain)):9.5f}  "
+                  f"{math.degrees(math.atan2(run.gain.imag, run.gain.real)):9.4f}  {run.drift_db:+.1e}  {run.cpu_s:5.1f}")
+        figures = compression_figures([run.level_dbm for run in runs], [run.gain for run in runs])
+        figures["cpu_s"] = sum(run.cpu_s for run in runs)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    except BenchDataError as problem:
+        print(f"compression: {problem}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

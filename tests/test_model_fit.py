@@ -1,0 +1,236 @@
+"""Model fit and model equations."""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from model import fit
+from saclna.wrdata import BenchDataError
+
+FREQUENCY = np.linspace(2.40e9, 2.48e9, 81)
+OMEGA = 2 * np.pi * FREQUENCY
+INPUT = {"rin": 43.0, "lin": 11.4e-9, "cin": 0.373e-12}
+TANK = {"ltank": 36.3e-9, "ctank": 0.236e-12, "qtank": 0.24}
+
+
+def series_impedance(rin, lin, cin):
+    return rin + 1j * OMEGA * lin + 1 / (1j * OMEGA * cin)
+
+
+def tank_impedance(ltank, ctank, qtank):
+    resistance = qtank * ltank / math.sqrt(ltank * ctank)
+    return 1 / (1 / resistance + 1j * OMEGA * ctank + 1 / (1j * OMEGA * ltank))
+
+
+def close(found, expected, tolerance=0.01):
+    return all(abs(found[key] / value - 1) < tolerance for key, value in expected.items())
+
+
+# input loop and tank
+
+def test_series_rlc_recovered():
+    print("fitting a known series R-L-C")
+    assert close(fit.fit_series_rlc(FREQUENCY, series_impedance(**INPUT)), INPUT)
+
+
+def test_parallel_rlc_recovered():
+    print("fitting a known parallel R-L-C")
+    assert close(fit.fit_parallel_rlc(FREQUENCY, tank_impedance(**TANK)), TANK)
+
+
+def test_tank_with_capacitance_and_inductance_swapped_fails():
+    print("a tank whose susceptance falls with frequency is refused")
+    with pytest.raises(fit.FitError):
+        fit.fit_parallel_rlc(FREQUENCY, 1 / (1 / 300 - 1j * OMEGA * 0.2e-12 + 1 / (1j * OMEGA * 30e-9)))
+
+
+def test_parallel_fit_is_not_fooled_by_series_data():
+    print("a series loop is refused as a tank")
+    with pytest.raises(fit.FitError):
+        fit.fit_parallel_rlc(FREQUENCY, series_impedance(**INPUT))
+
+
+def test_transconductance_known_answer():
+    print("gm from a known short-circuit current gain")
+    cin = 0.4e-12
+    gain = 0.02 / (2 * math.pi * fit.CENTRE_HZ * cin)
+    assert fit.fit_transconductance(gain * 1j, cin)["gm"] == pytest.approx(0.02, rel=1e-9)
+
+
+# noise
+
+def test_noise_sources_recovered():
+    print("input noise voltage and current from two source resistances")
+    vnoise, inoise = 3.7e-19, 3.4e-23
+    referred = [vnoise + inoise * ohms ** 2 for ohms in fit.NOISE_SOURCES_OHMS]
+    found = fit.fit_noise(referred)
+    assert found["vnoise"] == pytest.approx(vnoise, rel=1e-9)
+    assert found["inoise"] == pytest.approx(inoise, rel=1e-9)
+
+
+def test_noise_that_falls_with_source_resistance_is_out_of_range():
+    print("a negative noise current is refused")
+    found = fit.fit_noise([5e-19, 4e-19])
+    with pytest.raises(fit.FitError, match="inoise"):
+        fit.check_range(found)
+
+
+def test_noise_figure_with_hot_source():
+    print("NF with the source at 290 K, whatever the corner's temperature")
+    source = 4 * fit.BOLTZMANN * 358.15 * 50
+    device = 4 * fit.BOLTZMANN * 290 * 50
+    assert fit.noise_figure_db(source + device, source, 85.0) == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+# wake-up
+
+def test_wake_time_constant():
+    print("tau of a first-order rise that enters 1 dB at 100 ns")
+    tau = fit.wake_time_constant(100e-9)["tau"]
+    assert 1 - math.exp(-100e-9 / tau) == pytest.approx(10 ** (-1 / 20), rel=1e-9)
+
+
+def test_wake_time_from_envelope():
+    print("1 dB wake time of a synthetic first-order wake")
+    time = np.arange(0, 350e-9, 17e-12)
+    edge, tau = 20e-9, 40e-9
+    state = np.where(time > edge, 1 - np.exp(-(time - edge) / tau), 0.0)
+    data = {"time": time, "v(en)": np.where(time > edge, 1.2, 0.0),
+            "v(out)": 1.2 + 0.1 * state * np.sin(2 * np.pi * fit.CENTRE_HZ * time)}
+    wait, _ = fit.wake_time(data)
+    assert wait == pytest.approx(tau * math.log(1 / (1 - 10 ** (-1 / 20))), rel=0.02)
+
+
+def test_wake_without_edge_fails():
+    print("a wake run whose enable never rises fails")
+    time = np.arange(0, 100e-9, 17e-12)
+    data = {"time": time, "v(en)": np.zeros_like(time), "v(out)": np.sin(2 * np.pi * fit.CENTRE_HZ * time)}
+    with pytest.raises(BenchDataError):
+        fit.wake_time(data)
+
+
+# nonlinearity
+
+def test_iip3_known_answer():
+    print("IIP3 of a cubic of k3 = 86 /V^2 is -15.4 dBm, where Vs^2 = 1/k3")
+    transfer = fit.input_transfer(INPUT)
+    small_signal = 4 * 86.0 / (3 * transfer ** 2)
+    vsat = 0.3
+    parameters = {"cubic": small_signal + 1 / (3 * vsat ** 2), "vknee": 0.01, "vsat": vsat}
+    expected = 10 * math.log10(1 / 86.0 / (8 * 50) / 1e-3)
+    assert fit.iip3_dbm(parameters, transfer) == pytest.approx(expected, abs=0.01)
+    doubled = dict(parameters, cubic=2 * small_signal + 1 / (3 * vsat ** 2))
+    assert fit.iip3_dbm(doubled, transfer) == pytest.approx(expected - 3.01, abs=0.01)
+    swapped = dict(parameters, cubic=-small_signal + 1 / (3 * vsat ** 2))
+    assert fit.iip3_dbm(swapped, transfer) == pytest.approx(expected, abs=0.01)
+
+
+def known_curve(small_signal, vknee, vsat, levels):
+    transfer = fit.input_transfer(INPUT)
+    known = {"cubic": small_signal + 1 / (3 * vsat ** 2), "vknee": vknee, "vsat": vsat}
+    gains = 17.0 + 20 * np.log10(fit.transfer_curve(known, fit.source_amplitude(levels) * transfer))
+    return known, transfer, gains, 3 * small_signal * transfer ** 2 / 4
+
+
+LEVELS = [-60, -55, -50, -45, -30, -20, -15, -10]
+
+
+def test_nonlinearity_recovered():
+    print("vknee and vsat of a known model recovered from its compression curve")
+    known, transfer, gains, k3 = known_curve(33.0, 0.011, 0.31, LEVELS)
+    found, worst = fit.fit_nonlinearity(LEVELS, gains, transfer, k3, 17.0)
+    assert worst < 1e-4
+    assert close(found, known)
+
+
+@pytest.mark.parametrize("small_signal", [33.0, -33.0])
+def test_cubic_keeps_its_sign(small_signal):
+    print("an expanding and a compressing cubic keep their signs in the model")
+    known, transfer, gains, k3 = known_curve(small_signal, 0.011, 0.31, LEVELS)
+    found, _ = fit.fit_nonlinearity(LEVELS, gains, transfer, k3, 17.0)
+    assert found["cubic"] - 1 / (3 * found["vsat"] ** 2) == pytest.approx(small_signal, rel=1e-9)
+    change = 20 * math.log10(fit.transfer_curve(found, fit.source_amplitude(-70) * transfer)[0])
+    assert change == pytest.approx(20 * math.log10(1 + k3 * fit.source_amplitude(-70) ** 2), rel=0.01)
+
+
+def test_iip3_of_the_fitted_model_is_that_of_k3():
+    print("the fitted model's IIP3 is the one that k3 gives, Vs^2 = 1/k3")
+    _, transfer, gains, k3 = known_curve(33.0, 0.011, 0.31, LEVELS)
+    found, _ = fit.fit_nonlinearity(LEVELS, gains, transfer, k3, 17.0)
+    assert fit.iip3_dbm(found, transfer) == pytest.approx(10 * math.log10(1 / k3 / 400 / 1e-3), abs=1e-6)
+
+
+def test_too_few_levels_fail():
+    print("a compression run of two levels is refused")
+    with pytest.raises(fit.FitError):
+        fit.fit_nonlinearity([-20, -10], [16.8, 15.0], 1.9, 30.0, 17.0)
+
+
+def test_compression_point_of_a_limiter():
+    print("a hard-limited tanh compresses by 1 dB near 0.9 vsat")
+    parameters = {"cubic": 1 / 3, "vknee": 1e3, "vsat": 1.0}
+    point = fit.compression_point(parameters)
+    assert 20 * math.log10(fit.transfer_curve(parameters, point)[0]) == pytest.approx(-1, abs=1e-6)
+
+
+# range checks and bench output
+
+def test_parameter_out_of_range_fails():
+    print("a tank Q of 500 is refused")
+    with pytest.raises(fit.FitError, match="qtank"):
+        fit.check_range({"qtank": 500.0})
+    with pytest.raises(fit.FitError, match="gm"):
+        fit.check_range({"gm": float("nan")})
+
+
+def test_echoed_value():
+    print("reading a value that a deck echoed")
+    assert fit.echoed("x\nfit_total_50 = 1.5e-17\n", "fit_total_50") == pytest.approx(1.5e-17)
+
+
+@pytest.mark.parametrize("log", ["fit_total_50 = nan-ish\n", "other = 1\n", ""])
+def test_garbled_or_missing_echo_fails(log):
+    print("a garbled or missing echoed value fails")
+    with pytest.raises(BenchDataError):
+        fit.echoed(log, "fit_total_50")
+
+
+def test_missing_port_files_fail(tmp_path):
+    print("a ports run that wrote nothing fails")
+    with pytest.raises(BenchDataError):
+        fit.two_port(tmp_path)
+
+
+# the compiled model against the fit's equations
+
+@pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which("ngspice") is None,
+                    reason="needs openvaf and ngspice")
+def test_model_gain_noise_and_wake(tmp_path):
+    print("compiling the model and running it in ngspice")
+    osdi = fit.compile_model(tmp_path)
+    parameters = dict(INPUT, gm=0.023, cubic=10 + 1 / (3 * 0.15 ** 2), vknee=1.0, vsat=0.15, vnoise=3.7e-19,
+                      inoise=3.4e-23, tau=40e-9, iactive=2.5e-3, istandby=3e-9, riref=11e3, **TANK)
+    figures = fit.model_runs(parameters, osdi, tmp_path, 16.85, 1.2)
+
+    # gain: 2 gm |v/Vs| |Z tank| at the centre
+    omega = 2 * math.pi * fit.CENTRE_HZ
+    resistance = TANK["qtank"] * TANK["ltank"] / math.sqrt(TANK["ltank"] * TANK["ctank"])
+    tank = abs(1 / (1 / resistance + 1j * omega * TANK["ctank"] + 1 / (1j * omega * TANK["ltank"])))
+    gain = 20 * math.log10(2 * parameters["gm"] * fit.input_transfer(parameters) * tank)
+    assert figures["gain_db"] == pytest.approx(gain, abs=0.01)
+
+    # noise: the sources against the source's own 4kTR at 290 K
+    source = 4 * fit.BOLTZMANN * 290 * 50
+    nf = 10 * math.log10(1 + (parameters["vnoise"] + parameters["inoise"] * 50 ** 2) / source)
+    assert figures["nf_db"] == pytest.approx(nf, abs=0.01)
+
+    # wake: first order, into 1 dB after 2.22 tau
+    assert figures["t_wake_ns"] == pytest.approx(40 * math.log(1 / (1 - 10 ** (-1 / 20))), rel=0.03)
+
+    # compression: the describing function's 1 dB point, and the IIP3 of a cubic of 10 /V^2
+    point = fit.compression_point(parameters) / fit.input_transfer(parameters)
+    assert figures["p1db_dbm"] == pytest.approx(10 * math.log10(point ** 2 / 400 / 1e-3), abs=0.2)
+    assert figures["iip3_dbm"] == pytest.approx(
+        10 * math.log10(4 / (3 * 10) / fit.input_transfer(parameters) ** 2 / 400 / 1e-3), abs=0.01)

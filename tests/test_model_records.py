@@ -1,0 +1,107 @@
+"""Compression and packet-timing records."""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import compression_record, packet_timing
+from saclna.wrdata import BenchDataError
+
+
+# compression record
+
+def test_printed_figures():
+    print("reading the model bench's figure lines")
+    figures = compression_record.printed_figures("model: ports\np1db_dbm = -15.2\niip3_dbm = -13.4\n")
+    assert figures == {"p1db_dbm": -15.2, "iip3_dbm": -13.4}
+
+
+def test_garbled_figure_line_fails():
+    print("a garbled figure line fails")
+    with pytest.raises(BenchDataError):
+        compression_record.printed_figures("p1db_dbm = -15.2x\n")
+
+
+def test_missing_bench_run_fails(tmp_path):
+    print("a corner whose model bench left no log fails")
+    with pytest.raises(BenchDataError, match="missing"):
+        compression_record.corner_record(tmp_path / "tt", tmp_path / "work")
+
+
+def test_bench_without_figures_fails(tmp_path):
+    print("a log without the compression figures fails")
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("gain_err_db = 0.05\n")
+    with pytest.raises(BenchDataError, match="p1db_dbm"):
+        compression_record.corner_record(tmp_path / "tt", tmp_path / "work")
+
+
+def corner(iip3_model, iip3_transistors, slope=2.95, p1db_model=-15.2):
+    return {"p1db_dbm": p1db_model, "p1db_tran_dbm": -15.3, "iip3_dbm": -13.4, "iip3_tran_k3_dbm": -13.0,
+            "gain_err_db": 0.05, "iip3_two_tone_dbm": iip3_model, "iip3_tran_two_tone_dbm": iip3_transistors,
+            "slope_tran_lower": slope, "slope_tran_upper": slope, "slope_lower": 3.0, "slope_upper": 3.0}
+
+
+def test_record_lists_each_miss_and_failure():
+    print("a model 1.5 dB off, a bent slope, a P1dB 2 dB off and a failed corner are all listed")
+    results = [("tt", corner(-13.4, -13.9), None), ("ss_hot", corner(-12.0, -13.5), None),
+               ("ss_cold", corner(-13.0, -13.2, slope=2.5), None), ("ff_hot", corner(-13.0, -13.2, p1db_model=-13.2), None),
+               ("ff_cold", None, "the model bench did not run here")]
+    text = compression_record.markdown(results, "make records", "abc1234")
+    assert "| tt | -15.20 | -15.30 | -13.40 | -13.40 | -13.90 | 2.95 / 2.95 | +0.50 |" in text
+    assert "ss_hot: the model's two-tone IIP3 is +1.50 dB" in text
+    assert "tt: the model" not in text
+    assert "ss_cold: transistor IM3 slope 2.50" in text
+    assert "ff_hot: the model's P1dB is +2.10 dB" in text
+    assert "ff_cold: the model bench did not run here" in text
+    assert "Failures: none." not in text
+
+
+def test_record_without_failures_says_so():
+    print("a record where everything agrees says it has no failures")
+    text = compression_record.markdown([("tt", corner(-13.4, -13.9), None)], "make records", "abc1234")
+    assert "Failures: none." in text
+
+
+# packet timing
+
+def test_schedule_has_the_wakes_and_slots():
+    print("the schedule: over 100 wakes, slots of 1 to 10 us, the same at every call")
+    slots = packet_timing.schedule()
+    assert len(slots) >= 100
+    assert all(1e-6 <= stop - start <= 10e-6 for start, stop, _ in slots)
+    assert all(slots[k + 1][0] > slots[k][1] for k in range(len(slots) - 1))
+    assert slots == packet_timing.schedule()
+
+
+def test_wake_times_of_a_first_order_state():
+    print("wake time of a first-order state is 2.22 tau; one that never rises is not settled")
+    tau = 40e-9
+    slots = [(1e-6, 3e-6, 0.1), (5e-6, 7e-6, 0.1)]
+    time = np.linspace(0, 8e-6, 400001)
+    state = np.zeros_like(time)
+    start = slots[0][0] + packet_timing.EDGE_S / 2
+    rising = (time >= start) & (time <= slots[0][1])
+    state[rising] = 1 - np.exp(-(time[rising] - start) / tau)
+    waits = packet_timing.wake_times(time, state, slots)
+    assert waits[0] == pytest.approx(tau * math.log(1 / (1 - packet_timing.WITHIN_1DB)), rel=1e-3)
+    assert math.isnan(waits[1])
+
+
+def test_segment_current_of_a_known_schedule():
+    print("mean current of a schedule that is on a quarter of the time")
+    slots = [(0.0, 1e-6, 0.25), (4e-6, 5e-6, 0.25)]
+    time = np.linspace(0, 8e-6, 80001)
+    current = np.where(((time >= 0) & (time <= 1e-6)) | ((time >= 4e-6) & (time <= 5e-6)), 2e-3, 0.0)
+    row, = packet_timing.segment_currents(time, current, slots)
+    assert row["duty"] == pytest.approx(0.25, rel=1e-3)
+    assert row["current_a"] == pytest.approx(0.5e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("card", ["", ".param x=1", ".model saclna_fit saclna tau=4e-8 iactive=2.5m",
+                                  ".model saclna_fit saclna tau=4e-8 iactive=0.0025 istandby=x"])
+def test_garbled_card_fails(card):
+    print("a card that is no .model line, or lacks or garbles a parameter, fails")
+    with pytest.raises(BenchDataError):
+        packet_timing.parse_card(card)

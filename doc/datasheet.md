@@ -1,0 +1,200 @@
+# saclna datasheet (draft)
+
+saclna is a 2.44 GHz low-noise amplifier macro for a duty-cycled radio receiver, on IHP SG13G2 with
+sg13_lv MOS, for a supply of 1.08 to 1.32 V and a temperature of -40 to 85 C. It is a
+cascode common-source amplifier with inductive source degeneration, whose tank drives the mixer
+switch quad of the next stage. A cascode current mirror takes a 50 uA reference and biases the input
+device at 48 times that current. A fast-charge path brings the bias up within about 120 ns of
+enable, and power-down switches cut the core, the bias and the detector in standby. For production
+test, a squaring detector on the tank or a replica of the bias current can be put on one DC test
+pin. The gate, source and tank coils (11.5, 0.56 and 24 nH) belong to the macro's netlist as lumped
+models with a Q of 15, and the drawn core does not contain them.
+
+Every figure below names the run that made it. In all of these runs the core is the drawn layout,
+extracted (capacitance only), while the wake-up, detector and mux cells and the mixer quad are
+schematics with junction areas. Runs made with `plots/saclna_plots.toml` use its corners tt_cold and
+tt_hot, which are tt at 1.2 V and -40 or 85 C.
+
+## Pins
+
+| pin | type | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| rfin | RF input | from a 50 ohm source at DC 0 V, with the DC block inside the core |
+| out | RF output | the tank, at vdd through the tank coil, which drives the mixer quad and the detector |
+| en | CMOS input | enable, low for standby |
+| tm | CMOS input | test mode select. With en high, high puts the detector voltage on `test` and low puts the replica current there |
+| iref | bias input | 50 uA into the pin from an on-chip PMOS mirror off vdd (see below) |
+| test | DC output | detector voltage into a voltmeter, or replica current into a tester held at 0.8 V |
+
+## Modes
+
+| en | tm | mode | what is on |
+|---|---|---|---|
+| 0 | either | standby | nothing, since core, bias, replica and detector carry no current and iref is pulled to vss |
+| 1 | 0 | active | amplifier, with the replica current flowing into `test` |
+| 1 | 1 | test mode | amplifier and detector, with the detector voltage on `test` |
+
+In standby the detector is cut from vdd whatever the level of tm, and its path to `test` is open. The
+sign-off benches hold `test` at 0.8 V in active mode, and other terminations of the pin are not
+simulated.
+
+### Sequencing
+
+1. Keep en low while the supply comes up. The reference may be off.
+2. Turn the reference on and let it settle before en rises. The bias is charged from iref alone, so
+   every wake-up time below assumes 50 uA at the enable edge.
+3. Raise en with an edge of about 1 ns (the benches drive it through 200 ohm). For the first tens of
+   nanoseconds the fast-charge switch ties the gate to the mirror, and the gain sits about 4 dB low
+   at tt. An RC delay inside the macro then ends the fast charge, and the gain settles within 1 dB
+   of its final value. The specification's limit is 400 ns. The wake bench reads 94.3 ns at tt and
+   120.1 ns at ss_cold (`signoff sim signoff/saclna.toml wake --corner C --samples 0`), the same
+   for both wakes.
+4. Lower en for standby. The delay is discharged within 20 ns, so a wake-up after 200 ns of standby
+   takes as long as the first. The wake bench covers exactly that case.
+5. For test mode, raise tm while en is high, and allow the settling times of the tester procedure.
+
+The reference can stay on in standby. Its 50 uA then flows to vss through the core's power-down
+switch on iref, and it is not included in the standby current, which is specified with the
+reference off.
+
+## Reference current
+
+The reference is 50 uA into `iref`, from a PMOS mirror off vdd on your chip. The pin is the gate and
+drain of the bias mirror's input device, so it sits at the device's gate voltage. The sp bench reads
+it at 0.469 V (ff_hot) to 0.645 V (ss_cold) over the five sign-off corners
+(`signoff sim signoff/saclna.toml sp --corner C --samples 0`). Your mirror therefore sees as little
+as 0.435 V between vdd and the pin (ss_cold, 1.08 V), and it must keep its current there. The
+sign-off's own row iref_headroom requires at least 0.3 V at every corner.
+
+The core pulls the pin to vss in standby, and the reference charges the pin from 0 V at every wake.
+The pin may therefore carry at most 2 pF, which the wake bench places on it. Charging 2 pF to the
+pin's 0.56 V at tt takes the 50 uA about 22 ns.
+
+The two-port stays stable with a bond wire and board on the pin. The sign-off row stability_iref_pin
+puts 1.5 nH and 20 pF there and reads a least mu of 1.96 from 0.1 to 10 GHz at tt (sp bench, as
+above). That capacitance is ten times the 2 pF allowed for the wake-up time, so a reference brought
+in from off chip is covered for stability and not for the wake-up time.
+
+## Tester procedure
+
+The test mode infers the gain from the detector's DC step at the test pin. The gain is defined as in
+the gain row, twice the tank voltage over the source's open-circuit voltage, with the mixer quad as
+the load.
+
+### Pin states
+
+| pin | state |
+|---|---|
+| vdd | a fixed value from 1.08 to 1.32 V, held within 0.1 mV between the two detector readings |
+| en | high |
+| tm | high for V0 and V1, low for the replica check |
+| iref | 50 uA |
+| rfin | 50 ohm source, tone off for V0, a -30 dBm tone at 2.44 GHz for V1 |
+| mixer quad | at its LO DC bias (0.8 V on the LO gates, 0.3 V common mode) |
+| test | voltmeter for V0 and V1 (the benches model a 10 Mohm, 10 pF tester), held at 0.8 V for the replica check |
+
+### Gain from the detector
+
+1. With en high and the reference on, wait at least 400 ns for the wake-up.
+2. Raise tm and wait at least 150 ns, then read V0 at `test` with the tone off.
+3. Turn on the tone at -30 dBm and 2.44 GHz, an open-circuit amplitude Vs of 20 mV from 50 ohm.
+   Wait at least 160 ns, then read V1.
+4. Compute the gain as
+
+   G = 20 log10(2 sqrt((V1 - V0) / K) / Vs)
+
+   with K = 0.25061 V/V² and Vs = 0.02 V.
+
+The waits are those of the testmode bench, which reads V0 over 150 to 180 ns after tm rises and V1
+over 160 to 200 ns after the tone starts. A voltmeter that integrates longer only helps.
+
+K is the step over the square of the tank's peak amplitude, taken once at tt and 27 C
+(`make detector-constant`, which runs `signoff sim signoff/saclna.toml testmode --corner tt --samples 0`).
+The record [detector_constant.md](records/detector_constant.md) holds K at the five sign-off corners and at tt at both
+temperature ends, each from `signoff sim CONFIG testmode --corner C --samples 0`. One constant
+makes an error of 10 log10(K / 0.25061) dB in the inferred gain:
+
+| corner | V1 - V0 at -30 dBm (mV) | K (V/V²) | error of the inferred gain from K alone (dB) | testmode gain error (dB) |
+|---|---|---|---|---|
+| tt, 27 C | 1.627 | 0.2506 | 0.00 | 0.02 |
+| tt_cold, -40 C | 2.079 | 0.2791 | +0.47 | 0.40 |
+| tt_hot, 85 C | 1.255 | 0.2289 | -0.39 | 0.38 |
+| ss_hot | 1.671 | 0.2243 | -0.48 | 0.53 |
+| ss_cold | 2.670 | 0.2778 | +0.45 | 0.34 |
+| ff_hot | 0.936 | 0.2396 | -0.20 | 0.16 |
+| ff_cold | 1.594 | 0.2888 | +0.62 | 0.63 |
+
+Over temperature at tt, K moves by -8.6 % to +11.4 %, which is -0.39 to +0.47 dB of inferred gain.
+Over the five sign-off corners the error reaches -0.48 dB (ss_hot) and +0.62 dB (ff_cold). The
+testmode gain error is the magnitude of the inferred gain less the .ac gain at that corner, and the
+specification's limit is 2.5 dB.
+
+### Voltmeter resolution
+
+The inferred gain moves by 10 log10 of the ratio of two steps, so a 0.1 dB resolution needs V1 - V0
+to 2.3 % of itself. The smallest step at -30 dBm is 0.936 mV (ff_hot), so V1 - V0 must be known to
+22 uV. The voltmeter's offset cancels in the difference, but its resolution and noise enter both
+readings. Each reading therefore needs a resolution of about 10 uV at 0.29 to 0.67 V, the range of
+V0 over the corners.
+
+### Supply between the readings
+
+The detector's output follows the supply, so the supply must be held within 0.1 mV between the two
+readings. At tt the output moves 0.93 V per volt of supply: V0 is 0.46992 V at 1.19 V and 0.48856 V at
+1.21 V (`signoff sim signoff/saclna.toml testmode --corner tt --samples 0 --at vdd=1.19,1.21`). A
+drift of 0.1 mV thus moves V1 - V0 by about 93 uV, which is 0.41 dB of inferred gain at the smallest
+step and 0.24 dB at tt. For the full 0.1 dB resolution at every corner, the supply drift and the
+voltmeter together must stay within the 22 uV above, which holds the supply to about 10 uV between
+the readings, or you can read vdd with each reading and correct V0 by 0.93 times its change (a tt
+figure).
+
+### Replica-current check
+
+With en high and tm low, hold `test` at 0.8 V and measure the current into the pin. It is a copy of
+one finger of the input device under a copy of its cascode, 1/48 of the core current, and no tone is
+needed.
+
+| run | least | greatest |
+|---|---|---|
+| testmode bench, five sign-off corners and tt at -40 and 85 C (transient, tm low) | 49.12 uA (ss_cold) | 51.93 uA (ff_hot) |
+| sp bench, the same seven corners (operating point) | 49.04 uA (ss_cold) | 51.85 uA (ff_hot) |
+| sp bench, tt, 10 fixed-seed mismatch samples (`signoff sim signoff/saclna.toml sp --corner tt --samples 10`) | 41.65 uA | 54.27 uA (sigma 3.99 uA) |
+
+The corner values come from the runs of the detector constant's record. Because the replica is a
+single finger, mismatch spreads it over 12.6 uA in ten samples, against 2.9 uA over the corners. A
+limit of 35 to 66 uA takes the corners' extremes with 3.5 sigma of the mismatch at tt on either
+side.
+
+## Curves
+
+`make plots` draws these curves from the benches' own output files, at tt unless the curve says
+otherwise.
+
+![Gain and S11 from 2.3 to 2.6 GHz](plots/gain_s11.png)
+
+Gain and S11 against frequency, with 2.40 to 2.48 GHz shaded (`signoff sim signoff/saclna.toml sp
+--corner tt --samples 0`). S11 is the input match with the mixer quad as the only load, as in the
+s11 row.
+
+![Noise figure from 2.3 to 2.6 GHz](plots/noise_figure.png)
+
+Noise figure against frequency, with the source at 290 K and the measured gate resistance in series
+with the input gate (`signoff sim signoff/saclna.toml noise --corner tt --samples 0`, its band sweep).
+
+![Gain envelope at the two wakes](plots/wake.png)
+
+Gain envelope of a -40 dBm tone at 2.44 GHz, one point a cycle, with enable below it. Enable rises at
+50 ns, falls at 550 ns and rises again at 750 ns (`signoff sim signoff/saclna.toml wake --corner tt
+--samples 0`).
+
+![Detector step against input power](plots/detector_step.png)
+
+Detector step V1 - V0 at the test pin against the available input power at 2.44 GHz, at tt and 1.2 V
+for -40, 27 and 85 C (`signoff sim plots/saclna_plots.toml detector_sweep --corner C --samples 0`).
+The tone rises in 5 dB steps, each held 200 ns. At -30 dBm the sweep agrees with the testmode bench
+within 0.1 %.
+
+## Results
+
+(filled from the sign-off run)
