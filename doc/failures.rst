@@ -114,6 +114,57 @@ Standby run with tm high lost the supply
    so ``v(vdd)`` did not exist and ngspice stopped with "no assignment found". The bench now saves
    ``v(vdd)`` and reads it after an operating point.
 
+Model and its fit
+-----------------
+
+Input loop fitted as a zero capacitance
+   The first series R-L-C fit solved for L and 1/C in SI units, whose columns differ by 20 orders
+   of magnitude, and returned 1/C of -3e-32. The fit now solves for the two reactances at
+   2.44 GHz, with frequency scaled to the centre.
+
+Second noise run read from a plot that was not there
+   The fit's noise deck selected the second noise run's spectrum with ``setplot noise3``, which
+   does not exist, since a noise run leaves its spectrum as the current plot. The deck now reads
+   each spectrum straight after its run.
+
+Bench reference drawn from the model's supply
+   The model's decks fed iref with ``Iref vdd iref 50u``, which added 50 uA to the supply current
+   of the packet-timing record (80.6 uA at 1.2 % duty, against 30.6 uA without it). The reference
+   now comes from ground, as the transistor benches take it from a supply of its own.
+
+Enable edges rounded to 10 ns
+   The packet-timing schedule wrote its PWL times with seven digits, which rounds a time of 14 ms
+   to 10 ns, so the wake times spread by 9 ns around the first-order 94.6 ns. The times are written
+   to 13 digits, and the long-gap wakes read 94.4 to 94.5 ns.
+
+Cubic fitted with the large-signal levels
+   A first fit took the small-signal gain, the cubic, the knee and the limiter together from every
+   level. Its cubic moved with the large-signal shape and read the IIP3 1.5 dB away from the
+   small-signal levels' own cubic at ff_hot and 1.4 dB at ss_cold. The cubic and the small-signal
+   gain now come from the small-signal levels alone, and only the knee and the limiter from the
+   rest.
+
+Settled cubic against two tones
+   The quad's IF nodes re-bias under a tone in about 75 ns at tt. The cubic read 330 ns after the
+   tone starts gave an IIP3 of -10.2 dBm at tt, 3.7 dB above two tones 10 MHz apart (-13.9 dBm),
+   whose 10 MHz beat the IF bias follows by about a fifth. The small-signal levels are now read
+   20 to 40 ns after the tone starts, which gives -13.0 dBm, and the large-signal levels stay
+   settled, as a CW tone sees them.
+
+Compression deck's own errors
+   Four errors of the compression deck were found on its linear stand-in. Linear interpolation
+   attenuated a tone by 0.07 %, so tones are resampled by a cubic spline. Truncation-error control
+   shrank the step fourfold at -10 dBm and made the levels of a linear circuit disagree by 0.004 dB,
+   so the step is fixed at a 24th of a cycle. A cosine start put the source voltage across the
+   input capacitor in the operating point and read the gain 0.1 dB low at -45 dBm, so the tone
+   starts as a sine. A cubic-only fit over -55 to -45 dBm read k3 11 % low, so the small-signal fit
+   carries a Vs^4 term.
+
+IM3 slope of 2
+   The first two-tone figures divided the products by the source amplitude as gains, so the IM3
+   slope read 2 dB per dB. Products are now output amplitudes, and a test recovers the IIP3 of a
+   sampled cubic.
+
 Layout
 ------
 

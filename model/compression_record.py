@@ -13,7 +13,10 @@ from saclna.wrdata import BenchDataError
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 TWO_TONE_DBM = (-60.0, -50.0)
 SLOPE = (2.7, 3.3)
-FIGURES = ("p1db_dbm", "p1db_tran_dbm", "iip3_dbm", "iip3_tran_k3_dbm", "gain_err_db")
+# Hazard: the model converges in one or two Newton steps, so the compression deck's reltol of 1e-6
+# on the 1.2 V at out leaves its products 95 dB down inexact (-12.7 against -13.0 dBm at -60 dBm).
+MODEL_OPTIONS = "method=trap trtol=1e7 reltol=1e-9 vntol=1e-12 abstol=1e-16"
+FIGURES = ("p1db_dbm", "p1db_tran_dbm", "iip3_dbm", "gain_err_db")
 
 
 def printed_figures(log_text):
@@ -58,7 +61,7 @@ def corner_record(run_folder, work_folder):
     osdi = fit.compile_model(work_folder)
     temp_c, vdd = corner_conditions(header)
     circuit = "\n".join([f".param vdd={vdd}", f".temp {temp_c}", card, fit.MODEL_MACRO, "Ven en 0 {vdd}"])
-    model = compression.measure_two_tone(work_folder / "model", [], circuit, TWO_TONE_DBM, [osdi])
+    model = compression.measure_two_tone(work_folder / "model", [], circuit, TWO_TONE_DBM, [osdi], MODEL_OPTIONS)
     figures["iip3_two_tone_dbm"], *slopes = two_tone_intercept(model)
     figures["slope_lower"], figures["slope_upper"] = slopes
     return figures

@@ -459,7 +459,7 @@ def measured_blocks(run, temp_c):
 
 def compile_model(folder, source=MODEL_SOURCE):
     """Compile the Verilog-A model with OpenVAF; return the OSDI file."""
-    output = Path(folder) / "saclna.osdi"
+    output = (Path(folder) / "saclna.osdi").resolve()
     done = subprocess.run(["openvaf", str(source), "-o", str(output)], capture_output=True, text=True)
     if done.returncode != 0 or not output.is_file():
         raise decks.SimulationError(f"openvaf failed on {source}: {(done.stdout + done.stderr).strip()[-400:]}")

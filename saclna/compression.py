@@ -40,11 +40,13 @@ OPTIONS = "method=trap trtol=1e7 reltol=1e-6 vntol=1e-9 abstol=1e-14"
 SETTLE_CYCLES = 810
 WINDOW_CYCLES = 49
 
-# Early window, 20 to 40 ns after the tone starts. Two tones 10 MHz apart beat faster than the
+# Early window, 5 to 25 ns after the tone starts. Two tones 10 MHz apart beat faster than the
 # IF nodes re-bias (the bias follows a 10 MHz beat by about a fifth), so the small-signal cubic
-# that two tones see is the one before the re-bias, not the settled one: at tt the settled
-# cubic reads the two-tone IIP3 3.7 dB high, the early one 0.9 dB high.
-EARLY_START_CYCLES = 49
+# that two tones see is the one before the re-bias, not the settled one. The window starts as
+# early as the input loop allows (its gain at -60 dBm is within 1e-4 dB of the settled one): at
+# tt the cubic read from 5 ns gives an IIP3 of -13.4 dBm, from 20 ns -13.0 dBm, settled -10.2 dBm,
+# against -13.9 dBm from two tones.
+EARLY_START_CYCLES = 12
 # largest change between the two windows
 SETTLED_DB = 0.01
 
@@ -117,11 +119,12 @@ def macro_includes(header, netlist):
     return [path.resolve() for path in paths]
 
 
-def deck(title, includes, circuit, sources, stop, save_from):
+def deck(title, includes, circuit, sources, stop, save_from, options=None):
     """A transient deck at the fixed step and options, saving v(out) and the source from save_from."""
     lines = [title]
     lines += [f".include {path}" for path in includes]
-    lines += ["", "* fixed trapezoidal step, tight solver tolerances", f".option {OPTIONS}", "", circuit.rstrip(), ""]
+    lines += ["", "* fixed trapezoidal step, tight solver tolerances", f".option {options or OPTIONS}", "",
+              circuit.rstrip(), ""]
     lines += sources
     lines += [
         "Rs rfs rfin 50",
@@ -146,7 +149,7 @@ def single_tone_deck(level_dbm, includes, circuit, window_start_cycles=SETTLE_CY
     # Hazard: the tone must start at zero. A cosine puts Vs on the input in the operating
     # point, Cin keeps it, and the gain at -45 dBm reads 0.1 dB low while g1 recovers
     # through Rb (230 ns).
-    stop = (window_start_cycles + WINDOW_CYCLES) * PERIOD
+    stop = (window_start_cycles + WINDOW_CYCLES + 1) * PERIOD
     save_from = max(window_start_cycles - WINDOW_CYCLES - 2, 0) * PERIOD
     sources = [f"* 50 ohm source, {level_dbm:g} dBm available: {amplitude * 1e3:.6g} mV open-circuit peak",
                f"Vrf rfs 0 dc 0 sin(0 {amplitude:.10e} {FREQUENCY:.10e})"]
@@ -159,7 +162,7 @@ def two_tone_frequencies():
     return lower, upper, 2 * lower - upper, 2 * upper - lower
 
 
-def two_tone_deck(level_dbm, includes, circuit):
+def two_tone_deck(level_dbm, includes, circuit, options=None):
     """Deck of two equal tones, each level_dbm available from the 50 ohm source."""
     amplitude = tones.source_amplitude(level_dbm)
     lower, upper, *_ = two_tone_frequencies()
@@ -168,7 +171,7 @@ def two_tone_deck(level_dbm, includes, circuit):
                f"Vupper rfm 0 dc 0 sin(0 {amplitude:.10e} {upper:.10e})"]
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     return deck(f"saclna two tones at {level_dbm:g} dBm each", includes, circuit, sources, stop,
-                TWO_TONE_SETTLE - 2 * PERIOD)
+                TWO_TONE_SETTLE - 2 * PERIOD, options)
 
 
 def spiceinit(osdi):
@@ -206,13 +209,17 @@ def read_tones(path):
 
 
 def window_gain(data, level_dbm, start_cycles=SETTLE_CYCLES, settled=True):
-    """Gain over the window from start_cycles and its change in dB from the window before; with
-    settled, a run still moving by more than SETTLED_DB fails."""
+    """Gain over the window from start_cycles and its change in dB from the window before (nan
+    when the window starts too early to have one); with settled, a run still moving by more than
+    SETTLED_DB fails."""
     time = data["time"]
     window = WINDOW_CYCLES * PERIOD
     start = start_cycles * PERIOD
+    if settled and start_cycles < WINDOW_CYCLES:
+        raise BenchDataError("a settled window needs a window before it")
+    begins = (start - window, start) if start_cycles >= WINDOW_CYCLES else (start,)
     gains = []
-    for begin in (start - window, start):
+    for begin in begins:
         source = tones.phasor(time, data["v(rfs)"], FREQUENCY, begin, begin + window)
         if abs(source) == 0:
             raise BenchDataError(f"no source tone at {level_dbm:g} dBm")
@@ -221,11 +228,11 @@ def window_gain(data, level_dbm, start_cycles=SETTLE_CYCLES, settled=True):
     measured = abs(tones.phasor(time, data["v(rfs)"], FREQUENCY, start, start + window))
     if not math.isclose(measured, expected, rel_tol=1e-3):
         raise BenchDataError(f"source tone of {measured:.6g} V, expected {expected:.6g} V for {level_dbm:g} dBm")
-    drift = 20 * math.log10(abs(gains[1]) / abs(gains[0]))
+    drift = 20 * math.log10(abs(gains[-1]) / abs(gains[0])) if len(gains) == 2 else math.nan
     if settled and abs(drift) > SETTLED_DB:
         raise BenchDataError(f"the gain at {level_dbm:g} dBm still moves {drift:+.4f} dB between its last "
                              f"two windows (at most {SETTLED_DB} dB)")
-    return gains[1], drift
+    return gains[-1], drift
 
 
 def measure_single_tone(folder, includes, circuit, levels_dbm, osdi=(), early=False):
@@ -243,7 +250,7 @@ def measure_single_tone(folder, includes, circuit, levels_dbm, osdi=(), early=Fa
     return results
 
 
-def measure_two_tone(folder, includes, circuit, levels_dbm, osdi=()):
+def measure_two_tone(folder, includes, circuit, levels_dbm, osdi=(), options=None):
     """One two-tone transient a level, in turn, each in its own folder; a TwoToneLevel for each."""
     frequencies = two_tone_frequencies()
     start = TWO_TONE_SETTLE
@@ -251,7 +258,7 @@ def measure_two_tone(folder, includes, circuit, levels_dbm, osdi=()):
     results = []
     for level in levels_dbm:
         level = tones.finite("level", level)
-        text = two_tone_deck(level, includes, circuit)
+        text = two_tone_deck(level, includes, circuit, options)
         data, cpu = run_deck(Path(folder) / f"two_tone_{level:+.1f}dBm", text, osdi)
         time = data["time"]
         out = [tones.phasor(time, data["v(out)"], frequency, start, stop) for frequency in frequencies]

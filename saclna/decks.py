@@ -62,7 +62,7 @@ def run(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
     bad = [line for line in text.splitlines()

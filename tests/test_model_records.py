@@ -38,7 +38,7 @@ def test_bench_without_figures_fails(tmp_path):
 
 
 def corner(iip3_model, iip3_transistors, slope=2.95, p1db_model=-15.2):
-    return {"p1db_dbm": p1db_model, "p1db_tran_dbm": -15.3, "iip3_dbm": -13.4, "iip3_tran_k3_dbm": -13.0,
+    return {"p1db_dbm": p1db_model, "p1db_tran_dbm": -15.3, "iip3_dbm": -13.4,
             "gain_err_db": 0.05, "iip3_two_tone_dbm": iip3_model, "iip3_tran_two_tone_dbm": iip3_transistors,
             "slope_tran_lower": slope, "slope_tran_upper": slope, "slope_lower": 3.0, "slope_upper": 3.0}
 

@@ -252,8 +252,8 @@ def test_early_window_reads_a_moving_run():
     gain, drift = compression.window_gain(data, -50.0, start, settled=False)
     middle = (start + compression.WINDOW_CYCLES / 2) * compression.PERIOD
     assert abs(gain) == pytest.approx(4.0 * (1 + 2e5 * middle), rel=1e-4)
-    assert drift > 0.01
-    with pytest.raises(BenchDataError, match="still moves"):
+    assert math.isnan(drift)
+    with pytest.raises(BenchDataError, match="window before it"):
         compression.window_gain(data, -50.0, start)
 
 

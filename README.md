@@ -100,6 +100,38 @@ temperature and passives that the ranges allow. doc/records/crossings.md holds t
 Everything that is not met or not built yet is listed in `signoff/pending`, which `make check`
 prints.
 
+## The model
+
+`model/saclna.va` is a Verilog-A model of the macro with its pins, compiled by OpenVAF for ngspice.
+It is continuous in time and reads like its equations: the input as a series R-L-C seen at rfin, a
+transconductance on the voltage across that C with a small-signal cubic that fades above a knee
+voltage and a tanh limiter, the tank as a parallel R-L-C with the quad's load folded in, input noise
+voltage and current sources whose densities hold at 2.44 GHz, and a first-order bias state that en
+drives through `ddt`. The gain, the supply current and the wake-up follow that state, so en low is
+power-down.
+
+The model bench (`python3 -m model.fit`, the bench `model` in `signoff/saclna.toml`) fits it at each
+corner from the transistors of that corner, the core extracted. It runs the macro's two ports over
+2.40 to 2.48 GHz: the input loop is Z11 with the quad on out, gm comes from the short-circuit output
+current over the input current (-Z21/Z22), and the tank is the output impedance with 50 ohm at rfin.
+The noise sources come from `.noise` with 50 and 100 ohm sources, the wake-up time constant from a
+wake run with a -40 dBm tone, and the nonlinearity from a single-tone compression run (model.fit
+and saclna/compression.py). The cubic comes from -60 to -45 dBm read 20 to 40 ns after the tone
+starts, as two tones 10 MHz apart see it, and the knee and limiter from -30 to -10 dBm read once the
+quad's IF nodes have re-biased, as a CW tone sees them. The bench then compiles the model, runs it
+in ngspice and prints the gain against the whole macro's, simulated in the same bench
+(model.gain_err_db, row model_gain), and the IIP3 of its cubic (model.iip3_dbm, stretch row iip3).
+Beside them it prints the model's NF, S11, wake time and P1dB with the transistors' figures of
+that corner, and every fitted parameter (`fit_*`).
+
+The model's ports, noise and wake runs follow the transistors to within 0.13 dB of gain, 0.1 dB of
+S11, 0.01 dB of NF and 2 ns of wake time. Its wake-up is a single time constant fitted to the 1 dB
+wake time, so it rises from the edge where the transistors wait about 40 ns for the reference to
+charge the iref pin and then rise faster. `make records` runs the model bench at every corner and
+writes doc/records/compression.md (P1dB and IIP3 of the model beside the transistors' single-tone
+P1dB and two-tone IIP3) and doc/records/packet_timing.md (120 wakes over 16 ms on the model: wake
+time spread and mean supply current against duty cycle).
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's Python module for the kit's
@@ -116,7 +148,13 @@ make gds           # build/gds/saclna_core.gds (never committed)
 make rules         # LU.b and the wide-line metal spacing on the drawn core, worst case of each
 make layout-png    # doc/saclna_core_layout.png
 make crossings     # every bench at the four crossings, outside CI; writes doc/records/crossings.md
+make records       # the model fitted at every corner; writes doc/records/compression.md and packet_timing.md
+make plots         # the datasheet's curves in doc/plots/, from the benches' own outputs
+make detector-record  # the detector constant at every corner and both temperature ends
 ```
+
+The datasheet, doc/datasheet.md, is the user's guide to the macro: pins, modes and their
+sequencing, the reference current, the tester procedure and the results.
 
 `make detector-constant` measures the detector constant at tt and 27 C again and writes
 `benches/detector_k.spice`. `make check` fails when the committed constant no longer matches the
@@ -133,6 +171,7 @@ requires a check that passes on the product to fail on the copy.
 | lg_ls_swapped | gate and source coil values exchanged in the top netlist | row s11 |
 | m1_one_end_strap | M1's gate fingers strapped at one end in the layout script; DRC and LVS still pass | `make gate-term-check` (contacted at one end) |
 | detector_load_resized | detector load resized without measuring the detector constant again | `make detector-check` (constant stale) |
+| model_tank_q | the model's tank resistance written as Q/(omega L) in place of Q omega L | row model_gain |
 
 ## Layout of the tree
 
@@ -141,8 +180,10 @@ requires a check that passes on the product to fail on the copy.
 | cells/ | one hand-written SPICE subcircuit a block: saclna (top), saclna_core, saclna_wake, saclna_det, saclna_mux, mixer_quad (the next stage, used as the load), coil |
 | layout/ | the core's klayout.db script, its picture, and the own rule check |
 | benches/ | ngspice decks: sp, noise, wake, standby, testmode, the core alone, the bench reference, and the detector constant |
-| saclna/ | measurements: gate resistance, S-parameters and mu, noise shares, wake envelope, detector inference, crossings record |
+| saclna/ | measurements: gate resistance, S-parameters and mu, noise shares, wake envelope, detector inference, tone phasors, compression and two-tone runs, crossings and detector records, datasheet curves |
+| model/ | the Verilog-A model, its fit (the model bench) and the compression and packet-timing records |
+| plots/ | the configuration of the datasheet's detector sweep and the detector record's temperature ends, outside CI |
 | signoff/ | the sign-off configurations, the locked limits, the shared cells and benches, and the list of open items |
 | crossings/ | the configuration that runs every bench at the crossings, outside CI |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | design review, design failures, records and the layout picture |
+| doc/ | datasheet, design review, design failures, records, curves and the layout picture |

@@ -1,4 +1,4 @@
-# saclna datasheet (draft)
+# saclna datasheet
 
 saclna is a 2.44 GHz low-noise amplifier macro for a duty-cycled radio receiver, on IHP SG13G2 with
 sg13_lv MOS, for a supply of 1.08 to 1.32 V and a temperature of -40 to 85 C. It is a
@@ -197,4 +197,64 @@ within 0.1 %.
 
 ## Results
 
-(filled from the sign-off run)
+These are the sign-off's figures, from `signoff run signoff/saclna.toml` in CI (`make check` on a
+fresh clone). The core is extracted in every run, and the wake-up, detector and mux cells and the
+quad are schematics, so the sign-off labels the whole-macro rows as met on the schematic. Mismatch
+rows take 10 fixed-seed samples at tt. The model's rows compare the fitted model with the
+transistors of the same corner.
+
+| row | limit | worst | at | all corners | from |
+|---|---|---|---|---|---|
+| gain | at least 11 dB | 15.88 dB | ff_hot | 15.88 to 19.94 dB | transistors, extracted core |
+| nf | at most 4.5 dB | 2.42 dB | ff_hot | 1.47 to 2.42 dB | transistors, extracted core |
+| s11, 2.40 to 2.48 GHz | at most -7 dB | -15.7 dB | ff_hot | -20.2 to -15.7 dB | transistors, extracted core |
+| power | at most 10 mW at tt | 3.07 mW | tt | | transistors, extracted core |
+| wake | at most 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | transistors, extracted core |
+| standby | at most 2 uA at ff_hot | 0.198 uA | ff_hot, tm high | | transistors, extracted core |
+| testmode | at most 2.5 dB | 0.63 dB | ff_cold | 0.02 to 0.63 dB | transistors, extracted core |
+| function | at least 11 dB | 15.63 dB | ff_hot | 15.63 to 19.60 dB | transistors, extracted core |
+| stability (mu, 0.1 to 10 GHz) | at least 1 | 1.73 | ss_cold | 1.73 to 2.27 | transistors, extracted core |
+| gain_mismatch | at least 11 dB | 17.60 dB | tt, sample 9 | 17.60 to 18.28 dB | transistors, extracted core |
+| testmode_mismatch | at most 2.5 dB | 0.50 dB | tt, sample 10 | 0.05 to 0.50 dB | transistors, extracted core |
+| nf_typical (stretch) | at most 3.5 dB at tt | 1.94 dB | tt | | transistors, extracted core |
+| iref_headroom | at least 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | transistors, extracted core |
+| stability_iref_pin | at least 1 | 1.75 | ss_cold | 1.75 to 2.32 | transistors, extracted core |
+| model_gain | at most 0.5 dB | 0.124 dB | ss_cold | 0.011 to 0.124 dB | model against transistors |
+| iip3 (stretch) | at least -12 dBm | -13.9 dBm | ff_cold | -13.9 to -5.3 dBm | model |
+
+The stretch IIP3 is not met at tt (-13.0 dBm) and ff_cold (-13.9 dBm). The quad at its LO DC
+level makes the small-signal third-order products, and the core alone is far more linear.
+
+### Linearity
+
+The record [compression.md](records/compression.md) (`make records`) holds the model's P1dB and IIP3 at
+the five corners beside the transistors' single-tone P1dB and their two-tone IIP3 at -60 dBm a
+tone. The input P1dB is -17.8 dBm at ss_cold and -11.7 dBm at ff_hot, on the transistors. The
+small-signal cubic of the quad expands the gain at four corners and compresses it at ss_cold, and
+higher orders take over from about -40 dBm, so the IIP3 holds only for small signals.
+
+## Model
+
+`model/saclna.va` is a behavioural model of the macro for your system simulations, with the macro's
+pins. Compile it with OpenVAF and load it with `pre_osdi`. The parameters of each corner are in
+`saclna_fit.spice` in the model bench's run folder (`signoff sim signoff/saclna.toml model --corner C
+--samples 0`), written as one `.model` line.
+
+| parameter | meaning |
+|---|---|
+| rin, lin, cin | input loop seen at rfin, in series; the control voltage is the voltage across cin |
+| gm | transconductance from the control voltage into out |
+| cubic, vknee | small-signal cubic (1/V^2) and the voltage above which it fades |
+| vsat | limiter, vsat tanh(x/vsat) |
+| ltank, ctank, qtank | tank at out, a parallel R-L-C to vdd with R = qtank w0 ltank |
+| vnoise, inoise | input noise voltage (V^2/Hz) and current (A^2/Hz) densities at 2.44 GHz |
+| tau | wake-up time constant of the bias state |
+| iactive, istandby | supply current enabled and in standby |
+| riref | resistance of the iref pin at its operating point |
+
+It covers the gain, the input match, the noise figure at 2.44 GHz, the compression and the wake-up,
+with power-down through en. It does not model the test mode, so `test` and `tm` are open, and its
+noise is white at the densities fitted at 2.44 GHz. Its wake-up is one time constant fitted to the
+1 dB wake time, where the transistors wait about 40 ns for the reference to charge the iref pin and
+then rise in a few tens of nanoseconds. The record [packet_timing.md](records/packet_timing.md) runs
+120 wakes on the tt model and gives the mean supply current against duty cycle.
