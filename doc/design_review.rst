@@ -177,6 +177,23 @@ fixes below reworked the bias, the detector's supply and the mux select.
        another NAND of en and tm cuts the detector from vdd unless both are high.
      - Row standby: the bench runs tm low and tm high and prints the worse (0.198 uA at ff_hot,
        tm high, in the sign-off run).
+   * - L4
+     - With the quad as load, two tones 10 MHz apart at tt gave IM3 rising 2.9 dB per dB at small
+       signal, an IIP3 of -15.3 dBm (-13.6 dBm with the reference from a PMOS mirror), and a linear
+       load in place of the quad gave none. Higher orders cancel the quad's cubic from about
+       -40 dBm, so a cubic fitted where single-tone compression is easy to see (-40 dBm and up)
+       reads the IIP3 near -5 dBm, 10 dB better than the transistors.
+     - Misleads the model's iip3 figure (stretch row)
+     - The compression run holds its step fixed and resolves 1e-4 dB (a linear stand-in's levels
+       agree to 2e-11 dB). Its cubic comes from -60 to -45 dBm with a Vs^4 term, read 5 to 25 ns
+       after the tone starts, because the quad's IF nodes re-bias in about 75 ns and follow a
+       10 MHz beat only by a fifth. The settled cubic reads -10.2 dBm at tt, the early one
+       -13.4 dBm, and two tones -13.9 dBm. The model carries that cubic, a knee above which it
+       fades, and a tanh limiter fitted to -30 to -10 dBm settled, so its P1dB is within 0.4 dB of
+       the transistors' at every corner. The quad is unchanged.
+     - Model bench (model.iip3_dbm, stretch row iip3; the model's and the transistors' P1dB);
+       doc/records/compression.md (the model's and the transistors' two-tone IIP3 and the IM3
+       slope at every corner); the linear stand-in's test in tests/test_tones.py.
 
 Review of the reworked bias
 ---------------------------

@@ -241,84 +241,66 @@ def noise_figure_db(total, source, temp_c):
 
 # --- transistor runs -----------------------------------------------------------------------
 
-PORTS_BODY = """
-.param reference_sink=50u
-Ven enx 0 {vdd}
-
+# pieces that the transistors' and the model's decks share; NAME and OHMS are filled in
+PORT_SOURCES = """\
 * 1 A AC into rfin, then into out; the 50 ohm across rfin is removed afterwards
 Rs rfin 0 50
 I1 0 rfin dc 0 ac 1
 I2 0 out dc 0 ac 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let i_active = -i(vdd)
-echo "fit_i_active_a = $&i_active"
-echo "fit_iref_v = $&v(iref)"
+"""
+PORT_SWEEPS = """\
 ac lin 81 2.40e9 2.48e9
-wrdata ports_port1.dat v(rfin) v(out)
+wrdata NAME_port1.dat v(rfin) v(out)
 alter i1 acmag=0
 alter i2 acmag=1
 ac lin 81 2.40e9 2.48e9
-wrdata ports_port2.dat v(rfin) v(out)
-.endc
+wrdata NAME_port2.dat v(rfin) v(out)
 """
-
-NOISE_BODY = """
-.param reference_sink=50u
-Ven enx 0 {vdd}
+NOISE_SOURCES = """\
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-
-.control
-op
-ac lin 1 2.44e9 2.44e9
-let transfer = mag(v(out))
-echo "fit_transfer_50 = $&transfer"
-noise v(out) vs lin 1 2.44e9 2.44e9 1
-let total = onoise_spectrum^2
-let source = onoise_rs^2
-echo "fit_total_50 = $&total"
-echo "fit_source_50 = $&source"
-alter rs 100
-ac lin 1 2.44e9 2.44e9
-let transfer = mag(v(out))
-echo "fit_transfer_100 = $&transfer"
-noise v(out) vs lin 1 2.44e9 2.44e9 1
-let total = onoise_spectrum^2
-let source = onoise_rs^2
-echo "fit_total_100 = $&total"
-echo "fit_source_100 = $&source"
-.endc
 """
-
-WAKE_BODY = """
-.param reference_sink=50u
+NOISE_RUN = """\
+noise v(out) vs lin 1 2.44e9 2.44e9 1
+let total = onoise_spectrum^2
+let source = onoise_rs^2
+echo "fit_total_OHMS = $&total"
+echo "fit_source_OHMS = $&source"
+"""
+WAKE_SOURCES = """\
 * enable rising at 20 ns; -40 dBm tone from a 50 ohm source
 Ven enx 0 dc 0 pulse(0 {vdd} 19.5n 1n 1n 1 2)
 Vrf rfs 0 dc 0 sin(0 6.3246m 2.44g)
 Rs rfs rfin 50
-Cpin iref 0 2p
-
-.control
-set wr_singlescale
-set wr_vecnames
+"""
+WAKE_RUN = """\
 save v(out) v(en)
 tran 17p 350n 0 17p
-wrdata fit_wake.dat v(en) v(out)
-.endc
+wrdata NAME_wake.dat v(en) v(out)
 """
+WRDATA = "set wr_singlescale\nset wr_vecnames\n"
 
-STANDBY_BODY = """
+PORTS_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + PORT_SOURCES + ".control\n" + WRDATA + """\
+op
+let i_active = -i(vdd)
+echo "fit_i_active_a = $&i_active"
+echo "fit_iref_v = $&v(iref)"
+""" + PORT_SWEEPS.replace("NAME", "ports") + ".endc\n")
+
+NOISE_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + NOISE_SOURCES + ".control\nop\n" + "".join(
+    f"alter rs {ohms}\nac lin 1 2.44e9 2.44e9\nlet transfer = mag(v(out))\necho \"fit_transfer_{ohms} = $&transfer\"\n"
+    + NOISE_RUN.replace("OHMS", str(ohms)) for ohms in (50, 100)) + ".endc\n")
+
+WAKE_BODY = (".param reference_sink=50u\n" + WAKE_SOURCES + "Cpin iref 0 2p\n.control\n" + WRDATA
+             + WAKE_RUN.replace("NAME", "fit") + ".endc\n")
+
+STANDBY_BODY = """\
 * enable low and the reference off, as in standby
 .param reference_sink=0
 Ven enx 0 0
 Rs rfin 0 50
 .control
-set wr_singlescale
-set wr_vecnames
+""" + WRDATA + """\
 save i(vdd)
 tran 1n 2u 0 1n
 wrdata fit_standby.dat i(vdd)
@@ -338,10 +320,10 @@ def echoed(log, name):
     raise BenchDataError(f"{name}: not in the log")
 
 
-def two_port(folder):
-    """Z of the macro in use (quad on out) without the 50 ohm across rfin."""
-    port1 = sparams.read_port_file(Path(folder) / "ports_port1.dat")
-    port2 = sparams.read_port_file(Path(folder) / "ports_port2.dat")
+def two_port(folder, name="ports"):
+    """Z of the two-port (the macro in use, quad on out, or the model) without the 50 ohm across rfin."""
+    port1 = sparams.read_port_file(Path(folder) / f"{name}_port1.dat")
+    port2 = sparams.read_port_file(Path(folder) / f"{name}_port2.dat")
     frequency, z = sparams.z_from_excitations(port1, port2)
     return frequency, sparams.remove_port1_shunt(z)
 
@@ -480,56 +462,14 @@ Iref 0 iref 50u
 Rtest test 0 10meg
 """
 
-MODEL_AC_BODY = """
-Ven en 0 {vdd}
-Rs rfin 0 50
-I1 0 rfin dc 0 ac 1
-I2 0 out dc 0 ac 0
+MODEL_AC_BODY = ("Ven en 0 {vdd}\n" + PORT_SOURCES + ".control\npre_osdi {osdi}\n" + WRDATA + "op\n"
+                 + PORT_SWEEPS.replace("NAME", "model") + ".endc\n")
 
-.control
-pre_osdi {osdi}
-set wr_singlescale
-set wr_vecnames
-op
-ac lin 81 2.40e9 2.48e9
-wrdata model_port1.dat v(rfin) v(out)
-alter i1 acmag=0
-alter i2 acmag=1
-ac lin 81 2.40e9 2.48e9
-wrdata model_port2.dat v(rfin) v(out)
-.endc
-"""
+MODEL_NOISE_BODY = ("Ven en 0 {vdd}\n" + NOISE_SOURCES + ".control\npre_osdi {osdi}\nop\n"
+                    + NOISE_RUN.replace("OHMS", "50") + ".endc\n")
 
-MODEL_NOISE_BODY = """
-Ven en 0 {vdd}
-Vs src 0 dc 0 ac 1
-Rs src rfin 50
-
-.control
-pre_osdi {osdi}
-op
-noise v(out) vs lin 1 2.44e9 2.44e9 1
-let total = onoise_spectrum^2
-let source = onoise_rs^2
-echo "fit_total_50 = $&total"
-echo "fit_source_50 = $&source"
-.endc
-"""
-
-MODEL_WAKE_BODY = """
-Ven en 0 dc 0 pulse(0 {vdd} 19.5n 1n 1n 1 2)
-Vrf rfs 0 dc 0 sin(0 6.3246m 2.44g)
-Rs rfs rfin 50
-
-.control
-pre_osdi {osdi}
-set wr_singlescale
-set wr_vecnames
-save v(out) v(en)
-tran 17p 350n 0 17p
-wrdata model_wake.dat v(en) v(out)
-.endc
-"""
+MODEL_WAKE_BODY = (WAKE_SOURCES.replace("Ven enx", "Ven en") + ".control\npre_osdi {osdi}\n" + WRDATA
+                   + WAKE_RUN.replace("NAME", "model") + ".endc\n")
 
 
 def model_deck(title, body, parameters, osdi, temp_c, vdd):
@@ -544,10 +484,7 @@ def model_runs(parameters, osdi, folder, temp_c, vdd):
     figures = {}
     print("model: ports of the model", flush=True)
     decks.run(model_deck("saclna model: ports", MODEL_AC_BODY, parameters, osdi, temp_c, vdd), folder, "model_ports")
-    port1 = sparams.read_port_file(Path(folder) / "model_port1.dat")
-    port2 = sparams.read_port_file(Path(folder) / "model_port2.dat")
-    frequency, z = sparams.z_from_excitations(port1, port2)
-    z = sparams.remove_port1_shunt(z)
+    frequency, z = two_port(folder, "model")
     figures["gain_db"] = sparams.value_at(frequency, sparams.gain_db(z), CENTRE_HZ)
     figures["s11_db"] = sparams.worst_in_band(frequency, sparams.input_reflection_db(z), *BAND_HZ)
 

@@ -220,18 +220,31 @@ transistors of the same corner.
 | iref_headroom | at least 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | transistors, extracted core |
 | stability_iref_pin | at least 1 | 1.75 | ss_cold | 1.75 to 2.32 | transistors, extracted core |
 | model_gain | at most 0.5 dB | 0.124 dB | ss_cold | 0.011 to 0.124 dB | model against transistors |
-| iip3 (stretch) | at least -12 dBm | -13.9 dBm | ff_cold | -13.9 to -5.3 dBm | model |
+| iip3 (stretch) | at least -12 dBm | -14.3 dBm | ff_cold | -14.3 to -7.7 dBm | model |
 
-The stretch IIP3 is not met at tt (-13.0 dBm) and ff_cold (-13.9 dBm). The quad at its LO DC
+The stretch IIP3 is not met at tt (-13.4 dBm) and ff_cold (-14.3 dBm). The quad at its LO DC
 level makes the small-signal third-order products, and the core alone is far more linear.
 
 ### Linearity
 
 The record [compression.md](records/compression.md) (`make records`) holds the model's P1dB and IIP3 at
 the five corners beside the transistors' single-tone P1dB and their two-tone IIP3 at -60 dBm a
-tone. The input P1dB is -17.8 dBm at ss_cold and -11.7 dBm at ff_hot, on the transistors. The
-small-signal cubic of the quad expands the gain at four corners and compresses it at ss_cold, and
-higher orders take over from about -40 dBm, so the IIP3 holds only for small signals.
+tone, 10 MHz apart.
+
+| corner | input P1dB, transistors (dBm) | IIP3, transistors, two tones (dBm) | IIP3, model, two tones (dBm) |
+|---|---|---|---|
+| tt | -15.26 | -13.90 | -13.29 |
+| ss_hot | -16.70 | -12.55 | -11.63 |
+| ss_cold | -17.76 | -9.18 | -7.88 |
+| ff_hot | -11.71 | -12.30 | -11.90 |
+| ff_cold | -14.17 | -14.73 | -14.22 |
+
+The quad's small-signal cubic expands the gain at four corners and compresses it at ss_cold, and
+higher orders take over from about -40 dBm, so the IIP3 describes small signals only. The quad's
+IF nodes re-bias under a tone in about 75 ns, so a slowly modulated signal sees less
+intermodulation than two tones 10 MHz apart. The model is memoryless: its cubic is the one read
+before the re-bias, and it reads the two-tone IIP3 0.4 to 0.9 dB high at four corners and 1.3 dB
+high at ss_cold.
 
 ## Model
 
