@@ -113,11 +113,11 @@ def record(corners, rows, values, verdict, items, notes, commit):
 
 
 def commit_name():
-    """HEAD's short hash, marked when the tree has changes."""
+    """HEAD's short hash, marked when the tree has changes other than the records themselves."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                ":(exclude)doc/records"], capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as problem:
         raise RecordError(f"cannot read the commit: {problem}") from None
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
