@@ -79,8 +79,8 @@ samples at tt.
 | nf_typical (stretch) | <= 3.5 dB, tt | 1.94 dB | tt | | extracted core |
 | iref_headroom (own) | >= 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | extracted core |
 | stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 1.75 | ss_cold | 1.75 to 2.32 | extracted core |
-| model_gain | <= 0.5 dB | not measured | | | the model is not built yet |
-| iip3 (stretch) | >= -12 dBm | not measured | | | the model is not built yet |
+| model_gain | <= 0.5 dB | 0.124 dB | ss_cold | 0.011 to 0.124 dB | model against the extracted core |
+| iip3 (stretch) | >= -12 dBm | -14.33 dBm, unmet | ff_cold | -14.33 to -7.75 dBm | model |
 
 `signoff run signoff/saclna_core.toml` signs off the drawn core alone: zero DRC errors, an LVS
 match, extraction, and its own row core_gain (the core with the lumped coils and the quad, at least
