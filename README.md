@@ -91,7 +91,7 @@ The gate resistance of M1, measured on the drawing (48 fingers of 4 um, L 0.13 u
 contacted at both ends), is 0.374 ohm of gate poly at 7.0 ohm/sq (process specification, section
 "Rsil") and 0.156 ohm of contacts (96 contacts at 15 ohm), 0.530 ohm in all. Strapped at one end it
 reads 1.496 ohm of poly. In the noise bench the gate term costs 0.03 dB at tt. The detector constant
-is 0.2506 V/V² at tt and 27 C (benches/detector_k.spice).
+is 0.2503 V/V² at tt and 27 C (benches/detector_k.spice).
 
 Before the corners were closed, every bench ran once at the four crossings of process, supply,
 temperature and passives that the ranges allow. doc/records/crossings.md holds that run, made by

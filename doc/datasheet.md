@@ -104,7 +104,7 @@ the load.
 
    G = 20 log10(2 sqrt((V1 - V0) / K) / Vs)
 
-   with K = 0.25061 V/V² and Vs = 0.02 V.
+   with K = 0.25026 V/V² and Vs = 0.02 V.
 
 The waits are those of the testmode bench, which reads V0 over 150 to 180 ns after tm rises and V1
 over 160 to 200 ns after the tone starts. A voltmeter that integrates longer only helps.
@@ -113,19 +113,19 @@ K is the step over the square of the tank's peak amplitude, taken once at tt and
 (`make detector-constant`, which runs `signoff sim signoff/saclna.toml testmode --corner tt --samples 0`).
 The record [detector_constant.md](records/detector_constant.md) holds K at the five sign-off corners and at tt at both
 temperature ends, each from `signoff sim CONFIG testmode --corner C --samples 0`. One constant
-makes an error of 10 log10(K / 0.25061) dB in the inferred gain:
+makes an error of 10 log10(K / 0.25026) dB in the inferred gain:
 
 | corner | V1 - V0 at -30 dBm (mV) | K (V/V²) | error of the inferred gain from K alone (dB) | testmode gain error (dB) |
 |---|---|---|---|---|
-| tt, 27 C | 1.627 | 0.2506 | 0.00 | 0.02 |
-| tt_cold, -40 C | 2.079 | 0.2791 | +0.47 | 0.40 |
-| tt_hot, 85 C | 1.255 | 0.2289 | -0.39 | 0.38 |
-| ss_hot | 1.671 | 0.2243 | -0.48 | 0.53 |
-| ss_cold | 2.670 | 0.2778 | +0.45 | 0.34 |
-| ff_hot | 0.936 | 0.2396 | -0.20 | 0.16 |
-| ff_cold | 1.594 | 0.2888 | +0.62 | 0.63 |
+| tt, 27 C | 1.627 | 0.2503 | 0.00 | 0.01 |
+| tt_cold, -40 C | 2.079 | 0.2787 | +0.47 | 0.41 |
+| tt_hot, 85 C | 1.255 | 0.2286 | -0.39 | 0.38 |
+| ss_hot | 1.671 | 0.2240 | -0.48 | 0.53 |
+| ss_cold | 2.670 | 0.2774 | +0.45 | 0.34 |
+| ff_hot | 0.936 | 0.2392 | -0.20 | 0.15 |
+| ff_cold | 1.594 | 0.2883 | +0.62 | 0.64 |
 
-Over temperature at tt, K moves by -8.6 % to +11.4 %, which is -0.39 to +0.47 dB of inferred gain.
+Over temperature at tt, K moves by -8.7 % to +11.4 %, which is -0.39 to +0.47 dB of inferred gain.
 Over the five sign-off corners the error reaches -0.48 dB (ss_hot) and +0.62 dB (ff_cold). The
 testmode gain error is the magnitude of the inferred gain less the .ac gain at that corner, and the
 specification's limit is 2.5 dB.
@@ -211,7 +211,7 @@ transistors of the same corner.
 | power | at most 10 mW at tt | 3.07 mW | tt | | transistors, extracted core |
 | wake | at most 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | transistors, extracted core |
 | standby | at most 2 uA at ff_hot | 0.198 uA | ff_hot, tm high | | transistors, extracted core |
-| testmode | at most 2.5 dB | 0.63 dB | ff_cold | 0.02 to 0.63 dB | transistors, extracted core |
+| testmode | at most 2.5 dB | 0.64 dB | ff_cold | 0.01 to 0.64 dB | transistors, extracted core |
 | function | at least 11 dB | 15.63 dB | ff_hot | 15.63 to 19.60 dB | transistors, extracted core |
 | stability (mu, 0.1 to 10 GHz) | at least 1 | 1.73 | ss_cold | 1.73 to 2.27 | transistors, extracted core |
 | gain_mismatch | at least 11 dB | 17.60 dB | tt, sample 9 | 17.60 to 18.28 dB | transistors, extracted core |
