@@ -147,9 +147,18 @@ Cubic fitted with the large-signal levels
 Settled cubic against two tones
    The quad's IF nodes re-bias under a tone in about 75 ns at tt. The cubic read 330 ns after the
    tone starts gave an IIP3 of -10.2 dBm at tt, 3.7 dB above two tones 10 MHz apart (-13.9 dBm),
-   whose 10 MHz beat the IF bias follows by about a fifth. The small-signal levels are now read
-   20 to 40 ns after the tone starts, which gives -13.0 dBm, and the large-signal levels stay
-   settled, as a CW tone sees them.
+   whose 10 MHz beat the IF bias follows by about a fifth. Read 20 to 40 ns after the tone starts,
+   the cubic gave -13.0 dBm at tt, still 0.9 dB above two tones. The small-signal levels are now
+   read 5 to 25 ns after the tone
+   starts, as early as the input loop allows, which gives -13.4 dBm at tt and the model within
+   0.4 to 0.9 dB of the transistors' two tones at four corners (1.3 dB at ss_cold). The
+   large-signal levels stay settled, as a CW tone sees them.
+
+Model's two-tone products inexact
+   The model converges in one or two Newton steps, so the compression deck's reltol of 1e-6 on
+   the 1.2 V at out left its two-tone products, 95 dB under the tones at -60 dBm, inexact: the
+   model read -12.7 dBm where its cubic gives -13.0 dBm, and the IM3 slope read 3.07. The
+   record runs the model's two tones at reltol 1e-9, which reads -12.99 dBm at -70 dBm.
 
 Compression deck's own errors
    Four errors of the compression deck were found on its linear stand-in. Linear interpolation

@@ -57,8 +57,9 @@ cut from vdd whatever the level of tm, and its mux path is open.
 
 The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core extracted
 (capacitance only) and the wake, detector, mux and quad as schematics with junction areas, coils as
-lumped Q 15 models, run in `.ci/run` on a fresh clone of commit ab39cd7 (12 min on 8 cores). Later
-commits changed no circuit or bench figure. signoff labels a row "met on the schematic" whenever any
+lumped Q 15 models, run in `.ci/run` on a fresh clone of commit 295abad (25 min on 8 cores, of which
+the whole macro's configuration took 23 min, its planted faults 13 min of that). Both
+configurations end SIGNOFF PASS. Later commits changed no circuit, bench or measurement. signoff labels a row "met on the schematic" whenever any
 block of its bench is a schematic; its note lists those blocks, and saclna_core is not among them. The worst corner is named, and the mismatch rows take 10 fixed-seed
 samples at tt.
 
@@ -70,7 +71,7 @@ samples at tt.
 | power | <= 10 mW, tt | 3.07 mW | tt | | extracted core |
 | wake | <= 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | extracted core |
 | standby | <= 2 uA, ff_hot | 0.198 uA | ff_hot, tm high | | extracted core |
-| testmode | <= 2.5 dB | 0.63 dB | ff_cold | 0.02 to 0.63 dB | extracted core |
+| testmode | <= 2.5 dB | 0.64 dB | ff_cold | 0.01 to 0.64 dB | extracted core |
 | function_typical | >= 11 dB, tt | 17.85 dB | tt | | extracted core |
 | function | >= 11 dB | 15.63 dB | ff_hot | 15.63 to 19.60 dB | extracted core |
 | stability (mu, 0.1 to 10 GHz) | >= 1 | 1.73 | ss_cold | 1.73 to 2.27 | extracted core |
@@ -116,7 +117,7 @@ corner from the transistors of that corner, the core extracted. It runs the macr
 current over the input current (-Z21/Z22), and the tank is the output impedance with 50 ohm at rfin.
 The noise sources come from `.noise` with 50 and 100 ohm sources, the wake-up time constant from a
 wake run with a -40 dBm tone, and the nonlinearity from a single-tone compression run (model.fit
-and saclna/compression.py). The cubic comes from -60 to -45 dBm read 20 to 40 ns after the tone
+and saclna/compression.py). The cubic comes from -60 to -45 dBm read 5 to 25 ns after the tone
 starts, as two tones 10 MHz apart see it, and the knee and limiter from -30 to -10 dBm read once the
 quad's IF nodes have re-biased, as a CW tone sees them. The bench then compiles the model, runs it
 in ngspice and prints the gain against the whole macro's, simulated in the same bench
@@ -138,8 +139,9 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's Python modu
 PCells (`$PYTHON_EXE`), Python 3.11 with the packages in `requirements.txt`, and the sign-off
 command `signoff`. The project needs `signoff` as a tool: it runs DRC, LVS and extraction on the
 drawn core, runs the benches at every corner, and judges each figure against the specification's
-limits. Only a run whose last line is SIGNOFF PASS is signed off. While items stay in
-`signoff/pending`, the whole macro's run ends SIGNOFF OPEN.
+limits. Only a run whose last line is SIGNOFF PASS is signed off. A row of the sign-off's that
+stands in `signoff/pending` makes the run end SIGNOFF OPEN; the items there now are the project's
+own (the unmet stretch IIP3 and the gain step, which is not designed).
 
 ```
 make               # draw the core, measure its gate term, then every bench at tt
