@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from saclna import tones
+
 CONSTANT_FILE = Path("benches/detector_k.spice")
 GENERATOR = "make detector-constant"
 MEASURE_COMMAND = ["signoff", "sim", "signoff/saclna.toml", "testmode", "--corner", "tt", "--samples", "0",
@@ -25,13 +27,7 @@ class DetectorError(ValueError):
 
 def finite(name, value):
     """Return value as a finite float, or raise DetectorError."""
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise DetectorError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise DetectorError(f"{name} is not finite: {value!r}")
-    return number
+    return tones.finite(name, value, DetectorError)
 
 
 def positive(name, value):

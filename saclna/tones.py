@@ -37,14 +37,14 @@ def available_dbm(amplitude):
     return 10 * math.log10(amplitude ** 2 / (8 * SOURCE_RESISTANCE) / 1e-3)
 
 
-def finite(name, value):
-    """Return value as a finite float, or raise BenchDataError."""
+def finite(name, value, error=BenchDataError):
+    """Return value as a finite float, or raise error."""
     try:
         number = float(value)
     except (TypeError, ValueError):
-        raise BenchDataError(f"{name} is not a number: {value!r}") from None
+        raise error(f"{name} is not a number: {value!r}") from None
     if not math.isfinite(number):
-        raise BenchDataError(f"{name} is not finite: {value!r}")
+        raise error(f"{name} is not finite: {value!r}")
     return number
 
 
