@@ -57,9 +57,9 @@ cut from vdd whatever the level of tm, and its mux path is open.
 
 The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core extracted
 (capacitance only) and the wake, detector, mux and quad as schematics with junction areas, coils as
-lumped Q 15 models, run in `.ci/run` on a fresh clone of commit 295abad (25 min on 8 cores, of which
-the whole macro's configuration took 23 min, its planted faults 13 min of that). Both
-configurations end SIGNOFF PASS. Later commits changed no circuit, bench or measurement. signoff labels a row "met on the schematic" whenever any
+lumped Q 15 models, run in `.ci/run` on a fresh clone of commit c879f0d (23 min on 8 cores, of which
+the whole macro's configuration took 21 min, its planted faults 12 min of that). Both
+configurations end SIGNOFF PASS. Later commits changed only documents. signoff labels a row "met on the schematic" whenever any
 block of its bench is a schematic; its note lists those blocks, and saclna_core is not among them. The worst corner is named, and the mismatch rows take 10 fixed-seed
 samples at tt.
 
