@@ -3,9 +3,7 @@
 import argparse
 import math
 import os
-import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -68,11 +66,10 @@ MACRO = decks.MACRO_IN_USE + ".param reference_sink=50u\nVen enx 0 {vdd}\n"
 # the kit's compact models, loaded as signoff loads them
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 DATA_FILE = "tones.dat"
-ERROR_LINE = re.compile(r"^\s*(error|.*timestep too small|.*aborted)", re.IGNORECASE)
 
 
-class RunError(BenchDataError):
-    """A run that could not be set up or that ngspice did not finish."""
+class RunError(decks.SimulationError):
+    """A run that could not be set up."""
 
 
 @dataclass
@@ -174,33 +171,14 @@ def two_tone_deck(level_dbm, includes, circuit, options=None):
                 TWO_TONE_SETTLE - 2 * PERIOD, options)
 
 
-def spiceinit(osdi):
-    """.spiceinit of a run folder: one thread, and the compact models."""
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    return "\n".join(lines) + "\n"
-
-
 def run_deck(folder, text, osdi):
     """Run text with ngspice -b in its own folder; return the columns it wrote and the CPU seconds."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(osdi))
-    (folder / "run.sp").write_text(text)
-    (folder / DATA_FILE).unlink(missing_ok=True)
+    (Path(folder) / DATA_FILE).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    except OSError as problem:
-        raise RunError(f"cannot run ngspice: {problem}") from None
+    decks.run(text, folder, "run", list(osdi))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    errors = [line.strip() for line in (folder / "run.log").read_text(errors="replace").splitlines()
-              if ERROR_LINE.match(line)]
-    if result.returncode != 0 or errors:
-        raise RunError(f"{folder / 'run.log'}: ngspice exit status {result.returncode}"
-                       + (f", {errors[0]}" if errors else ""))
-    return read_tones(folder / DATA_FILE), cpu
+    return read_tones(Path(folder) / DATA_FILE), cpu
 
 
 def read_tones(path):

@@ -28,8 +28,8 @@ Ren enx en 200
 """
 
 
-class SimulationError(RuntimeError):
-    """ngspice failed or reported an error."""
+class SimulationError(BenchDataError):
+    """ngspice could not run, failed or reported an error."""
 
 
 def signoff_inputs():
@@ -56,19 +56,35 @@ def transistor_deck(title, body, header, netlist):
     return "\n".join([f"* {title}", *includes, body, ".end", ""])
 
 
-def run(deck_text, folder, name):
-    """Write deck_text to folder/name.sp, run ngspice on it and return its log."""
+def spiceinit(osdi):
+    """.spiceinit of a run folder: one thread, and the compact models."""
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, folder, name, osdi=None):
+    """Write deck_text to folder/name.sp, run ngspice on it there and return its log.
+
+    With osdi (a list, maybe empty), the folder gets a .spiceinit of its own that loads those
+    compiled models, for runs outside signoff, which otherwise gives the kit's.
+    """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if osdi is not None:
+        (folder / ".spiceinit").write_text(spiceinit(osdi))
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except OSError as problem:
+        raise SimulationError(f"cannot run ngspice: {problem}") from None
     text = done.stdout + done.stderr
+    log.write_text(text)
     bad = [line for line in text.splitlines()
            if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "simulation(s) aborted" in line.lower() or "interrupted due to error" in line.lower()]
     if done.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit code {done.returncode}"
-        raise SimulationError(f"{deck.name}: {detail.strip()} (see {log})")
+        raise SimulationError(f"ngspice failed on {deck}: {detail.strip()} (see {log})")
     return text

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from saclna import compression, tones
+from saclna import compression, decks, tones
 from saclna.wrdata import BenchDataError
 
 CASES = Path(__file__).parent / "cases"
@@ -307,5 +307,5 @@ def test_linear_stand_in_reads_one_gain_at_every_level(tmp_path):
 
 
 def test_ngspice_error_fails(tmp_path):
-    with pytest.raises(compression.RunError, match="ngspice"):
+    with pytest.raises(decks.SimulationError, match="ngspice failed"):
         compression.measure_single_tone(tmp_path, [], STAND_IN + "Xmissing out 0 no_such_cell\n", [-50.0])
