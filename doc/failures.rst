@@ -160,6 +160,12 @@ Model's two-tone products inexact
    model read -12.7 dBm where its cubic gives -13.0 dBm, and the IM3 slope read 3.07. The
    record runs the model's two tones at reltol 1e-9, which reads -12.99 dBm at -70 dBm.
 
+First records all failed
+   The first ``make records`` recorded every corner as failed. The record generators ran ngspice
+   in the run folder with the deck's path relative to the project, and loaded the model's compiled
+   file by a relative path, so ngspice found neither. The runner now passes the deck's name within
+   its folder, and the compiled model's path is resolved.
+
 Compression deck's own errors
    Four errors of the compression deck were found on its linear stand-in. Linear interpolation
    attenuated a tone by 0.07 %, so tones are resampled by a cubic spline. Truncation-error control

@@ -57,8 +57,8 @@ cut from vdd whatever the level of tm, and its mux path is open.
 
 The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core extracted
 (capacitance only) and the wake, detector, mux and quad as schematics with junction areas, coils as
-lumped Q 15 models, run in `.ci/run` on a fresh clone of commit c879f0d (23 min on 8 cores, of which
-the whole macro's configuration took 21 min, its planted faults 12 min of that). Both
+lumped Q 15 models, run in `.ci/run` on a fresh clone of commit 9003c4b (24 min on 8 cores, of which
+the whole macro's configuration took 22 min, its planted faults 13 min of that). Both
 configurations end SIGNOFF PASS. Later commits changed only documents. signoff labels a row "met on the schematic" whenever any
 block of its bench is a schematic; its note lists those blocks, and saclna_core is not among them. The worst corner is named, and the mismatch rows take 10 fixed-seed
 samples at tt.
@@ -141,7 +141,8 @@ command `signoff`. The project needs `signoff` as a tool: it runs DRC, LVS and e
 drawn core, runs the benches at every corner, and judges each figure against the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. A row of the sign-off's that
 stands in `signoff/pending` makes the run end SIGNOFF OPEN; the items there now are the project's
-own (the unmet stretch IIP3 and the gain step, which is not designed).
+own (the unmet stretch IIP3, the model's two-tone IIP3 at ss_cold, and the gain step, which is
+not designed).
 
 ```
 make               # draw the core, measure its gate term, then every bench at tt
