@@ -73,8 +73,12 @@ Xm4 repx iref vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xpdi iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xpdc vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* tank load, about 120 ohm across Ld: gain about (wT/w).R_load/Rs, 16 to 22 dB with the
-* quad at every corner, and the tank under 150 mV peak at -30 dBm
-Xrl out vdd vss rppd w=20u l=9u
+* tank load, about 85 ohm across Ld: gain about (wT/w).R_load/Rs, 13.9 to 17.7 dB with the
+* quad at every corner (extracted core).
+* The quad's switches at the LO DC level make the IM3, which rises as the tank swing cubed, so
+* the input IIP3 gains about 1.6 dB for each dB of Rl taken off and the gain loses 1. Rl is set
+* where the worst IIP3 (ff_cold) and the lowest gain (ff_hot) keep equal room: 120 ohm gave
+* -14.7 dBm two-tone at ff_cold, 85 ohm gives -11.3 dBm with 13.9 dB of gain at ff_hot.
+Xrl out vdd vss rppd w=20u l=6.5u
 
 .ends saclna_core

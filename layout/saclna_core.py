@@ -25,7 +25,7 @@ SIZES = {
     # 190 um in six segments: extracted 191.1 um, simulated 188.9 um
     "rb": {"w": 0.5, "segment": 30.87, "bends": 5},
     "rc": {"w": 1.0, "l": 19.2},
-    "rl": {"w": 20.0, "l": 9.0},
+    "rl": {"w": 20.0, "l": 6.5},
     "cin": 31.6,
     "ccas": 22.4,
 }
@@ -55,7 +55,7 @@ BUS = 1.5          # source and drain bus height
 
 # block origins and edges
 X_WEST, X_EAST = -3.0, 47.5    # port edges
-Y_RL = 12.5                    # Rl body
+Y_RL_TOP = 21.5                # Rl body's top end, under the vdd bar
 X_MP, Y_MP = 25.0, 13.2        # Mp5 Activ
 X_CCAS, Y_CCAS = 24.0, 12.6    # Ccas MIM
 X_RC, Y_RC = 36.4, 12.8        # Rc body
@@ -388,13 +388,14 @@ def draw_passives(core, a):
     core.label("TopMetal1", "rfg", X_WEST + 0.5, y_rfg)
 
     # Rl over M2: out below, vdd above
+    # Its top end stays under the vdd bar whatever its length, and the out strap reaches it.
     rl = SIZES["rl"]
-    x_rl = 1.0
-    core.pcell("rppd", {"w": rl["w"], "l": rl["l"]}, x_rl, Y_RL)
-    core.rect("Metal3", bx1, y2 + 2.25, x_rl + rl["w"], Y_RL - 0.13)
-    core.stack("Metal1", "Metal3", x_rl + 0.02, Y_RL - 0.8, x_rl + rl["w"] - 0.02, Y_RL - 0.13)
+    x_rl, y_rl = 1.0, Y_RL_TOP - rl["l"]
+    core.pcell("rppd", {"w": rl["w"], "l": rl["l"]}, x_rl, y_rl)
+    core.rect("Metal3", bx1, y2 + 2.25, x_rl + rl["w"], y_rl - 0.13)
+    core.stack("Metal1", "Metal3", x_rl + 0.02, y_rl - 0.8, x_rl + rl["w"] - 0.02, y_rl - 0.13)
     core.label("Metal3", "out", x_rl + rl["w"] / 2, top2 + 1.0)
-    y_vdd = Y_RL + rl["l"] + 0.13
+    y_vdd = Y_RL_TOP + 0.13
     core.stack("Metal1", "Metal3", x_rl + 0.02, y_vdd, x_rl + rl["w"] - 0.02, y_vdd + 0.8)
     core.rect("Metal3", X_WEST, y_vdd + 0.2, X_SPINE + 1.0, y_vdd + 2.2)
     core.label("Metal3", "vdd", X_WEST + 0.5, y_vdd + 1.2)
