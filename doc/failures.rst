@@ -36,6 +36,95 @@ Input match lost after extraction
    0.52 to 0.56 nH, which gives -20.2 dB at tt and -15.7 dB at ff_hot on the extracted core. The
    extra capacitance on g1 and on M1's drain also costs about 1.3 dB of gain at tt.
 
+Two-tone IIP3 short with the first tank load
+   With Rl at 120 ohm the two-tone IIP3 of the transistors was -14.7 dBm at ff_cold and -13.9 dBm
+   at tt, under the stretch row's -12 dBm, while the gain kept 4.9 dB of room at ff_hot. The
+   quad's switches near threshold make the IM3 current, which goes as the tank swing cubed and
+   flows into the same tank, so the input IIP3 rises about 1.5 dB for each dB of tank resistance
+   taken off, and the gain falls 1 dB. Rl was shortened in three attempts. Each bound that the
+   high-gain mode keeps (IIP3 at least -12 dBm from the transistors' two tones and from the model,
+   gain at least 13.5 dB, NF at most 3.0 dB) was read at the five corners on the extracted core.
+   The transistors' IIP3 comes from two tones 10 MHz apart at -60 dBm each, the model's from the
+   cubic that the model bench fits (read 5 to 25 ns after the tone starts, as it then was), and gain
+   and NF from the model bench's port and noise decks. Rl carries no DC, so the active power is
+   the same in every attempt: 3.07 mW at tt (2.65 to 3.51 mW over the corners).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Rl
+        - Figure
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_hot
+        - ff_cold
+      * - 120 ohm (l 9 um), landed
+        - IIP3, transistors / model (dBm)
+        - -13.90 / -13.44
+        - -12.55 / -11.83
+        - -9.18 / -7.75
+        - -12.30 / -11.94
+        - -14.73 / -14.33
+      * -
+        - gain / NF (dB)
+        - 18.14 / 1.94
+        - 18.77 / 2.25
+        - 19.94 / 1.47
+        - 15.88 / 2.42
+        - 17.40 / 1.58
+      * - 93 ohm (l 7 um), attempt 1
+        - IIP3, transistors / model (dBm)
+        - -11.26 / -10.77
+        - -9.67 / -8.81
+        - -7.30 / -6.51
+        - -9.95 / -9.52
+        - -12.11 / -11.68
+      * -
+        - gain / NF (dB)
+        - 16.49 / 2.01
+        - 17.10 / 2.33
+        - 18.19 / 1.52
+        - 14.39 / 2.51
+        - 15.77 / 1.64
+      * - 78 ohm (l 6 um), attempt 2
+        - IIP3, transistors / model (dBm)
+        - -9.56 / -9.02
+        - -7.72 / -6.65
+        - -6.35 / -5.88
+        - -8.49 / -7.94
+        - -10.42 / -9.95
+      * -
+        - gain / NF (dB)
+        - 15.43 / 2.06
+        - 16.03 / 2.38
+        - 17.08 / 1.56
+        - 13.44 / 2.58
+        - 14.73 / 1.68
+      * - 85 ohm (l 6.5 um), attempt 3
+        - IIP3, transistors / model (dBm)
+        - -10.45 / -9.94
+        - -8.75 / -7.81
+        - -6.82 / -6.20
+        - -9.24 / -8.77
+        - -11.31 / -10.86
+      * -
+        - gain / NF (dB)
+        - 15.98 / 2.04
+        - 16.59 / 2.35
+        - 17.66 / 1.54
+        - 13.94 / 2.54
+        - 15.28 / 1.66
+
+   Attempt 1 left the transistors 0.11 dB short at ff_cold, and attempt 2 left the gain 0.06 dB
+   short of 13.5 dB at ff_hot. Attempt 3 is kept: 0.69 dB of IIP3 room at ff_cold and 0.44 dB of
+   gain room at ff_hot. Its NF shares at ff_hot, the worst corner, against the landed core: Lg
+   0.77 dB (0.79), Rl 0.46 dB (0.34), M1 0.37 dB (0.38), the gate term 0.03 dB (0.03), Rb
+   0.015 dB (0.015). Only the tank load's share grew. The project's own rows gain_room, nf_room,
+   s11_room and power_room now hold these bounds in every sign-off run.
+   The layout keeps Rl's top end under the vdd bar, so the out strap lengthens as Rl shortens: the
+   first drawing moved the vdd bar with Rl and cut the PMOS mirror's well from vdd (LVS).
+
 Wake-up
 -------
 
