@@ -48,6 +48,18 @@ EARLY_START_CYCLES = 12
 # largest change between the two windows
 SETTLED_DB = 0.01
 
+# Extrapolated window, for the model bench's large levels: the settled window costs 53 s a level.
+# Late on the re-bias decays nearly geometrically (0.76 to 0.93 per 24 cycles at 343 cycles), so
+# five windows 24 cycles apart, the last from 343 cycles, give its limit twice by Aitken's
+# delta-squared, 48 cycles apart; a limit that moves more than SETTLED_DB between them fails (at
+# most 0.0063 dB over the corners, ss_cold at -10 dBm). The decay still quickens, so the limit
+# reads up to 0.012 dB below the settled window, which moves P1dB by 0.04 dB, in 393 cycles of 860.
+TAIL_START_CYCLES = 343
+TAIL_STEP_CYCLES = 24
+TAIL_WINDOWS = 5
+# changes between windows below this are the solver's (1e-11 dB in the model's runs), not a decay
+TAIL_FLOOR_DB = 1e-4
+
 # Two tones 10 MHz apart about FREQUENCY: 2.435 and 2.445 GHz, their products 2.425 and 2.455 GHz,
 # all whole cycles in 200 ns. The tones settle as the single one does, so 400 ns.
 TONE_SPACING = 10e6
@@ -75,7 +87,7 @@ class RunError(decks.SimulationError):
 @dataclass
 class Level:
     """One single-tone run: complex gain 2 V(out) / Vs over the window, its change from the window
-    before, and the run's CPU time."""
+    before (of an extrapolated window, its limit's change), and the run's CPU time."""
     level_dbm: float
     gain: complex
     drift_db: float
@@ -139,15 +151,16 @@ def deck(title, includes, circuit, sources, stop, save_from, options=None):
     return "\n".join(lines) + "\n"
 
 
-def single_tone_deck(level_dbm, includes, circuit, window_start_cycles=SETTLE_CYCLES):
+def single_tone_deck(level_dbm, includes, circuit, window_start_cycles=SETTLE_CYCLES,
+                     history_cycles=WINDOW_CYCLES):
     """Deck of one tone at FREQUENCY, level_dbm available from the 50 ohm source, run until a window
-    of WINDOW_CYCLES from window_start_cycles has passed."""
+    of WINDOW_CYCLES from window_start_cycles has passed, saved from history_cycles before it."""
     amplitude = tones.source_amplitude(level_dbm)
     # Hazard: the tone must start at zero. A cosine puts Vs on the input in the operating
     # point, Cin keeps it, and the gain at -45 dBm reads 0.1 dB low while g1 recovers
     # through Rb (230 ns).
     stop = (window_start_cycles + WINDOW_CYCLES + 1) * PERIOD
-    save_from = max(window_start_cycles - WINDOW_CYCLES - 2, 0) * PERIOD
+    save_from = max(window_start_cycles - history_cycles - 2, 0) * PERIOD
     sources = [f"* 50 ohm source, {level_dbm:g} dBm available: {amplitude * 1e3:.6g} mV open-circuit peak",
                f"Vrf rfs 0 dc 0 sin(0 {amplitude:.10e} {FREQUENCY:.10e})"]
     return deck(f"saclna single tone at {level_dbm:g} dBm", includes, circuit, sources, stop, save_from)
@@ -186,26 +199,35 @@ def read_tones(path):
     return wrdata.columns(path, "time", ["v(out)", "v(rfs)"])
 
 
+def gain_over(data, level_dbm, begin):
+    """Gain 2 V(out) / Vs over the WINDOW_CYCLES from begin (s)."""
+    time = data["time"]
+    window = WINDOW_CYCLES * PERIOD
+    source = tones.phasor(time, data["v(rfs)"], FREQUENCY, begin, begin + window)
+    if abs(source) == 0:
+        raise BenchDataError(f"no source tone at {level_dbm:g} dBm")
+    return 2 * tones.phasor(time, data["v(out)"], FREQUENCY, begin, begin + window) / source
+
+
+def check_source(data, level_dbm, begin):
+    """Refuse a run whose source tone over the window from begin is not level_dbm."""
+    expected = tones.source_amplitude(level_dbm)
+    measured = abs(tones.phasor(data["time"], data["v(rfs)"], FREQUENCY, begin, begin + WINDOW_CYCLES * PERIOD))
+    if not math.isclose(measured, expected, rel_tol=1e-3):
+        raise BenchDataError(f"source tone of {measured:.6g} V, expected {expected:.6g} V for {level_dbm:g} dBm")
+
+
 def window_gain(data, level_dbm, start_cycles=SETTLE_CYCLES, settled=True):
     """Gain over the window from start_cycles and its change in dB from the window before (nan
     when the window starts too early to have one); with settled, a run still moving by more than
     SETTLED_DB fails."""
-    time = data["time"]
     window = WINDOW_CYCLES * PERIOD
     start = start_cycles * PERIOD
     if settled and start_cycles < WINDOW_CYCLES:
         raise BenchDataError("a settled window needs a window before it")
     begins = (start - window, start) if start_cycles >= WINDOW_CYCLES else (start,)
-    gains = []
-    for begin in begins:
-        source = tones.phasor(time, data["v(rfs)"], FREQUENCY, begin, begin + window)
-        if abs(source) == 0:
-            raise BenchDataError(f"no source tone at {level_dbm:g} dBm")
-        gains.append(2 * tones.phasor(time, data["v(out)"], FREQUENCY, begin, begin + window) / source)
-    expected = tones.source_amplitude(level_dbm)
-    measured = abs(tones.phasor(time, data["v(rfs)"], FREQUENCY, start, start + window))
-    if not math.isclose(measured, expected, rel_tol=1e-3):
-        raise BenchDataError(f"source tone of {measured:.6g} V, expected {expected:.6g} V for {level_dbm:g} dBm")
+    gains = [gain_over(data, level_dbm, begin) for begin in begins]
+    check_source(data, level_dbm, start)
     drift = 20 * math.log10(abs(gains[-1]) / abs(gains[0])) if len(gains) == 2 else math.nan
     if settled and abs(drift) > SETTLED_DB:
         raise BenchDataError(f"the gain at {level_dbm:g} dBm still moves {drift:+.4f} dB between its last "
@@ -213,17 +235,67 @@ def window_gain(data, level_dbm, start_cycles=SETTLE_CYCLES, settled=True):
     return gains[-1], drift
 
 
-def measure_single_tone(folder, includes, circuit, levels_dbm, osdi=(), early=False):
-    """One transient a level, in turn, each in its own folder; a Level for each, read in the settled
-    window or, with early, in the early one."""
-    start = EARLY_START_CYCLES if early else SETTLE_CYCLES
+def geometric_limit(readings, floor_db=TAIL_FLOOR_DB):
+    """Limit of three readings (dB) equally spaced in time that settle as limit + a r^k with
+    0 < r < 1 (Aitken's delta-squared); readings that move by less than floor_db are the limit."""
+    values = [tones.finite("reading", value) for value in readings]
+    if len(values) != 3:
+        raise BenchDataError(f"a geometric limit needs three readings, got {len(values)}")
+    first, second = values[1] - values[0], values[2] - values[1]
+    if max(abs(first), abs(second)) < floor_db:
+        return values[2]
+    ratio = second / first if first != 0 else math.inf
+    if not 0 < ratio < 1:
+        raise BenchDataError(f"readings {', '.join(f'{value:.5f}' for value in values)} dB do not settle "
+                             f"geometrically (ratio {ratio:.3g})")
+    return values[2] + second * ratio / (1 - ratio)
+
+
+def tail_gain(data, level_dbm, start_cycles=TAIL_START_CYCLES):
+    """Gain whose magnitude is the limit of the windows up to start_cycles, TAIL_WINDOWS of them
+    TAIL_STEP_CYCLES apart, and whose phase is the last window's; and the change of that limit from
+    the one the first three windows give. A limit still moving by more than SETTLED_DB fails."""
+    first = start_cycles - (TAIL_WINDOWS - 1) * TAIL_STEP_CYCLES
+    if first < 0:
+        raise BenchDataError(f"an extrapolated window from {start_cycles} cycles has no windows before it")
+    gains = [gain_over(data, level_dbm, (first + index * TAIL_STEP_CYCLES) * PERIOD)
+             for index in range(TAIL_WINDOWS)]
+    check_source(data, level_dbm, start_cycles * PERIOD)
+    levels_db = [20 * math.log10(abs(gain)) for gain in gains]
+
+    # the limit from the last three windows, and from the three that end two steps before
+    limit = geometric_limit(levels_db[-3:])
+    drift = limit - geometric_limit(levels_db[-5:-2])
+    if abs(drift) > SETTLED_DB:
+        raise BenchDataError(f"the gain's limit at {level_dbm:g} dBm still moves {drift:+.4f} dB over "
+                             f"{2 * TAIL_STEP_CYCLES} cycles (at most {SETTLED_DB} dB)")
+    return 10 ** (limit / 20) * gains[-1] / abs(gains[-1]), drift
+
+
+# where each reading takes its window, and how many cycles before it a run keeps
+READINGS = {
+    "early": (EARLY_START_CYCLES, WINDOW_CYCLES),
+    "settled": (SETTLE_CYCLES, WINDOW_CYCLES),
+    "tail": (TAIL_START_CYCLES, (TAIL_WINDOWS - 1) * TAIL_STEP_CYCLES),
+}
+
+
+def measure_single_tone(folder, includes, circuit, levels_dbm, osdi=(), reading="settled"):
+    """One transient a level, in turn, each in its own folder; a Level for each, read in the early,
+    settled or extrapolated ("tail") window."""
+    if reading not in READINGS:
+        raise RunError(f"unknown reading {reading!r}: one of {', '.join(READINGS)}")
+    start, history = READINGS[reading]
     results = []
     for level in levels_dbm:
         level = tones.finite("level", level)
-        text = single_tone_deck(level, includes, circuit, start)
-        name = f"tone_{level:+.1f}dBm" + ("_early" if early else "")
+        text = single_tone_deck(level, includes, circuit, start, history)
+        name = f"tone_{level:+.1f}dBm" + ("" if reading == "settled" else f"_{reading}")
         data, cpu = run_deck(Path(folder) / name, text, osdi)
-        gain, drift = window_gain(data, level, start, settled=not early)
+        if reading == "tail":
+            gain, drift = tail_gain(data, level, start)
+        else:
+            gain, drift = window_gain(data, level, start, settled=reading == "settled")
         results.append(Level(level, gain, drift, cpu))
     return results
 
@@ -252,9 +324,9 @@ def measure_two_tone(folder, includes, circuit, levels_dbm, osdi=(), options=Non
     return results
 
 
-def single_tone(folder, header, netlist, levels_dbm, early=False):
+def single_tone(folder, header, netlist, levels_dbm, reading="settled"):
     """Complex gain of the macro at each single-tone level (dBm available), from one transient each."""
-    runs = measure_single_tone(folder, macro_includes(header, netlist), MACRO, levels_dbm, kit_osdi(), early)
+    runs = measure_single_tone(folder, macro_includes(header, netlist), MACRO, levels_dbm, kit_osdi(), reading)
     return np.array([run.gain for run in runs])
 
 

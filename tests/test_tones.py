@@ -257,6 +257,85 @@ def test_early_window_reads_a_moving_run():
         compression.window_gain(data, -50.0, start)
 
 
+def settling_data(level, modes, gain=4.0, start_cycles=compression.TAIL_START_CYCLES):
+    """Data of a run whose gain settles to gain as gain (1 + sum of a exp(-t / tau)) over modes
+    (a, tau), kept from the first window that the extrapolated reading takes."""
+    stop = (start_cycles + compression.WINDOW_CYCLES + 1) * compression.PERIOD
+    first = start_cycles - (compression.TAIL_WINDOWS - 1) * compression.TAIL_STEP_CYCLES - 2
+    time = sample_times(stop)
+    time = time[time >= first * compression.PERIOD]
+    source = tones.source_amplitude(level) * np.sin(2 * np.pi * FREQUENCY * time)
+    envelope = 1 + sum(a * np.exp(-time / tau) for a, tau in modes)
+    return {"time": time, "v(out)": 1.15 + gain / 2 * envelope * source, "v(rfs)": source}
+
+
+@pytest.mark.parametrize("readings", [
+    [15.6 + 0.3 * 0.7 ** k for k in range(3)],
+    [15.6 - 0.3 * 0.7 ** k for k in range(3)],
+    [15.6 + 0.02 * 0.95 ** k for k in range(3)],
+])
+def test_geometric_limit_of_known_decay(readings):
+    print(f"geometric limit of {readings}: 15.6")
+    assert compression.geometric_limit(readings) == pytest.approx(15.6, abs=1e-9)
+
+
+def test_geometric_limit_of_settled_readings_is_the_last():
+    assert compression.geometric_limit([15.6, 15.60002, 15.59999]) == 15.59999
+
+
+@pytest.mark.parametrize("readings, message", [
+    ([15.6 + 0.3 * 1.2 ** k for k in range(3)], "geometrically"),
+    ([15.6 + 0.3 * (-0.5) ** k for k in range(3)], "geometrically"),
+    ([15.6, 15.7, 15.8], "geometrically"),
+    ([15.6, 15.7], "three readings"),
+    ([15.6, "loud", 15.8], "not a number"),
+    ([15.6, float("nan"), 15.8], "not finite"),
+])
+def test_geometric_limit_rejects_what_does_not_settle(readings, message):
+    with pytest.raises(BenchDataError, match=message):
+        compression.geometric_limit(readings)
+
+
+@pytest.mark.parametrize("size", [0.05, -0.05])
+def test_tail_gain_of_known_decay(size):
+    # 80 ns: the plain last window reads 0.066 dB off; the limit is the settled gain
+    print(f"extrapolated gain of a run settling from {size:+} to 4 with 80 ns")
+    data = settling_data(-10.0, [(size, 80e-9)])
+    last, _ = compression.window_gain(data, -10.0, compression.TAIL_START_CYCLES, settled=False)
+    assert abs(20 * math.log10(abs(last) / 4.0)) > 0.06
+    gain, drift = compression.tail_gain(data, -10.0)
+    assert abs(gain) == pytest.approx(4.0, rel=2e-4)
+    assert abs(drift) < 1e-3
+    assert math.atan2(gain.imag, gain.real) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_tail_gain_of_settled_run():
+    gain, drift = compression.tail_gain(settling_data(-50.0, []), -50.0)
+    assert gain == pytest.approx(4.0, rel=1e-4)
+    assert drift == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("data, level, message", [
+    # a slow mode under a fast one: the limit moves 0.018 dB between its two readings
+    (settling_data(-10.0, [(0.05, 300e-9), (0.2, 40e-9)]), -10.0, "still moves"),
+    # a fast fall under a slow rise: the gain turns, with no geometric tail
+    (settling_data(-10.0, [(0.3, 300e-9), (-0.3, 60e-9)]), -10.0, "geometrically"),
+    (tone_data(-50.0, drift_per_s=2e5, start_cycles=compression.TAIL_START_CYCLES), -50.0, "does not cover"),
+    (settling_data(-10.0, [(0.05, 80e-9)]), -20.0, "source tone"),
+])
+def test_tail_gain_rejects_bad_runs(data, level, message):
+    with pytest.raises(BenchDataError, match=message):
+        compression.tail_gain(data, level)
+
+
+def test_tail_gain_rejects_a_drift():
+    # a gain growing at a steady rate never settles
+    data = tone_data(-50.0, drift_per_s=2e6, stop=(compression.TAIL_START_CYCLES + 50) * compression.PERIOD,
+                     start_cycles=120)
+    with pytest.raises(BenchDataError, match="geometrically|still moves"):
+        compression.tail_gain(data, -50.0)
+
+
 def test_data_file_round_trip_and_bad_files(tmp_path):
     data = tone_data(-50.0)
     write_data(tmp_path / "tones.dat", data["time"], data["v(out)"], data["v(rfs)"])
@@ -304,6 +383,16 @@ def test_linear_stand_in_reads_one_gain_at_every_level(tmp_path):
     for product, tone in ((two.lower_product, two.lower_tone), (two.upper_product, two.upper_tone)):
         assert 20 * math.log10(abs(product) / abs(tone)) < -140
     assert 20 * math.log10(abs(two.lower_tone)) == pytest.approx(gains_db[0], abs=0.1)
+
+
+def test_linear_stand_in_reads_one_gain_extrapolated(tmp_path):
+    # a circuit with no slow state: the extrapolated reading is the settled one
+    settled = compression.measure_single_tone(tmp_path / "settled", [], STAND_IN, [-10.0])[0]
+    tail = compression.measure_single_tone(tmp_path / "tail", [], STAND_IN, [-10.0], reading="tail")[0]
+    assert 20 * math.log10(abs(tail.gain) / abs(settled.gain)) == pytest.approx(0.0, abs=1e-4)
+    assert abs(tail.drift_db) < 1e-4
+    with pytest.raises(compression.RunError, match="unknown reading"):
+        compression.measure_single_tone(tmp_path / "late", [], STAND_IN, [-10.0], reading="late")
 
 
 def test_ngspice_error_fails(tmp_path):
