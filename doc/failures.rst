@@ -137,6 +137,12 @@ Enable edges rounded to 10 ns
    to 10 ns, so the wake times spread by 9 ns around the first-order 94.6 ns. The times are written
    to 13 digits, and the long-gap wakes read 94.4 to 94.5 ns.
 
+Model's wake time read short
+   The model bench's wake run was cut from 350 to 250 ns, for the transistors, whose 1 dB wake
+   time read the same to the picosecond. The model shares the run, and its single time constant
+   (up to 55 ns) is still 0.2 dB short of its final over 200 to 250 ns, so its final read low and
+   its wake time 0.4 to 8.2 ns short. The model's wake run keeps 350 ns, under a second of CPU.
+
 Cubic fitted with the large-signal levels
    A first fit took the small-signal gain, the cubic, the knee and the limiter together from every
    level. Its cubic moved with the large-signal shape and read the IIP3 1.5 dB away from the

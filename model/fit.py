@@ -25,15 +25,20 @@ BOLTZMANN = 1.380649e-23
 NOISE_KELVIN = 290.0
 REFERENCE_A = 50e-6
 
-# wake: a -40 dBm tone, enable rising at 20 ns, 1 dB band as in the wake row
+# wake: a -40 dBm tone, enable rising at 20 ns, 1 dB band as in the wake row. The transistors' 1 dB
+# wake time reads the same to the picosecond from runs of 200 to 350 ns at every corner; the slowest
+# enters the band 141 ns in (ss_cold), so 250 ns leaves 59 ns over the 50 ns hold, in 41 s of CPU
+# against 59 s. The model's single time constant (up to 55 ns) is still 0.2 dB short of its final
+# over 200 to 250 ns, which moves its wake time 8 ns, so it keeps 350 ns, under a second.
 WAKE_SOURCE_V = 6.3246e-3
 WAKE_EDGE_S = 20e-9
-WAKE_STOP_S = 350e-9
+WAKE_STOP_S = 250e-9
+MODEL_WAKE_STOP_S = 350e-9
 WAKE_FINAL_S = 50e-9
 WAKE_BAND_DB = 1.0
 
 # single-tone compression: the small-signal levels read early, as two tones see them, and the
-# large-signal ones settled, as a CW tone sees them
+# large-signal ones settled, as a CW tone sees them, the re-bias's tail extrapolated
 SMALL_SIGNAL_DBM = (-60.0, -55.0, -50.0, -45.0)
 LARGE_SIGNAL_DBM = (-30.0, -20.0, -15.0, -10.0)
 
@@ -275,7 +280,7 @@ Rs rfs rfin 50
 """
 WAKE_RUN = """\
 save v(out) v(en)
-tran 17p 350n 0 17p
+tran 17p STOP 0 17p
 wrdata NAME_wake.dat v(en) v(out)
 """
 WRDATA = "set wr_singlescale\nset wr_vecnames\n"
@@ -292,7 +297,7 @@ NOISE_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + NOISE_SOURCES + "
     + NOISE_RUN.replace("OHMS", str(ohms)) for ohms in (50, 100)) + ".endc\n")
 
 WAKE_BODY = (".param reference_sink=50u\n" + WAKE_SOURCES + "Cpin iref 0 2p\n.control\n" + WRDATA
-             + WAKE_RUN.replace("NAME", "fit") + ".endc\n")
+             + WAKE_RUN.replace("NAME", "fit").replace("STOP", f"{WAKE_STOP_S * 1e9:g}n") + ".endc\n")
 
 STANDBY_BODY = """\
 * enable low and the reference off, as in standby
@@ -364,8 +369,8 @@ def transistor_runs(header, netlist, folder):
     # single-tone compression, one transient a level
     print("model: single-tone compression of the transistor macro", flush=True)
     tones_folder = Path(folder) / "compression"
-    small = compression.single_tone(tones_folder, header, netlist, SMALL_SIGNAL_DBM, early=True)
-    large = compression.single_tone(tones_folder, header, netlist, LARGE_SIGNAL_DBM)
+    small = compression.single_tone(tones_folder, header, netlist, SMALL_SIGNAL_DBM, reading="early")
+    large = compression.single_tone(tones_folder, header, netlist, LARGE_SIGNAL_DBM, reading="tail")
     run["compression"] = (np.array(SMALL_SIGNAL_DBM + LARGE_SIGNAL_DBM), np.concatenate([small, large]))
     return run
 
@@ -469,7 +474,7 @@ MODEL_NOISE_BODY = ("Ven en 0 {vdd}\n" + NOISE_SOURCES + ".control\npre_osdi {os
                     + NOISE_RUN.replace("OHMS", "50") + ".endc\n")
 
 MODEL_WAKE_BODY = (WAKE_SOURCES.replace("Ven enx", "Ven en") + ".control\npre_osdi {osdi}\n" + WRDATA
-                   + WAKE_RUN.replace("NAME", "model") + ".endc\n")
+                   + WAKE_RUN.replace("NAME", "model").replace("STOP", f"{MODEL_WAKE_STOP_S * 1e9:g}n") + ".endc\n")
 
 
 def model_deck(title, body, parameters, osdi, temp_c, vdd):
