@@ -38,13 +38,14 @@ OPTIONS = "method=trap trtol=1e7 reltol=1e-6 vntol=1e-9 abstol=1e-14"
 SETTLE_CYCLES = 810
 WINDOW_CYCLES = 49
 
-# Early window, 5 to 25 ns after the tone starts. Two tones 10 MHz apart beat faster than the
-# IF nodes re-bias (the bias follows a 10 MHz beat by about a fifth), so the small-signal cubic
-# that two tones see is the one before the re-bias, not the settled one. The window starts as
-# early as the input loop allows (its gain at -60 dBm is within 1e-4 dB of the settled one): at
-# tt the cubic read from 5 ns gives an IIP3 of -13.4 dBm, from 20 ns -13.0 dBm, settled -10.2 dBm,
-# against -13.9 dBm from two tones.
-EARLY_START_CYCLES = 12
+# Early window, 12 cycles from 9.8 ns after the tone starts. Two tones 10 MHz apart beat faster
+# than the IF nodes re-bias (the bias follows a 10 MHz beat by about a fifth), so the small-signal
+# cubic that two tones see is the one before the re-bias, not the settled one. Read in 12-cycle
+# windows, the cubic grows for the first 10 to 14 ns (tt, ss_hot) and falls after as the IF nodes
+# re-bias; two tones see about its peak. From 9.8 ns the cubic's IIP3 is 0.37 to 0.72 dB above the
+# transistors' two tones at the five corners, where 49 cycles from 5 ns read 0.51 to 1.08 dB above.
+EARLY_START_CYCLES = 24
+EARLY_WINDOW_CYCLES = 12
 # largest change between the two windows
 SETTLED_DB = 0.01
 
@@ -152,14 +153,14 @@ def deck(title, includes, circuit, sources, stop, save_from, options=None):
 
 
 def single_tone_deck(level_dbm, includes, circuit, window_start_cycles=SETTLE_CYCLES,
-                     history_cycles=WINDOW_CYCLES):
+                     history_cycles=WINDOW_CYCLES, window_cycles=WINDOW_CYCLES):
     """Deck of one tone at FREQUENCY, level_dbm available from the 50 ohm source, run until a window
-    of WINDOW_CYCLES from window_start_cycles has passed, saved from history_cycles before it."""
+    of window_cycles from window_start_cycles has passed, saved from history_cycles before it."""
     amplitude = tones.source_amplitude(level_dbm)
     # Hazard: the tone must start at zero. A cosine puts Vs on the input in the operating
     # point, Cin keeps it, and the gain at -45 dBm reads 0.1 dB low while g1 recovers
     # through Rb (230 ns).
-    stop = (window_start_cycles + WINDOW_CYCLES + 1) * PERIOD
+    stop = (window_start_cycles + window_cycles + 1) * PERIOD
     save_from = max(window_start_cycles - history_cycles - 2, 0) * PERIOD
     sources = [f"* 50 ohm source, {level_dbm:g} dBm available: {amplitude * 1e3:.6g} mV open-circuit peak",
                f"Vrf rfs 0 dc 0 sin(0 {amplitude:.10e} {FREQUENCY:.10e})"]
@@ -199,35 +200,35 @@ def read_tones(path):
     return wrdata.columns(path, "time", ["v(out)", "v(rfs)"])
 
 
-def gain_over(data, level_dbm, begin):
-    """Gain 2 V(out) / Vs over the WINDOW_CYCLES from begin (s)."""
+def gain_over(data, level_dbm, begin, cycles=WINDOW_CYCLES):
+    """Gain 2 V(out) / Vs over the cycles from begin (s)."""
     time = data["time"]
-    window = WINDOW_CYCLES * PERIOD
+    window = cycles * PERIOD
     source = tones.phasor(time, data["v(rfs)"], FREQUENCY, begin, begin + window)
     if abs(source) == 0:
         raise BenchDataError(f"no source tone at {level_dbm:g} dBm")
     return 2 * tones.phasor(time, data["v(out)"], FREQUENCY, begin, begin + window) / source
 
 
-def check_source(data, level_dbm, begin):
-    """Refuse a run whose source tone over the window from begin is not level_dbm."""
+def check_source(data, level_dbm, begin, cycles=WINDOW_CYCLES):
+    """Refuse a run whose source tone over the window of cycles from begin is not level_dbm."""
     expected = tones.source_amplitude(level_dbm)
-    measured = abs(tones.phasor(data["time"], data["v(rfs)"], FREQUENCY, begin, begin + WINDOW_CYCLES * PERIOD))
+    measured = abs(tones.phasor(data["time"], data["v(rfs)"], FREQUENCY, begin, begin + cycles * PERIOD))
     if not math.isclose(measured, expected, rel_tol=1e-3):
         raise BenchDataError(f"source tone of {measured:.6g} V, expected {expected:.6g} V for {level_dbm:g} dBm")
 
 
-def window_gain(data, level_dbm, start_cycles=SETTLE_CYCLES, settled=True):
-    """Gain over the window from start_cycles and its change in dB from the window before (nan
-    when the window starts too early to have one); with settled, a run still moving by more than
-    SETTLED_DB fails."""
-    window = WINDOW_CYCLES * PERIOD
+def window_gain(data, level_dbm, start_cycles=SETTLE_CYCLES, settled=True, cycles=WINDOW_CYCLES):
+    """Gain over the window of cycles from start_cycles and its change in dB from the window before
+    (nan when the window starts too early to have one); with settled, a run still moving by more
+    than SETTLED_DB fails."""
+    window = cycles * PERIOD
     start = start_cycles * PERIOD
-    if settled and start_cycles < WINDOW_CYCLES:
+    if settled and start_cycles < cycles:
         raise BenchDataError("a settled window needs a window before it")
-    begins = (start - window, start) if start_cycles >= WINDOW_CYCLES else (start,)
-    gains = [gain_over(data, level_dbm, begin) for begin in begins]
-    check_source(data, level_dbm, start)
+    begins = (start - window, start) if start_cycles >= cycles else (start,)
+    gains = [gain_over(data, level_dbm, begin, cycles) for begin in begins]
+    check_source(data, level_dbm, start, cycles)
     drift = 20 * math.log10(abs(gains[-1]) / abs(gains[0])) if len(gains) == 2 else math.nan
     if settled and abs(drift) > SETTLED_DB:
         raise BenchDataError(f"the gain at {level_dbm:g} dBm still moves {drift:+.4f} dB between its last "
@@ -272,11 +273,12 @@ def tail_gain(data, level_dbm, start_cycles=TAIL_START_CYCLES):
     return 10 ** (limit / 20) * gains[-1] / abs(gains[-1]), drift
 
 
-# where each reading takes its window, and how many cycles before it a run keeps
+# where each reading takes its window, how long the window is, and how many cycles before it a
+# run keeps
 READINGS = {
-    "early": (EARLY_START_CYCLES, WINDOW_CYCLES),
-    "settled": (SETTLE_CYCLES, WINDOW_CYCLES),
-    "tail": (TAIL_START_CYCLES, (TAIL_WINDOWS - 1) * TAIL_STEP_CYCLES),
+    "early": (EARLY_START_CYCLES, EARLY_WINDOW_CYCLES, EARLY_WINDOW_CYCLES),
+    "settled": (SETTLE_CYCLES, WINDOW_CYCLES, WINDOW_CYCLES),
+    "tail": (TAIL_START_CYCLES, WINDOW_CYCLES, (TAIL_WINDOWS - 1) * TAIL_STEP_CYCLES),
 }
 
 
@@ -285,17 +287,17 @@ def measure_single_tone(folder, includes, circuit, levels_dbm, osdi=(), reading=
     settled or extrapolated ("tail") window."""
     if reading not in READINGS:
         raise RunError(f"unknown reading {reading!r}: one of {', '.join(READINGS)}")
-    start, history = READINGS[reading]
+    start, window, history = READINGS[reading]
     results = []
     for level in levels_dbm:
         level = tones.finite("level", level)
-        text = single_tone_deck(level, includes, circuit, start, history)
+        text = single_tone_deck(level, includes, circuit, start, history, window)
         name = f"tone_{level:+.1f}dBm" + ("" if reading == "settled" else f"_{reading}")
         data, cpu = run_deck(Path(folder) / name, text, osdi)
         if reading == "tail":
             gain, drift = tail_gain(data, level, start)
         else:
-            gain, drift = window_gain(data, level, start, settled=reading == "settled")
+            gain, drift = window_gain(data, level, start, settled=reading == "settled", cycles=window)
         results.append(Level(level, gain, drift, cpu))
     return results
 

@@ -247,14 +247,24 @@ def test_settled_gain_rejects_bad_runs(data, level, message):
 
 def test_early_window_reads_a_moving_run():
     print("the early window takes a gain that still moves, at the window's middle")
-    start = compression.EARLY_START_CYCLES
+    start, cycles = compression.EARLY_START_CYCLES, compression.EARLY_WINDOW_CYCLES
     data = tone_data(-50.0, drift_per_s=2e5, start_cycles=start)
-    gain, drift = compression.window_gain(data, -50.0, start, settled=False)
-    middle = (start + compression.WINDOW_CYCLES / 2) * compression.PERIOD
-    assert abs(gain) == pytest.approx(4.0 * (1 + 2e5 * middle), rel=1e-4)
-    assert math.isnan(drift)
+    gain, drift = compression.window_gain(data, -50.0, start, settled=False, cycles=cycles)
+    middle = (start + cycles / 2) * compression.PERIOD
+    assert abs(gain) == pytest.approx(4.0 * (1 + 2e5 * middle), rel=1e-5)
+    # the window before ends where this one starts, 12 cycles (4.9 ns) earlier at the middle
+    assert drift == pytest.approx(20 * math.log10((1 + 2e5 * middle) / (1 + 2e5 * (middle - cycles * compression.PERIOD))),
+                                  rel=1e-3)
     with pytest.raises(BenchDataError, match="window before it"):
-        compression.window_gain(data, -50.0, start)
+        compression.window_gain(data, -50.0, 6, cycles=cycles)
+
+
+def test_early_window_is_short_and_past_the_input_loop():
+    print("the early reading: 12 cycles from 24, kept from 12 cycles before")
+    assert compression.READINGS["early"] == (24, 12, 12)
+    deck = compression.single_tone_deck(-50.0, [], "", 24, 12, 12)
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran")).split()[2])
+    assert stop == pytest.approx(37 * compression.PERIOD, rel=1e-9)
 
 
 def settling_data(level, modes, gain=4.0, start_cycles=compression.TAIL_START_CYCLES):

@@ -117,8 +117,9 @@ corner from the transistors of that corner, the core extracted. It runs the macr
 current over the input current (-Z21/Z22), and the tank is the output impedance with 50 ohm at rfin.
 The noise sources come from `.noise` with 50 and 100 ohm sources, the wake-up time constant from a
 wake run with a -40 dBm tone, and the nonlinearity from a single-tone compression run (model.fit
-and saclna/compression.py). The cubic comes from -60 to -45 dBm read 5 to 25 ns after the tone
-starts, as two tones 10 MHz apart see it, and the knee and limiter from -30 to -10 dBm once the
+and saclna/compression.py). The cubic comes from -60 to -45 dBm read over 12 cycles from 9.8 ns
+after the tone starts, where it peaks before the quad's IF nodes re-bias, as two tones 10 MHz apart
+see it, and the knee and limiter from -30 to -10 dBm once the
 quad's IF nodes have re-biased, as a CW tone sees them: the re-bias decays nearly geometrically, so
 its limit is extrapolated from five windows up to 160 ns (Aitken's delta-squared), within 0.012 dB
 of the window after 332 ns at every corner, in under half the time. The bench then compiles the
