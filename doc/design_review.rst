@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before transistors were sized, and the design again after it landed and
-after its bias was reworked. Each finding below is a failing case, worked through by hand in the
-first two reviews and simulated in the later ones, with its severity, the fix taken or the reason for
+The plan was reviewed twice before transistors were sized, the design again after it landed and
+after its bias was reworked, and the plan's later parts once more. Each finding below is a failing
+case, worked through by hand in the first two reviews and the last, and simulated in the others,
+with its severity, the fix taken or the reason for
 none, and the test or run that covers it. Where a later part of the work brings the covering run, the
 row says so.
 
@@ -185,12 +186,14 @@ fixes below reworked the bias, the detector's supply and the mux select.
        reads the IIP3 near -5 dBm, 10 dB better than the transistors.
      - Misleads the model's iip3 figure (stretch row)
      - The compression run holds its step fixed and resolves 1e-4 dB (a linear stand-in's levels
-       agree to 2e-11 dB). Its cubic comes from -60 to -45 dBm with a Vs^4 term, read 5 to 25 ns
-       after the tone starts, because the quad's IF nodes re-bias in about 75 ns and follow a
-       10 MHz beat only by a fifth. The settled cubic reads -10.2 dBm at tt, the early one
-       -13.4 dBm, and two tones -13.9 dBm. The model carries that cubic, a knee above which it
-       fades, and a tanh limiter fitted to -30 to -10 dBm settled, so its P1dB is within 0.4 dB of
-       the transistors' at every corner. The quad is unchanged.
+       agree to 2e-11 dB). Its cubic comes from -60 to -45 dBm with a Vs^4 term, read over 12
+       cycles from 9.8 ns after the tone starts, because the quad's IF nodes re-bias in about
+       75 ns and follow a 10 MHz beat only by a fifth, and the cubic peaks there before the
+       re-bias. On the first core the settled cubic read -10.2 dBm at tt, the early one -13.4 dBm,
+       and two tones -13.9 dBm. The model carries that cubic, a knee above which it fades, and a
+       tanh limiter fitted to -30 to -10 dBm settled, so its P1dB is within 0.6 dB of the
+       transistors' at every corner. The quad is unchanged; the tank load was lowered to 85 ohm
+       (G3 below), which lifts the IIP3 over -12 dBm at every corner.
      - Model bench (model.iip3_dbm, stretch row iip3; the model's and the transistors' P1dB);
        doc/records/compression.md (the model's and the transistors' two-tone IIP3 and the IM3
        slope at every corner); the linear stand-in's test in tests/test_tones.py.
@@ -255,4 +258,70 @@ ff_hot and one crossing (16 ngspice runs, seed 1, mismatch seeds 101 to 110).
      - Risks testmode on a tester, not in simulation
      - The tester procedure must hold the supply within 0.1 mV between the two readings and
        average each.
-     - The datasheet's tester procedure, which is not written yet (signoff/pending, datasheet).
+     - The datasheet's tester procedure and its supply-drift budget.
+
+Review of the plan for strong signals
+-------------------------------------
+
+The plan's later parts (the high-gain mode re-balanced for IIP3, a gain step on a pin gs, the test
+path made to reject the supply and drawn, the wake cell drawn) were reviewed by hand with the
+specification, the plan and the landed netlists; nothing was simulated in that review. G1, G2 and
+G4 bear on the gain step and on the test path, which are not built yet. G3 and G5 bear on the
+re-balance, which is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Low gain at -8 dBm, ss_cold. M1's gate swings the loop current times about 141 ohm, 2.8
+       times half the source voltage when matched. S11 at -7 dB allows Re(Zin) up to 131 ohm, so a
+       series loss in the input loop cuts M1's swing by 4 to 5 dB at most, and a source resistor
+       reads at the gate as about R - j8R and fails S11 first. M1 alone compresses near -12 dBm,
+       so these means cannot reach a low-gain P1dB of -8 dBm.
+     - Risks the low-gain P1dB
+     - The gain step keeps M1 biased and steers its signal current to vdd while a passive path
+       feeds the tank, or uses a matched switched pad ahead of Lg.
+     - Not built: the gain step is open in signoff/pending (gain_step).
+   * - G2
+     - gs from 1 to 0 while active after a low-gain mode that moved M1's gate: the fast charge
+       fires only on en's edge, and the gate recovers through Rb in about 1 us to 1 dB.
+     - Risks the gs edge
+     - M1's gate keeps its DC bias in both modes, within 10 mV.
+     - Not built: the gain step is open in signoff/pending (gain_step).
+   * - G3
+     - After the re-balance, a series switch in the input loop costs about 0.05 dB of NF per ohm,
+       and the plan first allowed 3.5 dB at ss_hot against the 3.0 dB the re-balance keeps. The
+       measured worst was 2.42 dB (ff_hot), so the room was 0.58 dB.
+     - Risks the re-balance's NF bound
+     - The NF budget is the measured one. The re-balance lowered Rl from 120 to 85 ohm, which took
+       0.12 dB (2.54 dB at ff_hot), all of it in Rl's own share (0.34 to 0.46 dB); nothing of a later
+       low-gain circuit may sit in series with the high-gain path.
+     - Own row nf_room (at most 3.0 dB at every corner). The noise bench prints the Lg, Rg, M1, Rb
+       and Rl shares; doc/failures.rst lists them before and after, with the three attempts at the
+       tank load.
+   * - G4
+     - The detector referred to vss: K goes as the square root of beta, and NMOS beta's temperature
+       exponent (2.42 against 1.70) adds about 0.4 dB of drift; its output would sit at 0.67 to
+       0.75 V at ss_cold, on the edge of the mux's dead zone (R8).
+     - Risks testmode margin and the mux
+     - Either keep the PMOS detector with a differential reading against vdd and a sink whose
+       residual coupling is at most about 0.05 V/V, or refer it to vss and re-size the mux.
+     - Not built: the detector still follows the supply (N5), and the datasheet's tester procedure
+       budgets the supply drift between the readings.
+   * - G5
+     - CI time: a gs-edge transient the size of the wake deck, a settled P1dB sweep, low-gain test
+       mode, the supply step and three more drawn cells add 12 to 20 CPU-min a corner against about
+       8, or 50 to 70 min in all. The model fault alone reran a 5-minute model bench at five
+       corners (831 s of a 1532 s run).
+     - Costs time
+     - The model bench is under 3 CPU-min at its slowest corner: its large levels are read from
+       the limit of the IF re-bias, extrapolated from five windows up to 160 ns, and the
+       transistors' wake run stops at 250 ns, with every printed figure unchanged but P1dB (0.02
+       to 0.04 dB lower). Later benches join the existing decks.
+     - .ci/run prints each configuration's wall time; the README names the CI run.
