@@ -117,25 +117,25 @@ makes an error of 10 log10(K / 0.25026) dB in the inferred gain:
 
 | corner | V1 - V0 at -30 dBm (mV) | K (V/V²) | error of the inferred gain from K alone (dB) | testmode gain error (dB) |
 |---|---|---|---|---|
-| tt, 27 C | 1.627 | 0.2503 | 0.00 | 0.01 |
-| tt_cold, -40 C | 2.079 | 0.2787 | +0.47 | 0.41 |
-| tt_hot, 85 C | 1.255 | 0.2286 | -0.39 | 0.38 |
-| ss_hot | 1.671 | 0.2240 | -0.48 | 0.53 |
-| ss_cold | 2.670 | 0.2774 | +0.45 | 0.34 |
-| ff_hot | 0.936 | 0.2392 | -0.20 | 0.15 |
-| ff_cold | 1.594 | 0.2883 | +0.62 | 0.64 |
+| tt, 27 C | 0.987 | 0.2495 | -0.01 | 0.03 |
+| tt_cold, -40 C | 1.245 | 0.2780 | +0.46 | 0.42 |
+| tt_hot, 85 C | 0.772 | 0.2278 | -0.41 | 0.41 |
+| ss_hot | 1.005 | 0.2224 | -0.51 | 0.55 |
+| ss_cold | 1.583 | 0.2762 | +0.43 | 0.35 |
+| ff_hot | 0.592 | 0.2384 | -0.21 | 0.20 |
+| ff_cold | 0.971 | 0.2878 | +0.61 | 0.61 |
 
-Over temperature at tt, K moves by -8.7 % to +11.4 %, which is -0.39 to +0.47 dB of inferred gain.
-Over the five sign-off corners the error reaches -0.48 dB (ss_hot) and +0.62 dB (ff_cold). The
+Over temperature at tt, K moves by -9.0 % to +11.1 %, which is -0.41 to +0.46 dB of inferred gain.
+Over the five sign-off corners the error reaches -0.51 dB (ss_hot) and +0.61 dB (ff_cold). The
 testmode gain error is the magnitude of the inferred gain less the .ac gain at that corner, and the
 specification's limit is 2.5 dB.
 
 ### Voltmeter resolution
 
 The inferred gain moves by 10 log10 of the ratio of two steps, so a 0.1 dB resolution needs V1 - V0
-to 2.3 % of itself. The smallest step at -30 dBm is 0.936 mV (ff_hot), so V1 - V0 must be known to
-22 uV. The voltmeter's offset cancels in the difference, but its resolution and noise enter both
-readings. Each reading therefore needs a resolution of about 10 uV at 0.29 to 0.67 V, the range of
+to 2.3 % of itself. The smallest step at -30 dBm is 0.592 mV (ff_hot), so V1 - V0 must be known to
+14 uV. The voltmeter's offset cancels in the difference, but its resolution and noise enter both
+readings. Each reading therefore needs a resolution of about 7 uV at 0.29 to 0.67 V, the range of
 V0 over the corners.
 
 ### Supply between the readings
@@ -143,9 +143,9 @@ V0 over the corners.
 The detector's output follows the supply, so the supply must be held within 0.1 mV between the two
 readings. At tt the output moves 0.93 V per volt of supply: V0 is 0.46992 V at 1.19 V and 0.48856 V at
 1.21 V (`signoff sim signoff/saclna.toml testmode --corner tt --samples 0 --at vdd=1.19,1.21`). A
-drift of 0.1 mV thus moves V1 - V0 by about 93 uV, which is 0.41 dB of inferred gain at the smallest
-step and 0.24 dB at tt. For the full 0.1 dB resolution at every corner, the supply drift and the
-voltmeter together must stay within the 22 uV above, which holds the supply to about 10 uV between
+drift of 0.1 mV thus moves V1 - V0 by about 93 uV, which is 0.63 dB of inferred gain at the smallest
+step and 0.39 dB at tt. For the full 0.1 dB resolution at every corner, the supply drift and the
+voltmeter together must stay within the 14 uV above, which holds the supply to about 7 uV between
 the readings, or you can read vdd with each reading and correct V0 by 0.93 times its change (a tt
 figure).
 
