@@ -57,35 +57,47 @@ cut from vdd whatever the level of tm, and its mux path is open.
 
 The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core extracted
 (capacitance only) and the wake, detector, mux and quad as schematics with junction areas, coils as
-lumped Q 15 models, run in `.ci/run` on a fresh clone of commit 9003c4b (24 min on 8 cores, of which
-the whole macro's configuration took 22 min, its planted faults 13 min of that). Both
-configurations end SIGNOFF PASS. Later commits changed only documents. signoff labels a row "met on the schematic" whenever any
-block of its bench is a schematic; its note lists those blocks, and saclna_core is not among them. The worst corner is named, and the mismatch rows take 10 fixed-seed
-samples at tt.
+lumped Q 15 models, run in `.ci/run` with an empty HOME on a fresh clone of commit b5509eb (18 min
+on 8 cores, of which the whole macro's configuration took 16 min: its rows 490 s, its planted
+faults 467 s). Both configurations end SIGNOFF PASS. Later commits changed only documents. signoff
+labels a row "met on the schematic" whenever any block of its bench is a schematic; its note lists
+those blocks, and saclna_core is not among them. The worst corner is named, and the mismatch rows
+take 10 fixed-seed samples at tt.
 
 | row | limit | worst | at | all corners | from |
 |---|---|---|---|---|---|
-| gain | >= 11 dB | 15.88 dB | ff_hot | 15.88 to 19.94 dB | extracted core |
-| nf | <= 4.5 dB | 2.42 dB | ff_hot | 1.47 to 2.42 dB | extracted core |
-| s11 (2.40 to 2.48 GHz) | <= -7 dB | -15.7 dB | ff_hot | -20.2 to -15.7 dB | extracted core |
+| gain | >= 11 dB | 13.94 dB | ff_hot | 13.94 to 17.66 dB | extracted core |
+| nf | <= 4.5 dB | 2.54 dB | ff_hot | 1.54 to 2.54 dB | extracted core |
+| s11 (2.40 to 2.48 GHz) | <= -7 dB | -14.6 dB | ff_hot | -18.8 to -14.6 dB | extracted core |
 | power | <= 10 mW, tt | 3.07 mW | tt | | extracted core |
 | wake | <= 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | extracted core |
 | standby | <= 2 uA, ff_hot | 0.198 uA | ff_hot, tm high | | extracted core |
-| testmode | <= 2.5 dB | 0.64 dB | ff_cold | 0.01 to 0.64 dB | extracted core |
-| function_typical | >= 11 dB, tt | 17.85 dB | tt | | extracted core |
-| function | >= 11 dB | 15.63 dB | ff_hot | 15.63 to 19.60 dB | extracted core |
-| stability (mu, 0.1 to 10 GHz) | >= 1 | 1.73 | ss_cold | 1.73 to 2.27 | extracted core |
-| gain_mismatch | >= 11 dB | 17.60 dB | tt, sample 9 | 17.60 to 18.28 dB | extracted core |
-| testmode_mismatch | <= 2.5 dB | 0.50 dB | tt, sample 10 | 0.05 to 0.50 dB | extracted core |
-| nf_typical (stretch) | <= 3.5 dB, tt | 1.94 dB | tt | | extracted core |
+| testmode | <= 2.5 dB | 0.61 dB | ff_cold | 0.03 to 0.61 dB | extracted core |
+| function_typical | >= 11 dB, tt | 15.71 dB | tt | | extracted core |
+| function | >= 11 dB | 13.70 dB | ff_hot | 13.70 to 17.35 dB | extracted core |
+| stability (mu, 0.1 to 10 GHz) | >= 1 | 2.18 | ss_cold | 2.18 to 2.23 | extracted core |
+| gain_mismatch | >= 11 dB | 15.42 dB | tt, sample 9 | 15.42 to 16.15 dB | extracted core |
+| testmode_mismatch | <= 2.5 dB | 0.53 dB | tt, sample 10 | 0.04 to 0.53 dB | extracted core |
+| nf_typical (stretch) | <= 3.5 dB, tt | 2.04 dB | tt | | extracted core |
 | iref_headroom (own) | >= 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | extracted core |
-| stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 1.75 | ss_cold | 1.75 to 2.32 | extracted core |
-| model_gain | <= 0.5 dB | 0.124 dB | ss_cold | 0.011 to 0.124 dB | model against the extracted core |
-| iip3 (stretch) | >= -12 dBm | -14.33 dBm, unmet | ff_cold | -14.33 to -7.75 dBm | model |
+| stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 2.18 | ss_cold | 2.18 to 2.23 | extracted core |
+| gain_room (own) | >= 13.5 dB | 13.94 dB | ff_hot | 13.94 to 17.66 dB | extracted core |
+| nf_room (own) | <= 3.0 dB | 2.54 dB | ff_hot | 1.54 to 2.54 dB | extracted core |
+| s11_room (own) | <= -10 dB | -14.6 dB | ff_hot | -18.8 to -14.6 dB | extracted core |
+| power_room (own) | <= 6 mW, tt | 3.07 mW | tt | | extracted core |
+| model_gain | <= 0.5 dB | 0.065 dB | ss_cold | 0.010 to 0.065 dB | model against the extracted core |
+| iip3 (stretch) | >= -12 dBm | -10.94 dBm | ff_cold | -10.94 to -6.41 dBm | model |
+
+The high-gain mode is loaded for linearity. Rl across the tank is 85 ohm, where the quad's
+third-order products leave the IIP3 over -12 dBm at every corner, on the model and on the
+transistors' two tones (-11.31 dBm at ff_cold, doc/records/compression.md). The own rows
+gain_room, nf_room, s11_room and power_room hold the margins over the specification's gain, NF, S11
+and power rows that this loading keeps.
+doc/failures.rst holds the three attempts at the tank load and their figures at the five corners.
 
 `signoff run signoff/saclna_core.toml` signs off the drawn core alone: zero DRC errors, an LVS
 match, extraction, and its own row core_gain (the core with the lumped coils and the quad, at least
-11 dB), 15.98 dB at ff_hot to 20.15 dB at ss_cold, extracted. The core is 50.5 by 71.6 um
+11 dB), 14.01 dB at ff_hot to 17.83 dB at ss_cold, extracted. The core is 50.5 by 71.6 um
 (3618 um2); doc/saclna_core_layout.png shows it.
 
 The gate resistance of M1, measured on the drawing (48 fingers of 4 um, L 0.13 um, every finger
@@ -95,8 +107,9 @@ reads 1.496 ohm of poly. In the noise bench the gate term costs 0.03 dB at tt. T
 is 0.2503 V/V² at tt and 27 C (benches/detector_k.spice).
 
 Before the corners were closed, every bench ran once at the four crossings of process, supply,
-temperature and passives that the ranges allow. doc/records/crossings.md holds that run, made by
-`make crossings` on the extracted core; every row held there.
+temperature and passives that the ranges allow. doc/records/crossings.md holds the last such run,
+made by `make crossings` on the extracted core of the loaded tank (commit a106fa7); every row held
+there, with the gain at 15.13 dB or more and the NF at 2.48 dB or less.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which `make check`
 prints.
@@ -128,8 +141,9 @@ model, runs it in ngspice and prints the gain against the whole macro's, simulat
 Beside them it prints the model's NF, S11, wake time and P1dB with the transistors' figures of
 that corner, and every fitted parameter (`fit_*`).
 
-The model's ports, noise and wake runs follow the transistors to within 0.13 dB of gain, 0.1 dB of
-S11, 0.01 dB of NF and 2 ns of wake time. Its wake-up is a single time constant fitted to the 1 dB
+The model's ports, noise and wake runs follow the transistors to within 0.07 dB of gain, 0.06 dB of
+S11, 0.01 dB of NF and 2 ns of wake time (`make records` on commit a106fa7), and its two-tone IIP3
+lies 0.44 to 0.87 dB above the transistors' at the five corners. Its wake-up is a single time constant fitted to the 1 dB
 wake time, so it rises from the edge where the transistors wait about 40 ns for the reference to
 charge the iref pin and then rise faster. `make records` runs the model bench at every corner and
 writes doc/records/compression.md (P1dB and IIP3 of the model beside the transistors' single-tone
@@ -143,9 +157,8 @@ PCells (`$PYTHON_EXE`), Python 3.11 with the packages in `requirements.txt`, and
 command `signoff`. The project needs `signoff` as a tool: it runs DRC, LVS and extraction on the
 drawn core, runs the benches at every corner, and judges each figure against the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. A row of the sign-off's that
-stands in `signoff/pending` makes the run end SIGNOFF OPEN; the items there now are the project's
-own (the unmet stretch IIP3, the model's two-tone IIP3 at ss_cold, and the gain step, which is
-not designed).
+stands in `signoff/pending` makes the run end SIGNOFF OPEN; the one item there now is the
+project's own: the gain step for strong signals, which is not designed yet.
 
 ```
 make               # draw the core, measure its gate term, then every bench at tt

@@ -197,54 +197,61 @@ within 0.1 %.
 
 ## Results
 
-These are the sign-off's figures, from `signoff run signoff/saclna.toml` in CI (`make check` on a
-fresh clone of commit 9003c4b, which ended SIGNOFF PASS). The core is extracted in every run, and the wake-up, detector and mux cells and the
-quad are schematics, so the sign-off labels the whole-macro rows as met on the schematic. Mismatch
-rows take 10 fixed-seed samples at tt. The model's rows compare the fitted model with the
-transistors of the same corner.
+These are the sign-off's figures, from `signoff run signoff/saclna.toml` in CI (`make check` with an
+empty HOME on a fresh clone of commit b5509eb, which ended SIGNOFF PASS). The core is extracted in
+every run, and the wake-up, detector and mux cells and the quad are schematics, so the sign-off
+labels the whole-macro rows as met on the schematic. Mismatch rows take 10 fixed-seed samples at tt.
+The model's rows compare the fitted model with the transistors of the same corner.
 
 | row | limit | worst | at | all corners | from |
 |---|---|---|---|---|---|
-| gain | at least 11 dB | 15.88 dB | ff_hot | 15.88 to 19.94 dB | transistors, extracted core |
-| nf | at most 4.5 dB | 2.42 dB | ff_hot | 1.47 to 2.42 dB | transistors, extracted core |
-| s11, 2.40 to 2.48 GHz | at most -7 dB | -15.7 dB | ff_hot | -20.2 to -15.7 dB | transistors, extracted core |
+| gain | at least 11 dB | 13.94 dB | ff_hot | 13.94 to 17.66 dB | transistors, extracted core |
+| nf | at most 4.5 dB | 2.54 dB | ff_hot | 1.54 to 2.54 dB | transistors, extracted core |
+| s11, 2.40 to 2.48 GHz | at most -7 dB | -14.6 dB | ff_hot | -18.8 to -14.6 dB | transistors, extracted core |
 | power | at most 10 mW at tt | 3.07 mW | tt | | transistors, extracted core |
 | wake | at most 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | transistors, extracted core |
 | standby | at most 2 uA at ff_hot | 0.198 uA | ff_hot, tm high | | transistors, extracted core |
-| testmode | at most 2.5 dB | 0.64 dB | ff_cold | 0.01 to 0.64 dB | transistors, extracted core |
-| function | at least 11 dB | 15.63 dB | ff_hot | 15.63 to 19.60 dB | transistors, extracted core |
-| stability (mu, 0.1 to 10 GHz) | at least 1 | 1.73 | ss_cold | 1.73 to 2.27 | transistors, extracted core |
-| gain_mismatch | at least 11 dB | 17.60 dB | tt, sample 9 | 17.60 to 18.28 dB | transistors, extracted core |
-| testmode_mismatch | at most 2.5 dB | 0.50 dB | tt, sample 10 | 0.05 to 0.50 dB | transistors, extracted core |
-| nf_typical (stretch) | at most 3.5 dB at tt | 1.94 dB | tt | | transistors, extracted core |
+| testmode | at most 2.5 dB | 0.61 dB | ff_cold | 0.03 to 0.61 dB | transistors, extracted core |
+| function | at least 11 dB | 13.70 dB | ff_hot | 13.70 to 17.35 dB | transistors, extracted core |
+| stability (mu, 0.1 to 10 GHz) | at least 1 | 2.18 | ss_cold | 2.18 to 2.23 | transistors, extracted core |
+| gain_mismatch | at least 11 dB | 15.42 dB | tt, sample 9 | 15.42 to 16.15 dB | transistors, extracted core |
+| testmode_mismatch | at most 2.5 dB | 0.53 dB | tt, sample 10 | 0.04 to 0.53 dB | transistors, extracted core |
+| nf_typical (stretch) | at most 3.5 dB at tt | 2.04 dB | tt | | transistors, extracted core |
 | iref_headroom | at least 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | transistors, extracted core |
-| stability_iref_pin | at least 1 | 1.75 | ss_cold | 1.75 to 2.32 | transistors, extracted core |
-| model_gain | at most 0.5 dB | 0.124 dB | ss_cold | 0.011 to 0.124 dB | model against transistors |
-| iip3 (stretch) | at least -12 dBm | -14.3 dBm | ff_cold | -14.3 to -7.7 dBm | model |
+| stability_iref_pin | at least 1 | 2.18 | ss_cold | 2.18 to 2.23 | transistors, extracted core |
+| gain_room | at least 13.5 dB | 13.94 dB | ff_hot | 13.94 to 17.66 dB | transistors, extracted core |
+| nf_room | at most 3.0 dB | 2.54 dB | ff_hot | 1.54 to 2.54 dB | transistors, extracted core |
+| s11_room | at most -10 dB | -14.6 dB | ff_hot | -18.8 to -14.6 dB | transistors, extracted core |
+| power_room | at most 6 mW at tt | 3.07 mW | tt | | transistors, extracted core |
+| model_gain | at most 0.5 dB | 0.065 dB | ss_cold | 0.010 to 0.065 dB | model against transistors |
+| iip3 (stretch) | at least -12 dBm | -10.94 dBm | ff_cold | -10.94 to -6.41 dBm | model |
 
-The stretch IIP3 is not met at tt (-13.4 dBm) and ff_cold (-14.3 dBm). The quad at its LO DC
-level makes the small-signal third-order products, and the core alone is far more linear.
+The high-gain mode is loaded for linearity: Rl across the tank is 85 ohm, so that the quad's
+third-order products leave the IIP3 above -12 dBm at every corner while the gain keeps at least
+13.5 dB, the noise figure at most 3.0 dB and S11 at most -10 dB. The project's own rows gain_room,
+nf_room, s11_room and power_room hold those bounds in every sign-off run.
 
 ### Linearity
 
-The record [compression.md](records/compression.md) (`make records`) holds the model's P1dB and IIP3 at
-the five corners beside the transistors' single-tone P1dB and their two-tone IIP3 at -60 dBm a
-tone, 10 MHz apart.
+The record [compression.md](records/compression.md) (`make records` on commit a106fa7) holds the
+model's P1dB and IIP3 at the five corners beside the transistors' single-tone P1dB and their
+two-tone IIP3 at -60 dBm a tone, 10 MHz apart.
 
 | corner | input P1dB, transistors (dBm) | IIP3, transistors, two tones (dBm) | IIP3, model, two tones (dBm) |
 |---|---|---|---|
-| tt | -15.26 | -13.90 | -13.29 |
-| ss_hot | -16.70 | -12.55 | -11.63 |
-| ss_cold | -17.76 | -9.18 | -7.88 |
-| ff_hot | -11.71 | -12.30 | -11.90 |
-| ff_cold | -14.17 | -14.73 | -14.22 |
+| tt | -13.66 | -10.45 | -9.95 |
+| ss_hot | -15.60 | -8.75 | -7.88 |
+| ss_cold | -16.49 | -6.82 | -6.38 |
+| ff_hot | -11.09 | -9.24 | -8.79 |
+| ff_cold | -12.75 | -11.31 | -10.86 |
 
 The quad's small-signal cubic expands the gain at four corners and compresses it at ss_cold, and
 higher orders take over from about -40 dBm, so the IIP3 describes small signals only. The quad's
 IF nodes re-bias under a tone in about 75 ns, so a slowly modulated signal sees less
 intermodulation than two tones 10 MHz apart. The model is memoryless: its cubic is the one read
-before the re-bias, and it reads the two-tone IIP3 0.4 to 0.9 dB high at four corners and 1.3 dB
-high at ss_cold.
+10 to 15 ns after a tone starts, before the re-bias, and it reads the two-tone IIP3 0.44 to
+0.87 dB high. The input P1dB stays under the -10 dBm that a receiver's strongest wanted signal
+can reach, so strong signals need the gain step that is planned as later work.
 
 ## Model
 
