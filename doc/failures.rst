@@ -249,6 +249,19 @@ Settled cubic against two tones
    0.4 to 0.9 dB of the transistors' two tones at four corners (1.3 dB at ss_cold). The
    large-signal levels stay settled, as a CW tone sees them.
 
+Model's two-tone IIP3 above the transistors' at ss_hot
+   With the tank at 85 ohm the cubic read 5 to 25 ns after the tone starts put the model's
+   two-tone IIP3 1.08 dB above the transistors' at ss_hot (-7.67 against -8.75 dBm) and 0.51 to
+   0.66 dB above at the other corners. Reading the cubic in 12-cycle windows along the first
+   100 ns showed why. It grows over the first 10 to 14 ns at tt and ss_hot and falls after as the
+   IF nodes re-bias, so a 49-cycle window from 5 ns averages over both. A complex cubic was ruled
+   out first: the early runs' phase moves by under 3 millidegrees up to -45 dBm, which changes the
+   IIP3 by under 0.08 dB. The cubic is now read over 12 cycles from 9.8 ns, where it peaks at tt
+   and ss_hot, and the model's two tones lie 0.44 to 0.87 dB above the transistors' at the five
+   corners (``make records`` on commit a106fa7). The small-signal runs end at 37 cycles in place
+   of 62. The model stays memoryless, so the rest of the gap is the IF bias following the 10 MHz
+   beat, which it cannot carry.
+
 Model's two-tone products inexact
    The model converges in one or two Newton steps, so the compression deck's reltol of 1e-6 on
    the 1.2 V at out left its two-tone products, 95 dB under the tones at -60 dBm, inexact: the
