@@ -43,7 +43,7 @@ WINDOW_CYCLES = 49
 # cubic that two tones see is the one before the re-bias, not the settled one. Read in 12-cycle
 # windows, the cubic grows for the first 10 to 14 ns (tt, ss_hot) and falls after as the IF nodes
 # re-bias; two tones see about its peak. From 9.8 ns the cubic's IIP3 is 0.37 to 0.72 dB above the
-# transistors' two tones at the five corners, where 49 cycles from 5 ns read 0.51 to 1.08 dB above.
+# transistors' two tones at the five corners, where 49 cycles from 5 ns read 0.45 to 0.94 dB above.
 EARLY_START_CYCLES = 24
 EARLY_WINDOW_CYCLES = 12
 # largest change between the two windows
