@@ -77,8 +77,9 @@ Xpdc vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * quad at every corner (extracted core).
 * The quad's switches at the LO DC level make the IM3, which rises as the tank swing cubed, so
 * the input IIP3 gains about 1.6 dB for each dB of Rl taken off and the gain loses 1. Rl is set
-* where the worst IIP3 (ff_cold) and the lowest gain (ff_hot) keep equal room: 120 ohm gave
-* -14.7 dBm two-tone at ff_cold, 85 ohm gives -11.3 dBm with 13.9 dB of gain at ff_hot.
+* where the worst IIP3 (ff_cold) and the lowest gain (ff_hot) both keep room: 120 ohm gave
+* -14.7 dBm two-tone at ff_cold; 85 ohm gives -11.3 dBm there (0.7 dB over -12 dBm) with 13.9 dB
+* of gain at ff_hot (0.4 dB over 13.5 dB). 93 ohm missed the IIP3, 78 ohm the gain.
 Xrl out vdd vss rppd w=20u l=6.5u
 
 .ends saclna_core
