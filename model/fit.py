@@ -278,11 +278,13 @@ Ven enx 0 dc 0 pulse(0 {vdd} 19.5n 1n 1n 1 2)
 Vrf rfs 0 dc 0 sin(0 6.3246m 2.44g)
 Rs rfs rfin 50
 """
-WAKE_RUN = """\
-save v(out) v(en)
-tran 17p STOP 0 17p
-wrdata NAME_wake.dat v(en) v(out)
-"""
+
+
+def wake_run(name, stop_s):
+    """Control lines of a wake transient to stop_s, written to name_wake.dat."""
+    return f"save v(out) v(en)\ntran 17p {stop_s * 1e9:g}n 0 17p\nwrdata {name}_wake.dat v(en) v(out)\n"
+
+
 WRDATA = "set wr_singlescale\nset wr_vecnames\n"
 
 PORTS_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + PORT_SOURCES + ".control\n" + WRDATA + """\
@@ -297,7 +299,7 @@ NOISE_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + NOISE_SOURCES + "
     + NOISE_RUN.replace("OHMS", str(ohms)) for ohms in (50, 100)) + ".endc\n")
 
 WAKE_BODY = (".param reference_sink=50u\n" + WAKE_SOURCES + "Cpin iref 0 2p\n.control\n" + WRDATA
-             + WAKE_RUN.replace("NAME", "fit").replace("STOP", f"{WAKE_STOP_S * 1e9:g}n") + ".endc\n")
+             + wake_run("fit", WAKE_STOP_S) + ".endc\n")
 
 STANDBY_BODY = """\
 * enable low and the reference off, as in standby
@@ -474,7 +476,7 @@ MODEL_NOISE_BODY = ("Ven en 0 {vdd}\n" + NOISE_SOURCES + ".control\npre_osdi {os
                     + NOISE_RUN.replace("OHMS", "50") + ".endc\n")
 
 MODEL_WAKE_BODY = (WAKE_SOURCES.replace("Ven enx", "Ven en") + ".control\npre_osdi {osdi}\n" + WRDATA
-                   + WAKE_RUN.replace("NAME", "model").replace("STOP", f"{MODEL_WAKE_STOP_S * 1e9:g}n") + ".endc\n")
+                   + wake_run("model", MODEL_WAKE_STOP_S) + ".endc\n")
 
 
 def model_deck(title, body, parameters, osdi, temp_c, vdd):
