@@ -157,8 +157,9 @@ PCells (`$PYTHON_EXE`), Python 3.11 with the packages in `requirements.txt`, and
 command `signoff`. The project needs `signoff` as a tool: it runs DRC, LVS and extraction on the
 drawn core, runs the benches at every corner, and judges each figure against the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. A row of the sign-off's that
-stands in `signoff/pending` makes the run end SIGNOFF OPEN; the one item there now is the
-project's own: the gain step for strong signals, which is not designed yet.
+stands in `signoff/pending` makes the run end SIGNOFF OPEN. The items there now are the project's
+own, beyond the specification's rows: the gain step for strong signals, the detector made to reject
+the supply, the detector, mux and wake cells drawn, and the Touchstone views.
 
 ```
 make               # draw the core, measure its gate term, then every bench at tt
