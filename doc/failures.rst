@@ -274,6 +274,12 @@ First records all failed
    file by a relative path, so ngspice found neither. The runner now passes the deck's name within
    its folder, and the compiled model's path is resolved.
 
+Records marked with uncommitted changes
+   The first records on the 85 ohm tank named their commit "with uncommitted changes", because a
+   document was edited while ``make records`` ran and each generator reads the tree's state when
+   it writes. The records were thrown away and made again with the tree left untouched until
+   ``make records``, ``make crossings`` and ``make detector-record`` had written theirs.
+
 Compression deck's own errors
    Four errors of the compression deck were found on its linear stand-in. Linear interpolation
    attenuated a tone by 0.07 %, so tones are resampled by a cubic spline. Truncation-error control
