@@ -312,8 +312,8 @@ re-balance, which is.
      - Risks testmode margin and the mux
      - Either keep the PMOS detector with a differential reading against vdd and a sink whose
        residual coupling is at most about 0.05 V/V, or refer it to vss and re-size the mux.
-     - Not built: the detector still follows the supply (N5), and the datasheet's tester procedure
-       budgets the supply drift between the readings.
+     - Not built: the detector still follows the supply (N5; signoff/pending, test_path_supply),
+       and the datasheet's tester procedure budgets the supply drift between the readings.
    * - G5
      - CI time: a gs-edge transient the size of the wake deck, a settled P1dB sweep, low-gain test
        mode, the supply step and three more drawn cells add 12 to 20 CPU-min a corner against about
