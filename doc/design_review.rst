@@ -324,6 +324,6 @@ re-balance, which is.
        the limit of the IF re-bias, extrapolated from five windows up to 160 ns, and the
        transistors' wake run stops at 250 ns, with every printed figure unchanged but P1dB (0.02
        to 0.04 dB lower). Later benches join the existing decks.
-     - .ci/run prints each configuration's wall time. On a fresh clone of commit b5509eb with an
-       empty HOME, CI took 18 min on 8 cores; the whole macro's configuration took 959 s, of which
-       its planted faults took 467 s (908 s before the cut).
+     - .ci/run prints each configuration's wall time. On a fresh clone of commit 3741aa0 with an
+       empty HOME, CI took 19 min 43 s on 8 cores; the whole macro's configuration took 1034 s, of
+       which its planted faults took 506 s (908 s before the cut).

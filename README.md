@@ -57,9 +57,10 @@ cut from vdd whatever the level of tm, and its mux path is open.
 
 The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core extracted
 (capacitance only) and the wake, detector, mux and quad as schematics with junction areas, coils as
-lumped Q 15 models, run in `.ci/run` with an empty HOME on a fresh clone of commit b5509eb (18 min
-on 8 cores, of which the whole macro's configuration took 16 min: its rows 490 s, its planted
-faults 467 s). Both configurations end SIGNOFF PASS. Later commits changed only documents. signoff
+lumped Q 15 models, run in `.ci/run` with an empty HOME on a fresh clone of commit 3741aa0 (20 min
+on 8 cores, of which the whole macro's configuration took 17 min: its rows 528 s, its planted
+faults 506 s). Both configurations end SIGNOFF PASS, and every row reads as it did on commit
+b5509eb. Later commits changed only documents. signoff
 labels a row "met on the schematic" whenever any block of its bench is a schematic; its note lists
 those blocks, and saclna_core is not among them. The worst corner is named, and the mismatch rows
 take 10 fixed-seed samples at tt.

@@ -198,7 +198,7 @@ within 0.1 %.
 ## Results
 
 These are the sign-off's figures, from `signoff run signoff/saclna.toml` in CI (`make check` with an
-empty HOME on a fresh clone of commit b5509eb, which ended SIGNOFF PASS). The core is extracted in
+empty HOME on a fresh clone of commit 3741aa0, which ended SIGNOFF PASS). The core is extracted in
 every run, and the wake-up, detector and mux cells and the quad are schematics, so the sign-off
 labels the whole-macro rows as met on the schematic. Mismatch rows take 10 fixed-seed samples at tt.
 The model's rows compare the fitted model with the transistors of the same corner.
