@@ -9,13 +9,15 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 Xref iref vref 0 bench_reference sink=50u
 
-* wake outputs in their settled active state, through 200 ohm
+* wake outputs in their settled active state, high gain, through 200 ohm
 Venb enbs 0 0
 Renb enbs enb 200
 Vfc fcs 0 0
 Rfc fcs fc 200
 Vfcb fcbs 0 {vdd}
 Rfcb fcbs fcb 200
+Vlow lows 0 0
+Rlow lows low 200
 
 * 50 ohm source, gate coil, measured gate term
 Vs vs 0 dc 0 ac 1
@@ -24,7 +26,7 @@ Xlg rfin ng coil l=11.5n
 Rg ng rfg {rg_m1}
 
 * core with its source and tank coils, replica into a tester held at 0.8 V
-Xcore rfg out src iref rep enb fc fcb vdd 0 saclna_core
+Xcore rfin rfg out src iref rep enb fc fcb low vdd 0 saclna_core
 Xls src 0 coil l=0.56n
 Xld vdd out coil l=24n
 Vtest rep 0 0.8

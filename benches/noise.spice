@@ -4,12 +4,14 @@
 .include ../build/rgate.spice
 .include reference.spice
 
-* supply, enable, test mode, reference
+* supply, enable, test mode, gain select, reference
 Vdd vdd 0 {vdd}
 Ven enx 0 {vdd}
 Ren enx en 200
 Vtm tmx 0 0
 Rtm tmx tm 200
+Vgs gsx 0 0
+Rgs gsx gs 200
 Vref vref 0 {vdd}
 Xref iref vref 0 bench_reference sink=50u
 
@@ -20,7 +22,7 @@ Vtest test 0 0.8
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
 
-Xlna vdd 0 rfin out en tm iref test saclna
+Xlna vdd 0 rfin out en tm gs iref test saclna
 
 * next stage at LO DC bias
 Xquad out lo vcm 0 mixer_quad
@@ -32,6 +34,8 @@ Vvcm vcm 0 0.3
 * A dtemp written as an expression of temper makes the resistor behavioural and silent,
 * so the offset is set here by alter instead.
 op
+let supply_v = v(vdd)
+set supply = "$&supply_v"
 let temp_c = @rs[temp]
 let offset = 16.85 - temp_c
 alter rs dtemp = $&offset
@@ -71,5 +75,11 @@ let nf_band_db = 10*log10(onoise_spectrum^2/onoise_rs^2)
 set wr_singlescale
 set wr_vecnames
 wrdata noise_band.dat nf_band_db
+
+* low gain
+alter vgs dc = $supply
+noise v(out) vs lin 1 2.44e9 2.44e9 1
+let nf_low = 10*log10(onoise_spectrum^2/onoise_rs^2)
+echo "nf_low_db = $&nf_low"
 .endc
 .end

@@ -4,12 +4,14 @@
 .include ../build/rgate.spice
 .include reference.spice
 
-* supply, enable, test mode, reference
+* supply, enable, test mode, gain select, reference
 Vdd vdd 0 {vdd}
 Ven enx 0 {vdd}
 Ren enx en 200
 Vtm tmx 0 0
 Rtm tmx tm 200
+Vgs gsx 0 0
+Rgs gsx gs 200
 Vref vref 0 {vdd}
 Xref iref vref 0 bench_reference sink=50u
 
@@ -27,7 +29,7 @@ Rs rfin 0 50
 I1 0 rfin dc 0 ac 1
 I2 0 out dc 0 ac 0
 
-Xlna vdd 0 rfin out en tm iref test saclna
+Xlna vdd 0 rfin out en tm gs iref test saclna
 
 * next stage at LO DC bias
 Xquad out lo vcm 0 mixer_quad
@@ -38,6 +40,8 @@ Vvcm vcm 0 0.3
 set wr_singlescale
 set wr_vecnames
 op
+let supply = v(vdd)
+set supply = "$&supply"
 echo "vd_m1_v = $&v(xlna.xcore.x)"
 echo "vd_m3_v = $&v(xlna.xcore.m3d)"
 echo "vd_m4_v = $&v(xlna.xcore.repx)"
@@ -57,6 +61,8 @@ echo "i_replica_ua = $&i_rep"
 * 2.40, 2.44 and 2.48 GHz stay points of the sweep.
 ac lin 301 2.30e9 2.60e9
 wrdata sp_band_port1.dat v(rfin) v(out)
+let swing = mag(v(xlna.xcore.g1)[140])/25
+echo "gate_swing_hi = $&swing"
 ac dec 100 0.1e9 10e9
 wrdata sp_wide_port1.dat v(rfin) v(out)
 
@@ -76,5 +82,23 @@ alter i1 acmag=1
 alter i2 acmag=0
 ac dec 100 0.1e9 10e9
 wrdata sp_pin_port1.dat v(rfin) v(out)
+
+* low gain, the reference pin open again
+* M1's gate swing is printed over half the source's open-circuit voltage (50 V for the 1 A
+* into 50 ohm): 2.8 is the matched high gain's, as the input loop's Q sets it
+alter cpin = 1e-18
+alter vgs dc = $supply
+ac lin 301 2.30e9 2.60e9
+wrdata sp_low_band_port1.dat v(rfin) v(out)
+let swing = mag(v(xlna.xcore.g1)[140])/25
+echo "gate_swing_lo = $&swing"
+ac dec 100 0.1e9 10e9
+wrdata sp_low_wide_port1.dat v(rfin) v(out)
+alter i1 acmag=0
+alter i2 acmag=1
+ac lin 301 2.30e9 2.60e9
+wrdata sp_low_band_port2.dat v(rfin) v(out)
+ac dec 100 0.1e9 10e9
+wrdata sp_low_wide_port2.dat v(rfin) v(out)
 .endc
 .end

@@ -5,7 +5,7 @@ saclna standby current: enable low, reference off, tone off, tm at both levels
 .include reference.spice
 
 * macro and its next stage
-Xdut vdd 0 rfin out en tm iref test saclna
+Xdut vdd 0 rfin out en tm gs iref test saclna
 Xquad out lo vcm 0 mixer_quad
 Vlo lo 0 0.8
 Vvcm vcm 0 0.3
@@ -22,6 +22,8 @@ Ven ens 0 0
 Ren ens en 200
 Vtm tms 0 0
 Rtm tms tm 200
+Vgs gss 0 0
+Rgs gss gs 200
 Vtest test 0 0.8
 
 * bench reference off: its mirror's sink at 0

@@ -5,7 +5,7 @@ saclna test mode: detector at -30 dBm, replica current, gain at 2.44 GHz
 .include reference.spice
 
 * macro and its next stage
-Xdut vdd 0 rfin out en tm iref test saclna
+Xdut vdd 0 rfin out en tm gs iref test saclna
 Xquad out lo vcm 0 mixer_quad
 Vlo lo 0 0.8
 Vvcm vcm 0 0.3
@@ -24,6 +24,8 @@ Rs rfs rfin 50
 * test mode low until 20 ns, then high
 Vtm tms 0 pwl(0 0 20n 0 21n {vdd})
 Rtm tms tm 200
+Vgs gss 0 0
+Rgs gss gs 200
 
 * tester: reads a voltage (10 Mohm, 10 pF), and holds the pin at 0.8 V through its own
 * relay while tm is low to read the replica current

@@ -5,7 +5,7 @@ saclna wake-up: two enable edges, -40 dBm tone at 2.44 GHz, quad load
 .include reference.spice
 
 * macro and its next stage
-Xdut vdd 0 rfin out en tm iref test saclna
+Xdut vdd 0 rfin out en tm gs iref test saclna
 Xquad out lo vcm 0 mixer_quad
 Vlo lo 0 0.8
 Vvcm vcm 0 0.3
@@ -25,6 +25,8 @@ Ren ens en 200
 * test mode off, tester holds the test pin at 0.8 V
 Vtm tms 0 0
 Rtm tms tm 200
+Vgs gss 0 0
+Rgs gss gs 200
 Vtest test 0 0.8
 
 * bench reference from a PMOS mirror

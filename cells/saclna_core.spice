@@ -1,6 +1,6 @@
 * saclna LNA core
 
-.subckt saclna_core rfg out src iref rep enb fc fcb vdd vss
+.subckt saclna_core rfin rfg out src iref rep enb fc fcb low vdd vss
 * input DC block, 1.5 pF: 43 ohm at 2.44 GHz, taken up by Lg. It is kept small because
 * iref charges it to Vgs at wake (0.8 pC of the charge that iref delivers).
 Xcin rfg g1 cap_cmim w=31.6u l=31.6u
@@ -81,5 +81,30 @@ Xpdc vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * -14.7 dBm two-tone at ff_cold; 85 ohm gives -11.3 dBm there (0.7 dB over -12 dBm) with 13.9 dB
 * of gain at ff_hot (0.4 dB over 13.5 dB). 93 ohm missed the IIP3, 78 ohm the gain.
 Xrl out vdd vss rppd w=20u l=6.5u
+
+* low-gain mode, with low high
+* The gate coil's inner end is grounded, so M1's gate swings 26 dB less and M1 neither
+* compresses nor carries the signal, while its gate keeps its DC bias: rfg sits at 0 V on
+* both sides of the switch and Cin blocks the rest. Rfin then reaches the tank through a
+* switch and a coupling cap, and a pad to ground holds the match. No device sits in series
+* with the high-gain path.
+
+* rfg shunt, 24 um: leaves 0.13 to 0.17 of the high gain's gate swing. Off, its junction
+* on rfg costs 0.1 dB of high gain at ff_hot; 90 um cost 0.7 dB.
+Xsh rfg low vss vss sg13_lv_nmos w=24u l=0.13u ng=6
+
+* series switch, 40 um, 16 to 22 ohm, and coupling cap, 1.35 pF (48 ohm at 2.44 GHz)
+* With the gate coil as a shunt inductor at rfin, these set the low gain near 0 dB
+* (-1.2 dB at ff_hot to +0.5 dB at ss_cold) for a step of 15 to 17 dB. A smaller cap
+* raises Zin at ss_cold, where the quad is open and the tank is highest.
+Xse rfin low nc vss sg13_lv_nmos w=40u l=0.13u ng=10
+Xcc nc out cap_cmim w=30u l=30u
+* holds nc at 0 V while the switch is open; 50 kohm through Cc is no load on the tank
+Xrnc nc vss vss rppd w=0.5u l=96u
+
+* input pad, 200 ohm with its switch: the tank alone would leave Zin near 86 + j42 ohm
+* at ss_cold (S11 -8 dB); the pad brings S11 under -12 dB at every corner
+Xrpad rfin npad vss rppd w=4u l=2.46u
+Xpad npad low vss vss sg13_lv_nmos w=20u l=0.13u ng=5
 
 .ends saclna_core

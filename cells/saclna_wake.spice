@@ -1,6 +1,6 @@
 * saclna wake-up control
 
-.subckt saclna_wake en enb fc fcb vdd vss
+.subckt saclna_wake en gs enb fc fcb low vdd vss
 * enable buffers
 * enb: the core's power-down switches and their wire, tens of fF; it follows en's edge within
 * 0.4 ns at ss_cold, so a few ns still holds with several times that load
@@ -38,4 +38,13 @@ Xnf2 fc den vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * 0.4 ns of fc's so that the two halves open together
 Xpb fcb fc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xnb fcb fc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* gain select: low = gs and en, so gs does nothing in standby
+* low drives 84 um of switch gates in the core, about 130 fF with its wire: the NOR's
+* series PMOS of 4 um give edges under 1 ns
+Xpg gsb gs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xng gsb gs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xpl1 lx gsb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xpl2 low enb lx vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xnl1 low gsb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xnl2 low enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends saclna_wake

@@ -14,12 +14,14 @@ PROJECT_CELLS = ("cells/coil.spice", "cells/saclna.spice", "build/rgate.spice", 
 # the macro in use: quad at LO DC bias, reference from a PMOS mirror, tester on the test pin;
 # a deck sets reference_sink, and drives en through enx
 MACRO_IN_USE = """\
-Xlna vdd 0 rfin out en tm iref test saclna
+Xlna vdd 0 rfin out en tm gs iref test saclna
 Xquad out lo vcm 0 mixer_quad
 Vlo lo 0 0.8
 Vvcm vcm 0 0.3
 Vdd vdd 0 {vdd}
 Rtm tmx tm 200
+Vgs gsx 0 0
+Rgs gsx gs 200
 Vtm tmx 0 0
 Vref vref 0 {vdd}
 Xref iref vref 0 bench_reference sink={reference_sink}

@@ -20,7 +20,8 @@ def two_port(folder, name):
 
 def figures(folder):
     """Return gain_db at the centre, worst s11_db in band, mu_min over the wide sweep, and mu_pin_min
-    over the wide sweep with the bond wire and board on the reference pin.
+    over the wide sweep with the bond wire and board on the reference pin; then the low-gain
+    mode's gain_low_db, gain_step_db (high less low), s11_low_db and mu_low_min.
 
     s11_db is the input match in use, port 2 open with the quad as its only load, so it
     comes from Z11; s11_terminated_db is the two-port's S11 with 50 ohm at port 2, for
@@ -42,8 +43,17 @@ def figures(folder):
     frequency, z = two_port(folder, "pin")
     pin = sparams.network_from_z(frequency, z)
     mu_pin_min = sparams.least_in_band(frequency, sparams.mu(pin.s), *STABILITY_HZ)
+
+    # read the low-gain sweeps: gain, step, input match, stability
+    frequency, z = two_port(folder, "low_band")
+    gain_low = sparams.value_at(frequency, sparams.gain_db(z), CENTRE_HZ)
+    s11_low = sparams.worst_in_band(frequency, sparams.input_reflection_db(z), *BAND_HZ)
+    frequency, z = two_port(folder, "low_wide")
+    mu_low_min = sparams.least_in_band(frequency, sparams.mu(sparams.network_from_z(frequency, z).s),
+                                       *STABILITY_HZ)
     return {"gain_db": gain, "s11_db": s11, "s11_terminated_db": s11_terminated, "mu_min": mu_min,
-            "mu_pin_min": mu_pin_min}
+            "mu_pin_min": mu_pin_min, "gain_low_db": gain_low, "gain_step_db": gain - gain_low,
+            "s11_low_db": s11_low, "mu_low_min": mu_low_min}
 
 
 def main():
