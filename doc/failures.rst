@@ -294,6 +294,38 @@ IM3 slope of 2
    slope read 2 dB per dB. Products are now output amplitudes, and a test recovers the IIP3 of a
    sampled cubic.
 
+Gain step
+---------
+
+The figures of this section come from short sp and noise runs with the gain-step devices as
+schematic, appended to the core extracted from its drawing before the step (commit 6d2afc5).
+
+A path beside a matched M1
+   With M1 still presenting 50 ohm at rfin, a switched path from rfin into the tank reaches at
+   most -2.4 dB of low gain at ss_cold, where the tank is about 93 ohm (rfin then sees 50 ohm in
+   parallel with the tank). The step would be 20.1 dB there, over the 20 dB bound, and a tap at
+   rfg, where the input loop's voltage is highest, left S11 near -2 dB. The low-gain mode now
+   grounds rfg, so the gate coil becomes a shunt inductor at rfin and M1's input leaves the match.
+   The low gain is then -1.5 dB (ff_hot) to +0.4 dB (ss_cold).
+
+Steering M1's current needs M2 switched
+   A steering cascode beside M2 with its gate at vdd takes M1's current only while M2's gate sits
+   below the steered node. At ss_cold the cascode gate is at 0.92 V and the steered node near
+   0.5 V, so M2 stays on. Switching M2's gate off shares Ccas's charge with the mirror's cascode
+   copies at every return to high gain and lifts the reference pin. This was analysed by hand and
+   not built; the rfg shunt leaves M1's current where it is.
+
+Shunt switch too wide
+   A 90 um switch on rfg took the high gain at ff_hot from 13.93 to 13.25 dB, under the 13.5 dB
+   of gain_room, and S11 to -10.6 dB, since its junction detunes the input loop at its
+   highest-impedance node. At 24 um it costs about 0.15 dB and leaves 0.09 to 0.18 of the high
+   gain's gate swing, which keeps M1 linear at -8 dBm.
+
+Low-gain match at ss_cold
+   Without a pad, the low-gain input was 86 + j42 ohm at ss_cold (S11 -8.3 dB), because the quad
+   is open there and the tank is at its highest. The switched 200 ohm pad brings S11 to -13.0 dB
+   at ss_cold and -17.5 dB at ff_hot, and the step to 15.2 to 16.9 dB.
+
 Layout
 ------
 
