@@ -89,15 +89,22 @@ Xrl out vdd vss rppd w=20u l=6.5u
 * switch and a coupling cap, and a pad to ground holds the match. No device sits in series
 * with the high-gain path.
 
+* Each switch takes low through its own 20 kohm gate resistor (76 squares): an off gate then
+* follows its drain and source at RF, so a tank swing on nc cannot turn Xse on, and the switches
+* share no RF through low. With about 30 fF of gate the edge is 1 ns. Without them the off Xse
+* conducted on the tank's negative peaks: 0.2 dB more compression at -12 dBm in high gain at ff_hot.
+
 * rfg shunt, 24 um: leaves 0.13 to 0.17 of the high gain's gate swing. Off, its junction
 * on rfg costs 0.1 dB of high gain at ff_hot; 90 um cost 0.7 dB.
-Xsh rfg low vss vss sg13_lv_nmos w=24u l=0.13u ng=6
+Xsh rfg gsh vss vss sg13_lv_nmos w=24u l=0.13u ng=6
+Xrgsh low gsh vss rppd w=0.5u l=38u
 
 * series switch, 40 um, 16 to 22 ohm, and coupling cap, 1.35 pF (48 ohm at 2.44 GHz)
 * With the gate coil as a shunt inductor at rfin, these set the low gain near 0 dB
 * (-1.2 dB at ff_hot to +0.5 dB at ss_cold) for a step of 15 to 17 dB. A smaller cap
 * raises Zin at ss_cold, where the quad is open and the tank is highest.
-Xse rfin low nc vss sg13_lv_nmos w=40u l=0.13u ng=10
+Xse rfin gse nc vss sg13_lv_nmos w=40u l=0.13u ng=10
+Xrgse low gse vss rppd w=0.5u l=38u
 Xcc nc out cap_cmim w=30u l=30u
 * holds nc at 0 V while the switch is open; 50 kohm through Cc is no load on the tank
 Xrnc nc vss vss rppd w=0.5u l=96u
@@ -105,6 +112,7 @@ Xrnc nc vss vss rppd w=0.5u l=96u
 * input pad, 200 ohm with its switch: the tank alone would leave Zin near 86 + j42 ohm
 * at ss_cold (S11 -8 dB); the pad brings S11 under -12 dB at every corner
 Xrpad rfin npad vss rppd w=4u l=2.46u
-Xpad npad low vss vss sg13_lv_nmos w=20u l=0.13u ng=5
+Xpad npad gpad vss vss sg13_lv_nmos w=20u l=0.13u ng=5
+Xrgpad low gpad vss rppd w=0.5u l=38u
 
 .ends saclna_core

@@ -39,12 +39,15 @@ Xnf2 fc den vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xpb fcb fc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xnb fcb fc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * gain select: low = gs and en, so gs does nothing in standby
-* low drives 84 um of switch gates in the core, about 130 fF with its wire: the NOR's
-* series PMOS of 4 um give edges under 1 ns
-Xpg gsb gs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xng gsb gs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xpl1 lx gsb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xpl2 low enb lx vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xnl1 low gsb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xnl2 low enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* A NAND of gs and en, then an inverter: with en low the NAND's NMOS stack is open and its en PMOS
+* holds lowb high, so gs at any level, even floating at mid-rail, draws no current in standby.
+* (An inverter on gs ahead of a NOR with enb drew 33 uA at ff_hot, 1.32 V, with gs at mid-rail.)
+Xpg1 lowb gs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xpg2 lowb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xng1 lowb gs gx vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xng2 gx en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* low drives three 20 kohm gate resistors and 84 um of switch gates behind them, and its wire:
+* 4 um and 2 um give edges under 1 ns
+Xpl low lowb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xnl low lowb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends saclna_wake
