@@ -89,10 +89,13 @@ Xrl out vdd vss rppd w=20u l=6.5u
 * switch and a coupling cap, and a pad to ground holds the match. No device sits in series
 * with the high-gain path.
 
-* Each switch takes low through its own 20 kohm gate resistor (76 squares): an off gate then
-* follows its drain and source at RF, so a tank swing on nc cannot turn Xse on, and the switches
-* share no RF through low. With about 30 fF of gate the edge is 1 ns. Without them the off Xse
-* conducted on the tank's negative peaks: 0.2 dB more compression at -12 dBm in high gain at ff_hot.
+* The two shunt switches take low through their own 20 kohm gate resistors (76 squares): an off
+* gate then follows its drain at RF, so rfg's swing in high gain cannot turn Xsh on, and the RF
+* that Xse puts on low in low gain does not reach the other gates. With about 30 fF of gate the
+* edge is 1 ns. Xse's gate stays on low: a resistor there let its gate float, coupling rfin to nc
+* through Cgd and Cgs in series, which cost 0.07 dB of high gain at ff_hot and mu fell from 2.09
+* to 1.86 at ss_cold. Without it the off Xse conducts on the tank's negative peaks, which adds
+* about 0.2 dB of compression to high gain at -12 dBm at ff_hot, where the low-gain mode takes over.
 
 * rfg shunt, 24 um: leaves 0.13 to 0.17 of the high gain's gate swing. Off, its junction
 * on rfg costs 0.1 dB of high gain at ff_hot; 90 um cost 0.7 dB.
@@ -103,8 +106,7 @@ Xrgsh low gsh vss rppd w=0.5u l=38u
 * With the gate coil as a shunt inductor at rfin, these set the low gain near 0 dB
 * (-1.2 dB at ff_hot to +0.5 dB at ss_cold) for a step of 15 to 17 dB. A smaller cap
 * raises Zin at ss_cold, where the quad is open and the tank is highest.
-Xse rfin gse nc vss sg13_lv_nmos w=40u l=0.13u ng=10
-Xrgse low gse vss rppd w=0.5u l=38u
+Xse rfin low nc vss sg13_lv_nmos w=40u l=0.13u ng=10
 Xcc nc out cap_cmim w=30u l=30u
 * holds nc at 0 V while the switch is open; 50 kohm through Cc is no load on the tank
 Xrnc nc vss vss rppd w=0.5u l=96u

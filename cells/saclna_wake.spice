@@ -46,7 +46,7 @@ Xpg1 lowb gs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xpg2 lowb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xng1 lowb gs gx vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xng2 gx en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* low drives three 20 kohm gate resistors and 84 um of switch gates behind them, and its wire:
+* low drives Xse's 40 um gate, two 20 kohm gate resistors with 44 um of gates behind them, and its wire:
 * 4 um and 2 um give edges under 1 ns
 Xpl low lowb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Xnl low lowb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
