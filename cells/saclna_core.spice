@@ -96,25 +96,32 @@ Xrl out vdd vss rppd w=20u l=6.5u
 * through Cgd and Cgs in series, which cost 0.07 dB of high gain at ff_hot and mu fell from 2.09
 * to 1.86 at ss_cold. Without it the off Xse conducts on the tank's negative peaks, which adds
 * about 0.2 dB of compression to high gain at -12 dBm at ff_hot, where the low-gain mode takes over.
+* Each gate resistor is drawn as two segments of 18.635 um with one bend, 38 um as the model counts
+* a bend, written here as the PCell takes it.
 
 * rfg shunt, 24 um: leaves 0.13 to 0.17 of the high gain's gate swing. Off, its junction
 * on rfg costs 0.1 dB of high gain at ff_hot; 90 um cost 0.7 dB.
 Xsh rfg gsh vss vss sg13_lv_nmos w=24u l=0.13u ng=6
-Xrgsh low gsh vss rppd w=0.5u l=38u
+Xrgsh low gsh vss rppd w=0.5u l=18.635u b=1
 
 * series switch, 40 um, 16 to 22 ohm, and coupling cap, 1.35 pF (48 ohm at 2.44 GHz)
 * With the gate coil as a shunt inductor at rfin, these set the low gain near 0 dB
 * (-1.2 dB at ff_hot to +0.5 dB at ss_cold) for a step of 15 to 17 dB. A smaller cap
 * raises Zin at ss_cold, where the quad is open and the tank is highest.
+* Xse is drawn with rfin contacted on one half of each finger and nc on the other, so that the
+* open switch couples 0.6 fF from rfin to nc and not 4.7 fF; that costs about 3 ohm of its on
+* resistance, which the extraction does not see.
 Xse rfin low nc vss sg13_lv_nmos w=40u l=0.13u ng=10
 Xcc nc out cap_cmim w=30u l=30u
-* holds nc at 0 V while the switch is open; 50 kohm through Cc is no load on the tank
-Xrnc nc vss vss rppd w=0.5u l=96u
+* holds nc at 0 V while the switch is open; 50 kohm through Cc is no load on the tank.
+* Drawn as four segments of 23.455 um with three bends under Cc, 96 um as the model counts a
+* bend, written here as the PCell takes it.
+Xrnc nc vss vss rppd w=0.5u l=23.455u b=3
 
 * input pad, 200 ohm with its switch: the tank alone would leave Zin near 86 + j42 ohm
 * at ss_cold (S11 -8 dB); the pad brings S11 under -12 dB at every corner
 Xrpad rfin npad vss rppd w=4u l=2.46u
 Xpad npad gpad vss vss sg13_lv_nmos w=20u l=0.13u ng=5
-Xrgpad low gpad vss rppd w=0.5u l=38u
+Xrgpad low gpad vss rppd w=0.5u l=18.635u b=1
 
 .ends saclna_core

@@ -357,3 +357,22 @@ Via1 at the end of a widened strip
 Via-stack pads under the minimum area
    A 0.30 by 0.29 um pad on the PMOS gate bar was under the 0.144 um2 minimum of Metal2 and
    Metal3. The pads are taller.
+
+Series switch's strips coupled rfin to nc
+   Drawn from the kit's nmos PCell, Xse's rfin and nc Metal1 strips ran side by side over the
+   full 4 um fingers and coupled 4.7 fF across the open switch, which fed the tank back to rfin
+   through Cc. On the sp bench at ff_hot with the core extracted, the high gain read 13.61 dB,
+   and 13.68 dB with that one coupling taken out of the netlist. Xse is now drawn by hand with
+   rfin contacted on the lower half of each finger and nc on the upper half, so that their Metal1
+   never face each other (0.6 fF); the gain reads 13.67 dB. The C-only extraction cannot see the
+   cost: half the contacts and 2 um of silicided diffusion to each far half add about 3 ohm to
+   the switch's 16 to 22 ohm (a hand estimate), which would lower the low gain by about 0.15 dB.
+
+Bent gate resistors failed LVS
+   Rgsh and Rgpad, drawn as two segments with one bend but written as 38 um straight, extracted
+   as 38.45 um (1.2 % over), and Rnc in four segments as 97.36 um. The schematic now gives each
+   the l and b that the PCell takes (the model's length is unchanged), as for Rb.
+
+Via arrays of the out joint too large
+   A Via3 and Via4 array of 8 rows joining the out plane to Cc's bottom plate broke V3.b1 and
+   V4.b1 (wider space in arrays over 3 by 3). The joint is two rows along Cc's edge.

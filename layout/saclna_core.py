@@ -28,6 +28,16 @@ SIZES = {
     "rl": {"w": 20.0, "l": 6.5},
     "cin": 31.6,
     "ccas": 22.4,
+    # low-gain mode
+    "sh": {"w": 24.0, "l": 0.13, "ng": 6},
+    "se": {"w": 40.0, "l": 0.13, "ng": 10},  # drawn by hand, contacts on half of each strip
+    "pad": {"w": 20.0, "l": 0.13, "ng": 5},
+    "rpad": {"w": 4.0, "l": 2.46},
+    # Rgsh and Rgpad, 38 um as the model counts a bend (0.727 um): two segments and a bend
+    "rg": {"w": 0.5, "segment": 18.635, "bends": 1},
+    # Rnc, 96 um: four segments and three bends
+    "rnc": {"w": 0.5, "segment": 23.455, "bends": 3},
+    "cc": 30.0,
 }
 
 # finger ends of M1 that carry a gate strap
@@ -62,6 +72,12 @@ X_RC, Y_RC = 36.4, 12.8        # Rc body
 X_RB, Y_RB = 37.8, -4.0        # Rb, turned over
 X_FCN, Y_FC = 39.0, -10.0      # FC gate Activ
 X_SPINE = 45.5                 # vdd down the east side
+# low-gain devices on the input side
+X_LG = -9.9                    # west edge: tie column and the low line
+X_SE, Y_SE = -9.2, 5.2         # series switch Activ
+X_SH, Y_SH = -5.6, -7.4        # rfg shunt Activ, at Cin's corner under the ring
+X_CC, Y_CC = -9.3, 11.5        # Cc MIM, over the out plane and Rl
+PSD_GAP = 0.3                  # resistor pSD to an NMOS gate's poly
 
 
 def snap(v):
@@ -143,6 +159,29 @@ class Core:
         dev.strips = self.shapes_of(cell, trans, "Metal1")
         dev.fingers = self.shapes_of(cell, trans, "GatPoly")
         dev.activ = self.shapes_of(cell, trans, "Activ")[0]
+        return dev
+
+    def mos_split(self, wf, l, ng, x, y, split):
+        """An NMOS drawn as the kit's PCell draws it, but with the even strips contacted below split and
+        the odd strips above it, so that the two nets' Metal1 never run side by side."""
+        pitch = l + 0.38
+        dev = Device()
+        dev.activ = db.DBox(x, y, snap(x + ng * pitch + 0.3), y + wf)
+        self.rect("Activ", dev.activ.left, dev.activ.bottom, dev.activ.right, dev.activ.top)
+        dev.fingers, dev.strips = [], []
+        for i in range(ng):
+            fx = snap(x + 0.34 + i * pitch)
+            self.rect("GatPoly", fx, y - 0.18, fx + l, y + wf + 0.18)
+            dev.fingers.append(db.DBox(fx, y - 0.18, fx + l, y + wf + 0.18))
+        rows = [snap(y + 0.07 + j * 0.37) for j in range(int((wf - 0.14 + 0.21) / 0.37 + 1e-6))]
+        for i in range(ng + 1):
+            sx = snap(x + 0.07 + i * pitch)
+            mine = [r for r in rows if (r + 0.16 <= y + split - 0.1 if i % 2 == 0 else r >= y + split + 0.1)]
+            for r in mine:
+                self.rect("Cont", sx, r, sx + 0.16, r + 0.16)
+            y1, y2 = (y, mine[-1] + 0.23) if i % 2 == 0 else (mine[0] - 0.07, y + wf)
+            self.rect("Metal1", sx, y1, sx + 0.16, y2)
+            dev.strips.append(db.DBox(sx, y1, sx + 0.16, y2))
         return dev
 
     # device wiring
@@ -395,6 +434,7 @@ def draw_passives(core, a):
     core.rect("Metal3", bx1, y2 + 2.25, x_rl + rl["w"], y_rl - 0.13)
     core.stack("Metal1", "Metal3", x_rl + 0.02, y_rl - 0.8, x_rl + rl["w"] - 0.02, y_rl - 0.13)
     core.label("Metal3", "out", x_rl + rl["w"] / 2, top2 + 1.0)
+    a["out"] = (bx1, y2 + 2.25, x_rl + rl["w"], y_rl - 0.13)
     y_vdd = Y_RL_TOP + 0.13
     core.stack("Metal1", "Metal3", x_rl + 0.02, y_vdd, x_rl + rl["w"] - 0.02, y_vdd + 0.8)
     core.rect("Metal3", X_WEST, y_vdd + 0.2, X_SPINE + 1.0, y_vdd + 2.2)
@@ -503,12 +543,140 @@ def draw_passives(core, a):
     core.rect("Metal4", fcp.activ.right - 1.0, ya - 0.2, X_SPINE + 1.0, ya + 0.45)
 
 
+def draw_low_gain(core, a):
+    """Xsh at Cin's corner under the ring; Xse, Rpad, Xpad down the input side; Cc over the out plane."""
+    rx1, ry1, _, ry2 = a["ring"]
+    ring_m1 = {"east": rx1 - 0.05, "bottom": ry1 - RING_W + 0.05, "top": ry2 + RING_W - 0.05}
+    rg = SIZES["rg"]
+    rg_params = {"w": rg["w"], "l": rg["segment"], "b": rg["bends"]}
+
+    # Xse, even strips rfin and odd strips nc. Contacted on opposite halves of the finger, its rfin
+    # and nc Metal1 do not run side by side: with the kit's full strips they coupled 4.7 fF, which
+    # fed the tank back to rfin through Cc and cost 0.06 dB of high gain at ff_hot (0.6 fF now).
+    se = SIZES["se"]
+    wf = se["w"] / se["ng"]
+    xse = core.mos_split(wf, se["l"], se["ng"], X_SE, Y_SE, wf / 2)
+    strips = xse.strips
+
+    # Rpad under it: top end rfin, bottom end npad
+    rp = SIZES["rpad"]
+    y_rp = snap(Y_SE - 0.18 - PSD_GAP - 0.61 - rp["l"])
+    cell, trans = core.pcell("rppd", {"w": rp["w"], "l": rp["l"]}, X_SE + 0.2, y_rp)
+    rp_low, rp_high = sorted(core.shapes_of(cell, trans, "Metal1"), key=lambda b: b.bottom)
+
+    # rfin: the even strips down to Rpad's top end
+    for s in strips[0::2]:
+        core.rect("Metal1", s.left, rp_high.bottom, s.right, xse.activ.bottom + 0.1)
+    core.rect("Metal1", strips[0].left, rp_high.bottom, strips[-1].right, rp_high.top)
+    core.label("Metal1", "rfin", X_SE + 0.3, (rp_high.bottom + rp_high.top) / 2)
+
+    # nc: odd strips on a Metal2 bus over their own half, up to TopMetal1 east of the switch and
+    # into Cc's top plate
+    ync = (xse.activ.bottom + 2.25, xse.activ.bottom + 2.25 + BUS)
+    for s in strips[1::2]:
+        core.strip_via(s, *ync)
+    x_nc = (xse.activ.right + 0.3, ring_m1["east"] - 0.9)
+    core.rect("Metal2", strips[1].left - 0.05, ync[0], x_nc[1], ync[1])
+    core.stack("Metal2", "Metal5", x_nc[0], ync[0], x_nc[1], ync[1], margin=0.06)
+    xc, yc = (x_nc[0] + x_nc[1]) / 2, sum(ync) / 2
+    core.rect("TopVia1", xc - 0.21, yc - 0.21, xc + 0.21, yc + 0.21)
+    core.rect("TopMetal1", xc - 0.85, ync[0], xc + 0.85, Y_CC + 1.0)
+
+    # Cc over the out plane and Rl: top plate nc, bottom plate out, joined to the out plane
+    # straight below its edge, so that out gains no wire
+    cc = SIZES["cc"]
+    core.pcell("cmim", {"w": cc, "l": cc}, X_CC, Y_CC)
+    ox1, _, ox2, _ = a["out"]
+    core.stack("Metal3", "Metal5", ox1 + 0.3, Y_CC - 0.4, ox2 - 0.2, Y_CC + 0.7, margin=0.06)
+
+    # Xse's gate on low: strap on top, out to the low line at the west edge
+    bar = core.strap(xse.fingers, xse.activ.top, "top", metal2=False)
+    lows = [db.DBox(X_LG, bar[0], X_LG + 0.3, bar[1])]
+    core.rect("Metal1", X_LG, bar[0], xse.fingers[0].center().x, bar[1])
+    core.rect("Metal2", X_LG, bar[0] - 0.1, X_LG + 0.3, bar[1] + 0.15)
+    core.vias("Via1", X_LG, bar[0], X_LG + 0.3, bar[1])
+    core.vias("Via2", X_LG, bar[0], X_LG + 0.3, bar[1])
+
+    # Rnc under Cc beside the TopMetal1 riser: nc end from the bus, vss end into the ring's corner
+    rn = SIZES["rnc"]
+    x_rn = snap(ring_m1["east"] - 0.95 - rn["w"] - rn["bends"] * (rn["w"] + 0.18))
+    y_rn = snap(xse.activ.top + 0.52 + PSD_GAP + 0.61)
+    cell, trans = core.pcell("rppd", {"w": rn["w"], "l": rn["segment"], "b": rn["bends"]}, x_rn, y_rn)
+    nc_end, vss_end = core.shapes_of(cell, trans, "Metal1")
+    core.rect("Metal2", nc_end.left, ync[0], nc_end.right, nc_end.top)
+    core.vias("Via1", nc_end.left, nc_end.bottom, nc_end.right, nc_end.top)
+    core.rect("Metal1", vss_end.left, vss_end.bottom, ring_m1["east"], vss_end.top)
+
+    # Xpad under Rpad: odd strips npad up to Rpad's bottom end, even strips vss on a Metal2 bus
+    pd = SIZES["pad"]
+    y_pad = snap(y_rp - 0.61 - PSD_GAP - 0.18 - pd["w"] / pd["ng"])
+    xpad = core.mos("nmos", pd["w"], pd["l"], pd["ng"], X_SE + 0.2, y_pad)
+    for s in xpad.strips[1::2]:
+        core.rect("Metal1", s.left, xpad.activ.top - 0.1, s.right, rp_low.top)
+    core.rect("Metal1", xpad.strips[1].left, rp_low.bottom, xpad.strips[-1].right, rp_low.top)
+    yv = (xpad.activ.bottom + 0.25, xpad.activ.bottom + 0.25 + BUS)
+    for s in xpad.strips[0::2]:
+        core.strip_via(s, *yv)
+
+    # Xsh at Cin's corner: even strips vss straight up into the ring's corner over a tie row
+    sh = SIZES["sh"]
+    xsh = core.mos("nmos", sh["w"], sh["l"], sh["ng"], X_SH, Y_SH)
+    y_bar = (xsh.activ.top + 0.3, ring_m1["bottom"] + 0.15)
+    for s in xsh.strips[0::2]:
+        core.rect("Metal1", s.left, xsh.activ.top - 0.1, s.right, y_bar[0] + 0.1)
+    core.rect("Metal1", xsh.activ.left, y_bar[0], ring_m1["east"], y_bar[1])
+    yt = (xsh.activ.top + 0.5, xsh.activ.top + 0.9)
+    core.rect("Activ", xsh.activ.left, yt[0], ring_m1["east"] - 0.45, yt[1])
+    core.rect("pSD", xsh.activ.left - 0.03, yt[0] - 0.03, ring_m1["east"] - 0.42, yt[1] + 0.03)
+    core.contacts(xsh.activ.left, yt[0], ring_m1["east"] - 0.45, yt[1])
+    # Xpad's vss bus joins the same bar
+    core.rect("Metal2", X_LG, yv[0], xsh.activ.left + 0.4, yv[1])
+    core.vias("Via1", xsh.activ.left, max(yv[0], y_bar[0]), xsh.activ.left + 0.4, yv[1])
+    # odd strips rfg on a short Metal2 bus, up to TopMetal1 and over to Cin's top plate
+    yd = (xsh.activ.bottom + 1.6, xsh.activ.bottom + 2.4)
+    for s in xsh.strips[1::2]:
+        core.strip_via(s, *yd)
+    x_rfg = (ring_m1["east"] - 0.5, -0.85)
+    core.rect("Metal2", xsh.strips[1].left - 0.05, yd[0], x_rfg[1], yd[1])
+    core.stack("Metal2", "Metal5", x_rfg[0], yd[0], x_rfg[1], yd[1], margin=0.06)
+    xc, yc = (x_rfg[0] + x_rfg[1]) / 2, sum(yd) / 2
+    core.rect("TopVia1", xc - 0.21, yc - 0.21, xc + 0.21, yc + 0.21)
+    core.rect("TopMetal1", xc - 0.65, yc - 0.85, 1.0, yc + 0.85)
+
+    # gsh and gpad: straps below, Rgsh and Rgpad hanging from them, their low ends beside
+    for dev in (xsh, xpad):
+        bar = core.strap(dev.fingers, dev.activ.bottom, "bottom", metal2=False)
+        y_r = snap(dev.activ.bottom - 0.52 - PSD_GAP - 0.61)
+        cell, trans = core.pcell("rppd", rg_params, snap(dev.fingers[1].center().x + 0.25), y_r, rot=2)
+        low_end, gate_end = core.shapes_of(cell, trans, "Metal1")
+        core.rect("Metal1", gate_end.left, gate_end.bottom, gate_end.right, bar[1])
+        lows.append(low_end)
+
+    # tie column down the west edge, on Xpad's vss bus
+    yc = (xpad.activ.bottom, xse.activ.top - 0.5)
+    core.rect("Activ", X_LG, yc[0], X_LG + TIE_W, yc[1])
+    core.rect("pSD", X_LG - 0.03, yc[0] - 0.03, X_LG + TIE_W + 0.03, yc[1] + 0.03)
+    core.rect("Metal1", X_LG + 0.01, yc[0], X_LG + TIE_W - 0.01, yc[1])
+    core.contacts(X_LG, yc[0] + 0.1, X_LG + TIE_W, yc[1] - 0.1)
+    core.vias("Via1", X_LG + 0.01, yv[0], X_LG + TIE_W - 0.01, yv[1])
+
+    # low: Xse's strap and the two resistor ends joined by a Metal3 line down the west edge
+    for end in lows[1:]:
+        core.rect("Metal2", X_LG, end.bottom, end.right, end.top)
+        core.vias("Via1", end.left, end.bottom, end.right, end.top)
+        core.vias("Via2", X_LG, end.bottom, X_LG + 0.3, end.top)
+    core.rect("Metal3", X_LG, min(e.bottom for e in lows), X_LG + 0.3, max(e.top for e in lows))
+    core.label("Metal3", "low", X_LG + 0.15, (xpad.activ.bottom + xpad.activ.top) / 2)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default="build/gds/saclna_core.gds")
     args = parser.parse_args()
     core = Core()
-    draw_passives(core, draw_array(core))
+    a = draw_array(core)
+    draw_passives(core, a)
+    draw_low_gain(core, a)
     os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
     core.ly.write(args.output)
 
