@@ -42,6 +42,9 @@ WAKE_BAND_DB = 1.0
 SMALL_SIGNAL_DBM = (-60.0, -55.0, -50.0, -45.0)
 LARGE_SIGNAL_DBM = (-30.0, -20.0, -15.0, -10.0)
 
+# low gain: one tone near its compression, read as the large levels are, from the re-bias's limit
+LOW_GAIN_DBM = 4.0
+
 # standby: enable low and the reference off, mean over the last microsecond
 STANDBY_STOP_S = 2e-6
 STANDBY_WINDOW_S = 1e-6
@@ -64,6 +67,16 @@ RANGES = {
     "iactive": (1e-6, 20e-3),
     "istandby": (0.0, 100e-6),
     "riref": (100.0, 1e6),
+    "rshunt": (0.1, 1e3),
+    "cshunt": (0.0, 10e-12),
+    "rpad": (10.0, 1e5),
+    "cpad": (0.0, 1e-12),
+    "rswitch": (0.1, 1e3),
+    "ccouple": (10e-15, 100e-12),
+    "dgtank": (-0.1, 0.1),
+    "dctank": (-10e-12, 10e-12),
+    "g3tank": (0.0, 1.0),
+    "inoiselow": (0.0, 1e-18),
 }
 
 
@@ -128,6 +141,118 @@ def fit_parallel_rlc(frequency, impedance, band=BAND_HZ):
     resonance = 1 / math.sqrt(inductance * capacitance)
     return {"ltank": float(inductance), "ctank": float(capacitance),
             "qtank": float(1 / (conductance * resonance * inductance))}
+
+
+def fit_series_rc(frequency, impedance, band=BAND_HZ):
+    """rswitch and ccouple of a series R-C fitted to an impedance over the band (least squares)."""
+    inside = in_band(frequency, *band)
+    omega = 2 * np.pi * frequency[inside]
+    z = impedance[inside]
+
+    # Im Z = -1/(omega C), linear in 1/C; scaled to the centre for conditioning
+    ratio = omega / (2 * np.pi * CENTRE_HZ)
+    (reactance_c,), *_ = np.linalg.lstsq(-1 / ratio[:, None], z.imag, rcond=None)
+    resistance = float(np.mean(z.real))
+    if reactance_c <= 0 or resistance <= 0:
+        raise FitError(f"the low-gain path does not look like a series R-C (at the centre: R {resistance:.4g} ohm, "
+                       f"C {reactance_c:.4g} ohm)")
+    return {"rswitch": resistance, "ccouple": float(1 / (reactance_c * 2 * np.pi * CENTRE_HZ))}
+
+
+def complex_at(frequency, values, target=CENTRE_HZ):
+    """Linear interpolation of complex values at target."""
+    return (sparams.value_at(frequency, np.real(values), target)
+            + 1j * sparams.value_at(frequency, np.imag(values), target))
+
+
+def tank_admittance(parameters, omega):
+    """Admittance of the model's tank, parallel R-L-C."""
+    ltank, ctank = parameters["ltank"], parameters["ctank"]
+    rtank = parameters["qtank"] * ltank / math.sqrt(ltank * ctank)
+    return 1 / rtank + 1j * omega * ctank + 1 / (1j * omega * ltank)
+
+
+def low_gain_admittance(parameters, frequency):
+    """Y of the model's two-port from rfin to out in low gain, as its equations give it."""
+    p = parameters
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+
+    # the input loop into the shunted gate node, and the gate's share of V(rfin) that gm sees
+    gate = 1 / p["rshunt"] + 1j * omega * (p["cin"] + p["cshunt"])
+    loop = p["rin"] + 1j * omega * p["lin"] + 1 / gate
+    residual = p["gm"] / (gate * loop)
+
+    # pad, series switch and coupling cap, and the tank with its change
+    pad = 1 / p["rpad"] + 1j * omega * p["cpad"]
+    series = 1 / (p["rswitch"] + 1 / (1j * omega * p["ccouple"]))
+    tank = tank_admittance(p, omega) + p["dgtank"] + 1j * omega * p["dctank"]
+    y = np.empty(omega.shape + (2, 2), dtype=complex)
+    y[..., 0, 0] = 1 / loop + pad + series
+    y[..., 0, 1] = -series
+    y[..., 1, 0] = residual - series
+    y[..., 1, 1] = tank + series
+    return y
+
+
+def fit_low_gain(frequency, z, parameters):
+    """Low-gain parameters from the transistors' two-port in low gain, given the high-gain fit.
+
+    The series R-C is fitted to -1/Y12 over the band; at the centre, the gate shunt takes the
+    residual Y21 - Y12 that gm carries, the pad takes what the loop and the series path leave of
+    Y11, and the tank's change what the tank and the series path leave of Y22.
+    """
+    p = dict(parameters)
+    y = np.linalg.inv(z)
+    found = fit_series_rc(frequency, -1 / y[:, 0, 1])
+    p.update(found)
+    omega = 2 * math.pi * CENTRE_HZ
+    y11, y21, y22 = (complex_at(frequency, y[:, row, column]) for row, column in ((0, 0), (1, 0), (1, 1)))
+    series = 1 / (p["rswitch"] + 1 / (1j * omega * p["ccouple"]))
+
+    # gm / (gate (loop + 1/gate)) is the residual, so gate = (gm / residual - 1) / loop
+    residual = y21 + series
+    if residual == 0:
+        raise FitError("low gain leaves no residual through the input device")
+    loop = p["rin"] + 1j * omega * p["lin"]
+    gate = (p["gm"] / residual - 1) / loop
+    pad = y11 - 1 / (loop + 1 / gate) - series
+    change = y22 - series - tank_admittance(p, omega)
+    if gate.real <= 0 or pad.real <= 0:
+        raise FitError(f"the low-gain input is not passive (gate shunt {gate.real:.4g} S, pad {pad.real:.4g} S)")
+    found.update({"rshunt": float(1 / gate.real), "cshunt": float(gate.imag / omega - p["cin"]),
+                  "rpad": float(1 / pad.real), "cpad": float(pad.imag / omega),
+                  "dgtank": float(change.real), "dctank": float(change.imag / omega)})
+    return found
+
+
+def output_impedance(z, source_ohms=SOURCE_OHMS):
+    """Impedance seen at out with the source's resistance at rfin."""
+    return z[..., 1, 1] - z[..., 0, 1] * z[..., 1, 0] / (z[..., 0, 0] + source_ohms)
+
+
+def fit_tank_cubic(amplitude, ratio, zout):
+    """g3tank of a cubic conductance at the tank, i = g3tank v^3, that takes a tone of tank amplitude
+    `amplitude` (V, compressed) down to `ratio` of its small-signal value, zout being the impedance
+    seen at out. The fundamental of g3 (A cos)^3 is (3/4) g3 A^3, a conductance x = (3/4) g3 A^2
+    across the tank, which divides the tone by |1 + zout x|."""
+    amplitude = tones.finite("tank amplitude", amplitude, FitError)
+    ratio = tones.finite("compression ratio", ratio, FitError)
+    if amplitude <= 0:
+        raise FitError(f"tank amplitude {amplitude:.4g} V is not positive")
+    if not 0 < ratio < 1:
+        raise FitError(f"low gain does not compress at this level (gain ratio {ratio:.6g})")
+
+    # |1 + zout x|^2 = 1/ratio^2, the positive root
+    a, b, c = abs(zout) ** 2, 2 * zout.real, 1 - 1 / ratio ** 2
+    x = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return {"g3tank": float(4 * x / (3 * amplitude ** 2))}
+
+
+def fit_output_noise(total, source, zout):
+    """inoiselow, the noise current into the tank that leaves total at out (V^2/Hz) over the source's own."""
+    if not (math.isfinite(total) and math.isfinite(source) and total > source > 0):
+        raise BenchDataError(f"low-gain noise run: total {total:.3g}, source {source:.3g}")
+    return {"inoiselow": float((total - source) / abs(zout) ** 2)}
 
 
 def fit_transconductance(current_gain, cin, frequency=CENTRE_HZ):
@@ -298,6 +423,12 @@ NOISE_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + NOISE_SOURCES + "
     f"alter rs {ohms}\nac lin 1 2.44e9 2.44e9\nlet transfer = mag(v(out))\necho \"fit_transfer_{ohms} = $&transfer\"\n"
     + NOISE_RUN.replace("OHMS", str(ohms)) for ohms in (50, 100)) + ".endc\n")
 
+PORTS_LOW_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + PORT_SOURCES + ".control\n" + WRDATA + "op\n"
+                  + PORT_SWEEPS.replace("NAME", "ports_low") + ".endc\n")
+
+NOISE_LOW_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + NOISE_SOURCES + ".control\nop\n"
+                  + NOISE_RUN.replace("OHMS", "low") + ".endc\n")
+
 WAKE_BODY = (".param reference_sink=50u\n" + WAKE_SOURCES + "Cpin iref 0 2p\n.control\n" + WRDATA
              + wake_run("fit", WAKE_STOP_S) + ".endc\n")
 
@@ -374,6 +505,18 @@ def transistor_runs(header, netlist, folder):
     small = compression.single_tone(tones_folder, header, netlist, SMALL_SIGNAL_DBM, reading="early")
     large = compression.single_tone(tones_folder, header, netlist, LARGE_SIGNAL_DBM, reading="tail")
     run["compression"] = (np.array(SMALL_SIGNAL_DBM + LARGE_SIGNAL_DBM), np.concatenate([small, large]))
+
+    # low gain: ports, noise and one tone
+    print("model: low gain of the transistor macro", flush=True)
+    body = decks.MACRO_LOW_GAIN + PORTS_LOW_BODY
+    decks.run(decks.transistor_deck("saclna fit: ports in low gain", body, header, netlist), folder, "ports_low")
+    run["z_low"] = two_port(folder, "ports_low")[1]
+    body = decks.MACRO_LOW_GAIN + NOISE_LOW_BODY
+    log = decks.run(decks.transistor_deck("saclna fit: noise in low gain", body, header, netlist), folder, "noise_low")
+    run["noise_low"] = {key: echoed(log, f"fit_{key}_low") for key in ("total", "source")}
+    gain, = compression.single_tone(Path(folder) / "compression_low", header, netlist, (LOW_GAIN_DBM,),
+                                    reading="tail", low_gain=True)
+    run["compression_low"] = gain
     return run
 
 
@@ -403,11 +546,8 @@ def measured_blocks(run, temp_c):
     # tank seen at out with 50 ohm at rfin
     parameters = fit_series_rlc(frequency, z[:, 0, 0])
     current_gain = -z[:, 1, 0] / z[:, 1, 1]
-    parameters.update(fit_transconductance(sparams.value_at(frequency, current_gain.real, CENTRE_HZ)
-                                           + 1j * sparams.value_at(frequency, current_gain.imag, CENTRE_HZ),
-                                           parameters["cin"]))
-    tank = z[:, 1, 1] - z[:, 0, 1] * z[:, 1, 0] / (z[:, 0, 0] + SOURCE_OHMS)
-    parameters.update(fit_parallel_rlc(frequency, tank))
+    parameters.update(fit_transconductance(complex_at(frequency, current_gain), parameters["cin"]))
+    parameters.update(fit_parallel_rlc(frequency, output_impedance(z)))
 
     # noise referred to the source's open-circuit voltage
     referred = []
@@ -441,7 +581,30 @@ def measured_blocks(run, temp_c):
                                            small_signal.k3, small_signal.gain_db)
     parameters.update(nonlinearity)
     figures["compression_fit_worst_db"] = worst
+
+    # low gain: the passive network, its noise into the tank and its compression
+    figures.update(low_gain_blocks(run, parameters, temp_c))
     return figures, parameters
+
+
+def low_gain_blocks(run, parameters, temp_c):
+    """Transistor figures of the low-gain mode; adds the low-gain parameters to parameters."""
+    frequency, z = run["frequency"], run["z_low"]
+    figures = {"gain_low_tran_db": sparams.value_at(frequency, sparams.gain_db(z), CENTRE_HZ),
+               "s11_low_tran_db": sparams.worst_in_band(frequency, sparams.input_reflection_db(z), *BAND_HZ)}
+    parameters.update(fit_low_gain(frequency, z, parameters))
+    zout = complex_at(frequency, output_impedance(z))
+
+    noise = run["noise_low"]
+    parameters.update(fit_output_noise(noise["total"], noise["source"], zout))
+    figures["nf_low_tran_db"] = noise_figure_db(noise["total"], noise["source"], temp_c)
+
+    # the tone against the small-signal gain
+    gain = run["compression_low"]
+    ratio = abs(gain) / 10 ** (figures["gain_low_tran_db"] / 20)
+    figures["compression_low_tran_db"] = -20 * math.log10(ratio)
+    parameters.update(fit_tank_cubic(abs(gain) * float(source_amplitude(LOW_GAIN_DBM)) / 2, ratio, zout))
+    return figures
 
 
 # --- the model -------------------------------------------------------------------------------
@@ -462,12 +625,15 @@ def model_card(parameters, name="saclna_fit"):
 
 
 MODEL_MACRO = """\
-N1 vdd 0 rfin out en tm iref test saclna_fit
+N1 vdd 0 rfin out en tm gs iref test saclna_fit
 Vdd vdd 0 {vdd}
 Rtm tm 0 200
+Vgs gsx 0 0
+Rgs gsx gs 200
 Iref 0 iref 50u
 Rtest test 0 10meg
 """
+MODEL_MACRO_LOW_GAIN = decks.low_gain(MODEL_MACRO)
 
 MODEL_AC_BODY = ("Ven en 0 {vdd}\n" + PORT_SOURCES + ".control\npre_osdi {osdi}\n" + WRDATA + "op\n"
                  + PORT_SWEEPS.replace("NAME", "model") + ".endc\n")
@@ -475,13 +641,19 @@ MODEL_AC_BODY = ("Ven en 0 {vdd}\n" + PORT_SOURCES + ".control\npre_osdi {osdi}\
 MODEL_NOISE_BODY = ("Ven en 0 {vdd}\n" + NOISE_SOURCES + ".control\npre_osdi {osdi}\nop\n"
                     + NOISE_RUN.replace("OHMS", "50") + ".endc\n")
 
+MODEL_AC_LOW_BODY = ("Ven en 0 {vdd}\n" + PORT_SOURCES + ".control\npre_osdi {osdi}\n" + WRDATA + "op\n"
+                     + PORT_SWEEPS.replace("NAME", "model_low") + ".endc\n")
+
+MODEL_NOISE_LOW_BODY = ("Ven en 0 {vdd}\n" + NOISE_SOURCES + ".control\npre_osdi {osdi}\nop\n"
+                        + NOISE_RUN.replace("OHMS", "low") + ".endc\n")
+
 MODEL_WAKE_BODY = (WAKE_SOURCES.replace("Ven enx", "Ven en") + ".control\npre_osdi {osdi}\n" + WRDATA
                    + wake_run("model", MODEL_WAKE_STOP_S) + ".endc\n")
 
 
-def model_deck(title, body, parameters, osdi, temp_c, vdd):
+def model_deck(title, body, parameters, osdi, temp_c, vdd, macro=MODEL_MACRO):
     """A deck of the fitted model alone."""
-    text = MODEL_MACRO + body.replace("{osdi}", str(osdi))
+    text = macro + body.replace("{osdi}", str(osdi))
     return "\n".join([f"* {title}", f".param vdd={vdd}", f".temp {temp_c}", model_card(parameters), text,
                       ".end", ""])
 
@@ -505,6 +677,16 @@ def model_runs(parameters, osdi, folder, temp_c, vdd):
     wait, _ = wake_time(wrdata.columns(Path(folder) / "model_wake.dat", "time", ["v(en)", "v(out)"]))
     figures["t_wake_ns"] = wait * 1e9
 
+    print("model: low gain of the model", flush=True)
+    decks.run(model_deck("saclna model: ports in low gain", MODEL_AC_LOW_BODY,
+                         parameters, osdi, temp_c, vdd, MODEL_MACRO_LOW_GAIN), folder, "model_ports_low")
+    frequency, z = two_port(folder, "model_low")
+    figures["gain_low_db"] = sparams.value_at(frequency, sparams.gain_db(z), CENTRE_HZ)
+    figures["s11_low_db"] = sparams.worst_in_band(frequency, sparams.input_reflection_db(z), *BAND_HZ)
+    log = decks.run(model_deck("saclna model: noise in low gain", MODEL_NOISE_LOW_BODY, parameters, osdi, temp_c, vdd,
+                               MODEL_MACRO_LOW_GAIN), folder, "model_noise_low")
+    figures["nf_low_db"] = noise_figure_db(echoed(log, "fit_total_low"), echoed(log, "fit_source_low"), temp_c)
+
     # compression through the transistors' deck, the model in place of the macro
     print("model: single-tone compression of the model", flush=True)
     circuit = "\n".join([f".param vdd={vdd}", f".temp {temp_c}", model_card(parameters),
@@ -515,6 +697,12 @@ def model_runs(parameters, osdi, folder, temp_c, vdd):
     figures["p1db_dbm"] = tones.p1db_dbm(levels, gains, 20 * math.log10(abs(gains[0])))
     figures["iip3_dbm"] = iip3_dbm(parameters, input_transfer(parameters))
     return figures
+
+
+def gain_errors(model, transistor):
+    """Magnitude of the model's gain less the transistors', in high and in low gain."""
+    return {"gain_err_db": abs(model["gain_db"] - transistor["gain_tran_db"]),
+            "gain_err_low_db": abs(model["gain_low_db"] - transistor["gain_low_tran_db"])}
 
 
 def main():
@@ -533,7 +721,7 @@ def main():
         return 1
 
     # the model beside the transistors
-    figures = {"gain_err_db": abs(model["gain_db"] - transistor["gain_tran_db"])}
+    figures = gain_errors(model, transistor)
     figures.update(model)
     figures.update(transistor)
     for name, value in parameters.items():

@@ -3,14 +3,17 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module saclna(vdd, vss, rfin, out, en, tm, iref, test);
-    inout vdd, vss, rfin, out, en, tm, iref, test;
-    electrical vdd, vss, rfin, out, en, tm, iref, test;
-    electrical gate, state;
+module saclna(vdd, vss, rfin, out, en, tm, gs, iref, test);
+    inout vdd, vss, rfin, out, en, tm, gs, iref, test;
+    electrical vdd, vss, rfin, out, en, tm, gs, iref, test;
+    electrical gate, state, couple;
     branch (rfin, gate) loop;
     branch (gate, vss) control;
     branch (out, vdd) tank_l;
     branch (out, vdd) tank_rc;
+    branch (out, vdd) tank_low;
+    branch (rfin, couple) series;
+    branch (couple, out) coupling;
 
     // input loop seen at rfin
     parameter real rin = 50 from (0:inf);
@@ -32,6 +35,19 @@ module saclna(vdd, vss, rfin, out, en, tm, iref, test);
     parameter real vnoise = 0 from [0:inf);
     parameter real inoise = 0 from [0:inf);
 
+    // low gain: the gate node shunted, the input pad, the series switch and coupling cap,
+    // the tank's change, its cubic conductance, and its noise current
+    parameter real rshunt = 30 from (0:inf);
+    parameter real cshunt = 0 from (-inf:inf);
+    parameter real rpad = 200 from (0:inf);
+    parameter real cpad = 0 from (-inf:inf);
+    parameter real rswitch = 20 from (0:inf);
+    parameter real ccouple = 1.4p from (0:inf);
+    parameter real dgtank = 0 from (-inf:inf);
+    parameter real dctank = 0 from (-inf:inf);
+    parameter real g3tank = 0 from [0:inf);
+    parameter real inoiselow = 0 from [0:inf);
+
     // wake-up, supply and pins
     parameter real tau = 50n from (0:inf);
     parameter real iactive = 2.5m from [0:inf);
@@ -39,19 +55,32 @@ module saclna(vdd, vss, rfin, out, en, tm, iref, test);
     parameter real riref = 11k from (0:inf);
     parameter real rpin = 1G from (0:inf);
 
-    real w0, rtank, x, y, on;
+    real w0, rtank, x, y, on, low;
 
     analog begin
         w0 = 1 / sqrt(ltank * ctank);
         rtank = qtank * w0 * ltank;
 
-        // input: series R-L, noise voltage, then the series C that the device senses
-        V(loop) <+ rin * I(loop) + lin * ddt(I(loop)) + white_noise(vnoise, "vnoise");
-        I(control) <+ cin * ddt(V(control));
-        I(rfin, vss) <+ white_noise(inoise, "inoise");
-
-        // enable: the bias state relaxes towards 1 (on) or 0 with time constant tau
+        // enable, and low gain as gs and en
         on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / 0.02));
+        low = on * 0.5 * (1 + tanh((V(gs, vss) - 0.5 * V(vdd, vss)) / 0.02));
+
+        // input: series R-L, noise voltage, then the series C that the device senses;
+        // the input noise holds in high gain
+        V(loop) <+ rin * I(loop) + lin * ddt(I(loop)) + white_noise((1 - low) * vnoise, "vnoise");
+        I(control) <+ cin * ddt(V(control));
+        I(rfin, vss) <+ white_noise((1 - low) * inoise, "inoise");
+
+        // low gain: the gate node shunted to vss, and the pad at rfin
+        I(control) <+ low * (V(control) / rshunt + cshunt * ddt(V(control)));
+        I(rfin, vss) <+ low * (V(rfin, vss) / rpad + cpad * ddt(V(rfin, vss)));
+
+        // low gain: series switch and coupling cap from rfin into the tank; the node rests at vss
+        I(series) <+ low * V(series) / rswitch;
+        I(coupling) <+ ccouple * ddt(V(coupling));
+        I(couple, vss) <+ V(couple, vss) / rpin;
+
+        // bias state: relaxes towards 1 (on) or 0 with time constant tau
         I(state, vss) <+ V(state, vss) - on;
         I(state, vss) <+ tau * ddt(V(state, vss));
 
@@ -64,10 +93,17 @@ module saclna(vdd, vss, rfin, out, en, tm, iref, test);
         V(tank_l) <+ ltank * ddt(I(tank_l));
         I(tank_rc) <+ V(tank_rc) / rtank + ctank * ddt(V(tank_rc));
 
+        // low gain: the tank without the open switch's load and M1's feedback, the quad's cubic
+        // conductance, and the noise of the passive path, the tank and M1 as one current
+        I(tank_low) <+ low * (dgtank * V(tank_low) + dctank * ddt(V(tank_low)));
+        I(tank_low) <+ low * g3tank * pow(V(tank_low), 3);
+        I(tank_low) <+ white_noise(low * inoiselow, "inoiselow");
+
         // supply current, reference pin, idle pins
         I(vdd, vss) <+ istandby + V(state, vss) * (iactive - istandby);
         I(iref, vss) <+ V(iref, vss) / riref;
         I(tm, vss) <+ V(tm, vss) / rpin;
+        I(gs, vss) <+ V(gs, vss) / rpin;
         I(test, vss) <+ V(test, vss) / rpin;
     end
 endmodule

@@ -73,8 +73,9 @@ TWO_TONE_DBM = (-60.0, -50.0, -40.0)
 # the highest level in the small-signal fit: with -40 dBm in it, k3 reads 3% low at tt
 SMALL_SIGNAL_MAX_DBM = -45.0
 
-# the macro in use, enabled, with the bench reference on
+# the macro in use, enabled, with the bench reference on, in high and in low gain
 MACRO = decks.MACRO_IN_USE + ".param reference_sink=50u\nVen enx 0 {vdd}\n"
+MACRO_LOW_GAIN = decks.low_gain(MACRO)
 
 # the kit's compact models, loaded as signoff loads them
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -326,15 +327,17 @@ def measure_two_tone(folder, includes, circuit, levels_dbm, osdi=(), options=Non
     return results
 
 
-def single_tone(folder, header, netlist, levels_dbm, reading="settled"):
+def single_tone(folder, header, netlist, levels_dbm, reading="settled", low_gain=False):
     """Complex gain of the macro at each single-tone level (dBm available), from one transient each."""
-    runs = measure_single_tone(folder, macro_includes(header, netlist), MACRO, levels_dbm, kit_osdi(), reading)
+    macro = MACRO_LOW_GAIN if low_gain else MACRO
+    runs = measure_single_tone(folder, macro_includes(header, netlist), macro, levels_dbm, kit_osdi(), reading)
     return np.array([run.gain for run in runs])
 
 
-def two_tone(folder, header, netlist, levels_dbm):
+def two_tone(folder, header, netlist, levels_dbm, low_gain=False):
     """TwoToneLevel of the macro at each level of two tones (dBm available each), one transient each."""
-    return measure_two_tone(folder, macro_includes(header, netlist), MACRO, levels_dbm, kit_osdi())
+    macro = MACRO_LOW_GAIN if low_gain else MACRO
+    return measure_two_tone(folder, macro_includes(header, netlist), macro, levels_dbm, kit_osdi())
 
 
 def compression_figures(levels_dbm, gains):

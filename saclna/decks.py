@@ -29,6 +29,20 @@ Vtest test 0 0.8
 Ren enx en 200
 """
 
+# a circuit's gs held low, for a deck to drive it high in its place
+GS_LOW = "Vgs gsx 0 0\n"
+
+
+def low_gain(text):
+    """A deck's circuit with gs driven high in place of low."""
+    if text.count(GS_LOW) != 1:
+        raise BenchDataError("the circuit does not drive gs low once through Vgs")
+    return text.replace(GS_LOW, "Vgs gsx 0 {vdd}\n")
+
+
+# the macro in use in low gain
+MACRO_LOW_GAIN = low_gain(MACRO_IN_USE)
+
 
 class SimulationError(BenchDataError):
     """ngspice could not run, failed or reported an error."""

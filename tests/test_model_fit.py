@@ -7,12 +7,15 @@ import numpy as np
 import pytest
 
 from model import fit
+from saclna import decks, sparams
 from saclna.wrdata import BenchDataError
 
 FREQUENCY = np.linspace(2.40e9, 2.48e9, 81)
 OMEGA = 2 * np.pi * FREQUENCY
 INPUT = {"rin": 43.0, "lin": 11.4e-9, "cin": 0.373e-12}
 TANK = {"ltank": 36.3e-9, "ctank": 0.236e-12, "qtank": 0.24}
+LOW = {"rshunt": 34.0, "cshunt": 1.39e-12, "rpad": 260.0, "cpad": 74e-15, "rswitch": 18.8, "ccouple": 1.49e-12,
+       "dgtank": -0.95e-3, "dctank": -104e-15}
 
 
 def series_impedance(rin, lin, cin):
@@ -57,6 +60,115 @@ def test_transconductance_known_answer():
     cin = 0.4e-12
     gain = 0.02 / (2 * math.pi * fit.CENTRE_HZ * cin)
     assert fit.fit_transconductance(gain * 1j, cin)["gm"] == pytest.approx(0.02, rel=1e-9)
+
+
+# low gain
+
+def test_series_rc_recovered():
+    print("fitting a known series R-C, the switch and coupling cap")
+    impedance = 18.8 + 1 / (1j * OMEGA * 1.49e-12)
+    assert close(fit.fit_series_rc(FREQUENCY, impedance), {"rswitch": 18.8, "ccouple": 1.49e-12}, 1e-6)
+
+
+def test_series_rc_refuses_an_inductance():
+    print("a path whose reactance rises with frequency is refused as a series R-C")
+    with pytest.raises(fit.FitError):
+        fit.fit_series_rc(FREQUENCY, 18.8 + 1j * OMEGA * 3e-9)
+
+
+def high_gain_parameters():
+    return dict(INPUT, gm=0.0246, **TANK)
+
+
+def test_low_gain_network_recovered():
+    print("the low-gain parameters of a known model network recovered from its two-port")
+    parameters = dict(high_gain_parameters(), **LOW)
+    z = np.linalg.inv(fit.low_gain_admittance(parameters, FREQUENCY))
+    assert close(fit.fit_low_gain(FREQUENCY, z, high_gain_parameters()), LOW, 1e-6)
+
+
+def test_low_gain_residual_through_the_device():
+    print("the residual through gm is gm times the gate's share of V(rfin), which the gate shunt sets")
+    parameters = dict(high_gain_parameters(), **LOW)
+    y = fit.low_gain_admittance(parameters, [fit.CENTRE_HZ])[0]
+    omega = 2 * math.pi * fit.CENTRE_HZ
+    gate = 1 / (1 / LOW["rshunt"] + 1j * omega * (INPUT["cin"] + LOW["cshunt"]))
+    share = gate / (INPUT["rin"] + 1j * omega * INPUT["lin"] + gate)
+    assert y[1, 0] - y[0, 1] == pytest.approx(0.0246 * share, rel=1e-12)
+    assert y[0, 1] == pytest.approx(-1 / (18.8 + 1 / (1j * omega * 1.49e-12)), rel=1e-12)
+
+
+@pytest.mark.parametrize("name, value", [("rpad", -260.0), ("rshunt", -34.0)])
+def test_low_gain_with_an_active_input_fails(name, value):
+    print("a pad or gate shunt of negative resistance is refused")
+    parameters = dict(high_gain_parameters(), **dict(LOW, **{name: value}))
+    z = np.linalg.inv(fit.low_gain_admittance(parameters, FREQUENCY))
+    with pytest.raises(fit.FitError):
+        fit.fit_low_gain(FREQUENCY, z, high_gain_parameters())
+
+
+def test_output_impedance_of_a_tee():
+    print("a resistive tee seen from port 2 with 50 ohm at port 1: R2 + R3 || (R1 + 50)")
+    r1, r2, r3 = 10.0, 20.0, 60.0
+    z = np.array([[r1 + r3, r3], [r3, r2 + r3]], dtype=complex)
+    assert fit.output_impedance(z) == pytest.approx(r2 + r3 * (r1 + 50) / (r3 + r1 + 50), rel=1e-12)
+
+
+def test_tank_cubic_known_answer():
+    print("a cubic conductance of 8 mA/V^3 at 0.5 V on 60 - 20j ohm compresses by 1/|1 + zout 3/4 g3 A^2|")
+    zout, g3, amplitude = 60 - 20j, 8e-3, 0.5
+    ratio = 1 / abs(1 + zout * 0.75 * g3 * amplitude ** 2)
+    assert fit.fit_tank_cubic(amplitude, ratio, zout)["g3tank"] == pytest.approx(g3, rel=1e-9)
+    twice = 1 / abs(1 + zout * 0.75 * 2 * g3 * amplitude ** 2)
+    assert fit.fit_tank_cubic(amplitude, twice, zout)["g3tank"] == pytest.approx(2 * g3, rel=1e-9)
+
+
+def test_tank_cubic_of_a_time_domain_cubic():
+    print("the cubic's fundamental: a tone of 0.5 V through g3 v^3 gives (3/4) g3 A^3 at its frequency")
+    g3, amplitude = 8e-3, 0.5
+    phase = 2 * np.pi * np.arange(256) / 256
+    current = g3 * (amplitude * np.cos(phase)) ** 3
+    fundamental = 2 * np.mean(current * np.cos(phase))
+    ratio = 1 / (1 + 50.0 * fundamental / amplitude)
+    assert fit.fit_tank_cubic(amplitude, ratio, 50.0 + 0j)["g3tank"] == pytest.approx(g3, rel=1e-9)
+
+
+@pytest.mark.parametrize("amplitude, ratio", [(0.5, 1.02), (0.5, 1.0), (0.0, 0.9), (0.5, float("nan")),
+                                              (float("inf"), 0.9), (0.5, "x")])
+def test_tank_cubic_refuses_expansion_and_garbage(amplitude, ratio):
+    print("a tone that does not compress, no amplitude, or a value that is no number, fails")
+    with pytest.raises(fit.FitError):
+        fit.fit_tank_cubic(amplitude, ratio, 60 - 20j)
+
+
+def test_output_noise_known_answer():
+    print("the noise current into the tank that adds 9.3e-19 V^2/Hz at out through 60 ohm")
+    found = fit.fit_output_noise(1.1e-18, 1.7e-19, 36 + 48j)
+    assert found["inoiselow"] == pytest.approx(9.3e-19 / 3600, rel=1e-9)
+
+
+@pytest.mark.parametrize("total, source", [(1.7e-19, 1.1e-18), (1e-18, 0.0), (float("nan"), 1e-19)])
+def test_output_noise_refuses_garbage(total, source):
+    print("a low-gain noise run with less total than source noise, no source noise, or nan, fails")
+    with pytest.raises(BenchDataError):
+        fit.fit_output_noise(total, source, 60.0 + 0j)
+
+
+@pytest.mark.parametrize("model_db, transistor_db", [(0.45, 0.20), (0.20, 0.45)])
+def test_gain_errors_in_both_orders(model_db, transistor_db):
+    print("the model above or below the transistors gives the same error, in each mode")
+    errors = fit.gain_errors({"gain_db": 17.0 + model_db, "gain_low_db": model_db},
+                             {"gain_tran_db": 17.0 + transistor_db, "gain_low_tran_db": transistor_db})
+    assert errors["gain_err_db"] == pytest.approx(0.25, abs=1e-12)
+    assert errors["gain_err_low_db"] == pytest.approx(0.25, abs=1e-12)
+
+
+def test_low_gain_deck():
+    print("a circuit with gs low is driven high in low gain; one without it fails")
+    assert "Vgs gsx 0 {vdd}\n" in decks.MACRO_LOW_GAIN and "Vgs gsx 0 0\n" not in decks.MACRO_LOW_GAIN
+    assert "Vgs gsx 0 {vdd}\n" in fit.MODEL_MACRO_LOW_GAIN
+    with pytest.raises(BenchDataError):
+        decks.low_gain(decks.MACRO_IN_USE.replace("Vgs gsx 0 0\n", ""))
 
 
 # noise
@@ -211,7 +323,8 @@ def test_model_gain_noise_and_wake(tmp_path):
     print("compiling the model and running it in ngspice")
     osdi = fit.compile_model(tmp_path)
     parameters = dict(INPUT, gm=0.023, cubic=10 + 1 / (3 * 0.15 ** 2), vknee=1.0, vsat=0.15, vnoise=3.7e-19,
-                      inoise=3.4e-23, tau=40e-9, iactive=2.5e-3, istandby=3e-9, riref=11e3, **TANK)
+                      inoise=3.4e-23, tau=40e-9, iactive=2.5e-3, istandby=3e-9, riref=11e3, g3tank=8e-3,
+                      inoiselow=2.6e-22, **TANK, **LOW)
     figures = fit.model_runs(parameters, osdi, tmp_path, 16.85, 1.2)
 
     # gain: 2 gm |v/Vs| |Z tank| at the centre
@@ -234,3 +347,32 @@ def test_model_gain_noise_and_wake(tmp_path):
     assert figures["p1db_dbm"] == pytest.approx(10 * math.log10(point ** 2 / 400 / 1e-3), abs=0.2)
     assert figures["iip3_dbm"] == pytest.approx(
         10 * math.log10(4 / (3 * 10) / fit.input_transfer(parameters) ** 2 / 400 / 1e-3), abs=0.01)
+
+    # low gain: the network's gain, and the noise current into the tank against the source's
+    z = np.linalg.inv(fit.low_gain_admittance(parameters, FREQUENCY))
+    assert figures["gain_low_db"] == pytest.approx(sparams.value_at(FREQUENCY, sparams.gain_db(z), fit.CENTRE_HZ),
+                                                   abs=0.01)
+    assert figures["s11_low_db"] == pytest.approx(
+        sparams.worst_in_band(FREQUENCY, sparams.input_reflection_db(z), *fit.BAND_HZ), abs=0.01)
+    zout = fit.complex_at(FREQUENCY, fit.output_impedance(z))
+    transfer = 10 ** (figures["gain_low_db"] / 20) / 2
+    nf = 10 * math.log10(1 + parameters["inoiselow"] * abs(zout) ** 2 / (source * transfer ** 2))
+    assert figures["nf_low_db"] == pytest.approx(nf, abs=0.01)
+
+
+def test_model_gain_select(tmp_path):
+    print("gs high selects low gain while en is high, and does nothing while en is low")
+    osdi = fit.compile_model(tmp_path)
+    parameters = dict(INPUT, gm=0.023, **TANK, **LOW)
+    gains = {}
+    for name, macro, enable in (("high", fit.MODEL_MACRO, "{vdd}"), ("low", fit.MODEL_MACRO_LOW_GAIN, "{vdd}"),
+                                ("standby", fit.MODEL_MACRO_LOW_GAIN, "0")):
+        body = fit.MODEL_AC_LOW_BODY.replace("Ven en 0 {vdd}", f"Ven en 0 {enable}")
+        fit.decks.run(fit.model_deck(name, body, parameters, osdi, 27, 1.2, macro), tmp_path / name, "ports")
+        frequency, z = fit.two_port(tmp_path / name, "model_low")
+        with np.errstate(divide="ignore"):
+            gains[name] = sparams.value_at(frequency, sparams.gain_db(z), fit.CENTRE_HZ)
+    z = np.linalg.inv(fit.low_gain_admittance(parameters, FREQUENCY))
+    assert gains["low"] == pytest.approx(sparams.value_at(FREQUENCY, sparams.gain_db(z), fit.CENTRE_HZ), abs=0.01)
+    assert gains["high"] > gains["low"] + 10
+    assert gains["standby"] < gains["low"] - 40
