@@ -37,10 +37,14 @@ def test_bench_without_figures_fails(tmp_path):
         compression_record.corner_record(tmp_path / "tt", tmp_path / "work")
 
 
-def corner(iip3_model, iip3_transistors, slope=2.95, p1db_model=-15.2):
-    return {"p1db_dbm": p1db_model, "p1db_tran_dbm": -15.3, "iip3_dbm": -13.4,
-            "gain_err_db": 0.05, "iip3_two_tone_dbm": iip3_model, "iip3_tran_two_tone_dbm": iip3_transistors,
-            "slope_tran_lower": slope, "slope_tran_upper": slope, "slope_lower": 3.0, "slope_upper": 3.0}
+def corner(iip3_model, iip3_transistors, slope=2.95, p1db_model=-15.2, low=None):
+    figures = {"p1db_dbm": p1db_model, "p1db_tran_dbm": -15.3, "iip3_dbm": -13.4,
+               "gain_err_db": 0.05, "iip3_two_tone_dbm": iip3_model, "iip3_tran_two_tone_dbm": iip3_transistors,
+               "slope_tran_lower": slope, "slope_tran_upper": slope, "slope_lower": 3.0, "slope_upper": 3.0,
+               "p1db_low_dbm": 5.6, "p1db_low_tran_dbm": 5.4, "iip3_low_two_tone_dbm": 14.0,
+               "iip3_low_tran_two_tone_dbm": 14.3, "slope_low_tran_lower": 3.01, "slope_low_tran_upper": 2.99}
+    figures.update(low or {})
+    return figures
 
 
 def test_record_lists_each_miss_and_failure():
@@ -50,12 +54,38 @@ def test_record_lists_each_miss_and_failure():
                ("ff_cold", None, "the model bench did not run here")]
     text = compression_record.markdown(results, "make records", "abc1234")
     assert "| tt | -15.20 | -15.30 | -13.40 | -13.40 | -13.90 | 2.95 / 2.95 | +0.50 |" in text
+    assert "| tt | 5.60 | 5.40 | 14.00 | 14.30 | 3.01 / 2.99 | -0.30 |" in text
+    assert "| ff_cold | failed | | | | | |" in text
     assert "ss_hot: the model's two-tone IIP3 is +1.50 dB" in text
     assert "tt: the model" not in text
     assert "ss_cold: transistor IM3 slope 2.50" in text
     assert "ff_hot: the model's P1dB is +2.10 dB" in text
     assert "ff_cold: the model bench did not run here" in text
     assert "Failures: none." not in text
+
+
+@pytest.mark.parametrize("low, miss", [
+    ({"iip3_low_two_tone_dbm": 15.5}, "tt, low gain: the model's two-tone IIP3 is +1.20 dB"),
+    ({"iip3_low_two_tone_dbm": 13.1}, "tt, low gain: the model's two-tone IIP3 is -1.20 dB"),
+    ({"p1db_low_dbm": 6.9}, "tt, low gain: the model's P1dB is +1.50 dB"),
+    ({"p1db_low_dbm": 3.9}, "tt, low gain: the model's P1dB is -1.50 dB"),
+    ({"slope_low_tran_upper": 3.4}, "tt, low gain: transistor IM3 slope 3.40"),
+    ({"slope_low_tran_lower": 2.6}, "tt, low gain: transistor IM3 slope 2.60")])
+def test_record_lists_each_low_gain_miss(low, miss):
+    print("the model's low gain above or below the transistors by more than 1 dB, or a bent slope, is listed")
+    text = compression_record.markdown([("tt", corner(-13.4, -13.9, low=low), None)], "make records", "abc1234")
+    assert miss in text
+    assert "Failures: none." not in text
+    assert sum(line.startswith("- ") for line in text.splitlines()) == 1
+
+
+def test_bench_without_low_gain_figures_fails(tmp_path):
+    print("a log of a model bench that printed no low gain fails")
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("p1db_dbm = -15\np1db_tran_dbm = -15\niip3_dbm = -13\n"
+                                                  "gain_err_db = 0.05\n")
+    with pytest.raises(BenchDataError, match="gain_err_low_db"):
+        compression_record.corner_record(tmp_path / "tt", tmp_path / "work")
 
 
 def test_record_without_failures_says_so():
