@@ -43,6 +43,16 @@ def test_tee_from_files():
     # S21 50/103, delta -22/103: mu = 10440 / 4640 = 2.25, so a swapped sweep reads 2
     assert values["mu_pin_min"] == pytest.approx(2.25, abs=1e-9)
 
+    # low-gain case: a tee of 20 ohm at port 1, 25 ohm shunt and 30 ohm at port 2 (Z11 45, Z22 55),
+    # its band files also at 2.30 and 2.60 GHz with 100 ohm at port 1. Gain 2 x 25 / 95; ports
+    # swapped it would be 2 x 25 / 105 (-6.45 dB). Input match -5/95, out of band 75/175.
+    assert values["gain_low_db"] == pytest.approx(20 * np.log10(50 / 95), abs=1e-6)
+    assert values["gain_step_db"] == pytest.approx(20 * np.log10(200 / 170 * 95 / 50), abs=1e-6)
+    assert values["s11_low_db"] == pytest.approx(20 * np.log10(1 / 19), abs=1e-6)
+
+    # S11 -23/187, S22 -3/187, S21 50/187, delta -13/187: mu = 41/4
+    assert values["mu_low_min"] == pytest.approx(10.25, abs=1e-6)
+
 
 def test_unilateral_amplifier():
     # Z11 75, Z12 0, Z21 500, Z22 100, port 1 shunted by 50 ohm: 1 A into port 1 gives 30 V and
@@ -111,6 +121,15 @@ def test_missing_file_fails(tmp_path):
         sp_post.figures(tmp_path)
 
 
+def test_missing_low_gain_sweep_fails(tmp_path):
+    print("reading the tee case without its low-gain band sweep")
+    for path in (CASES / "sp_tee").glob("*.dat"):
+        if not path.name.startswith("sp_low_band"):
+            (tmp_path / path.name).write_text(path.read_text())
+    with pytest.raises(BenchDataError, match="sp_low_band_port1.dat: no such file"):
+        sp_post.figures(tmp_path)
+
+
 def test_garbled_file_fails():
     print("reading a data file with a row cut short")
     with pytest.raises(BenchDataError, match="columns"):
@@ -145,3 +164,5 @@ def test_post_prints_figures():
     assert float(figures["s11_db"]) == pytest.approx(-7.7070, abs=1e-4)
     assert float(figures["mu_min"]) == pytest.approx(2.0, abs=1e-4)
     assert float(figures["mu_pin_min"]) == pytest.approx(2.25, abs=1e-4)
+    assert float(figures["gain_low_db"]) == pytest.approx(-5.5751, abs=1e-4)
+    assert float(figures["s11_low_db"]) == pytest.approx(-25.5751, abs=1e-4)
