@@ -386,6 +386,24 @@ alter i2 acmag=1
 ac lin 81 2.40e9 2.48e9
 wrdata NAME_port2.dat v(rfin) v(out)
 """
+
+# low gain in the same deck: gs high, both ports again, then the output noise with the source as Rs
+# and I1, its Norton form
+LOW_GAIN_SWEEPS = """\
+alter vgs dc = $supply
+alter i1 acmag=1
+alter i2 acmag=0
+""" + PORT_SWEEPS.replace("NAME", "NAME_low") + """\
+alter i1 acmag=1
+alter i2 acmag=0
+noise v(out) i1 lin 1 2.44e9 2.44e9 1
+let total = onoise_spectrum^2
+let source = onoise_rs^2
+echo "fit_total_low = $&total"
+echo "fit_source_low = $&source"
+"""
+SUPPLY = 'let supply = v(vdd)\nset supply = "$&supply"\n'
+
 NOISE_SOURCES = """\
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
@@ -417,17 +435,11 @@ op
 let i_active = -i(vdd)
 echo "fit_i_active_a = $&i_active"
 echo "fit_iref_v = $&v(iref)"
-""" + PORT_SWEEPS.replace("NAME", "ports") + ".endc\n")
+""" + SUPPLY + PORT_SWEEPS.replace("NAME", "ports") + LOW_GAIN_SWEEPS.replace("NAME", "ports") + ".endc\n")
 
 NOISE_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + NOISE_SOURCES + ".control\nop\n" + "".join(
     f"alter rs {ohms}\nac lin 1 2.44e9 2.44e9\nlet transfer = mag(v(out))\necho \"fit_transfer_{ohms} = $&transfer\"\n"
     + NOISE_RUN.replace("OHMS", str(ohms)) for ohms in (50, 100)) + ".endc\n")
-
-PORTS_LOW_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + PORT_SOURCES + ".control\n" + WRDATA + "op\n"
-                  + PORT_SWEEPS.replace("NAME", "ports_low") + ".endc\n")
-
-NOISE_LOW_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + NOISE_SOURCES + ".control\nop\n"
-                  + NOISE_RUN.replace("OHMS", "low") + ".endc\n")
 
 WAKE_BODY = (".param reference_sink=50u\n" + WAKE_SOURCES + "Cpin iref 0 2p\n.control\n" + WRDATA
              + wake_run("fit", WAKE_STOP_S) + ".endc\n")
@@ -466,19 +478,27 @@ def two_port(folder, name="ports"):
     return frequency, sparams.remove_port1_shunt(z)
 
 
+def ports_blocks(log, folder):
+    """What the ports deck gave: both gain modes' two-ports on one frequency grid, the supply
+    current and the reference pin's voltage in high gain, and the low gain's output noise."""
+    frequency, z = two_port(folder)
+    low_frequency, z_low = two_port(folder, "ports_low")
+    if not np.array_equal(low_frequency, frequency):
+        raise BenchDataError("the low-gain sweep has other frequencies than the high-gain one")
+    return {"frequency": frequency, "z": z, "z_low": z_low,
+            "iactive": echoed(log, "fit_i_active_a"), "iref_v": echoed(log, "fit_iref_v"),
+            "noise_low": {key: echoed(log, f"fit_{key}_low") for key in ("total", "source")}}
+
+
 def transistor_runs(header, netlist, folder):
     """Simulate the macro's transistors for the fit; return the measured blocks."""
     run = {}
 
-    # ports: input, transconductance, tank, and the whole macro's gain
+    # ports: input, transconductance, tank, and the whole macro's gain; then the low gain's, and its noise
     print("model: ports of the transistor macro", flush=True)
     body = decks.MACRO_IN_USE + PORTS_BODY
     log = decks.run(decks.transistor_deck("saclna fit: ports", body, header, netlist), folder, "ports")
-    frequency, z = two_port(folder)
-    run["frequency"] = frequency
-    run["z"] = z
-    run["iactive"] = echoed(log, "fit_i_active_a")
-    run["iref_v"] = echoed(log, "fit_iref_v")
+    run.update(ports_blocks(log, folder))
 
     # noise at two source resistances
     print("model: noise of the transistor macro", flush=True)
@@ -506,14 +526,8 @@ def transistor_runs(header, netlist, folder):
     large = compression.single_tone(tones_folder, header, netlist, LARGE_SIGNAL_DBM, reading="tail")
     run["compression"] = (np.array(SMALL_SIGNAL_DBM + LARGE_SIGNAL_DBM), np.concatenate([small, large]))
 
-    # low gain: ports, noise and one tone
-    print("model: low gain of the transistor macro", flush=True)
-    body = decks.MACRO_LOW_GAIN + PORTS_LOW_BODY
-    decks.run(decks.transistor_deck("saclna fit: ports in low gain", body, header, netlist), folder, "ports_low")
-    run["z_low"] = two_port(folder, "ports_low")[1]
-    body = decks.MACRO_LOW_GAIN + NOISE_LOW_BODY
-    log = decks.run(decks.transistor_deck("saclna fit: noise in low gain", body, header, netlist), folder, "noise_low")
-    run["noise_low"] = {key: echoed(log, f"fit_{key}_low") for key in ("total", "source")}
+    # low gain: one tone
+    print("model: low-gain compression of the transistor macro", flush=True)
     gain, = compression.single_tone(Path(folder) / "compression_low", header, netlist, (LOW_GAIN_DBM,),
                                     reading="tail", low_gain=True)
     run["compression_low"] = gain
@@ -635,17 +649,11 @@ Rtest test 0 10meg
 """
 MODEL_MACRO_LOW_GAIN = decks.low_gain(MODEL_MACRO)
 
-MODEL_AC_BODY = ("Ven en 0 {vdd}\n" + PORT_SOURCES + ".control\npre_osdi {osdi}\n" + WRDATA + "op\n"
-                 + PORT_SWEEPS.replace("NAME", "model") + ".endc\n")
+MODEL_AC_BODY = ("Ven en 0 {vdd}\n" + PORT_SOURCES + ".control\npre_osdi {osdi}\n" + WRDATA + "op\n" + SUPPLY
+                 + PORT_SWEEPS.replace("NAME", "model") + LOW_GAIN_SWEEPS.replace("NAME", "model") + ".endc\n")
 
 MODEL_NOISE_BODY = ("Ven en 0 {vdd}\n" + NOISE_SOURCES + ".control\npre_osdi {osdi}\nop\n"
                     + NOISE_RUN.replace("OHMS", "50") + ".endc\n")
-
-MODEL_AC_LOW_BODY = ("Ven en 0 {vdd}\n" + PORT_SOURCES + ".control\npre_osdi {osdi}\n" + WRDATA + "op\n"
-                     + PORT_SWEEPS.replace("NAME", "model_low") + ".endc\n")
-
-MODEL_NOISE_LOW_BODY = ("Ven en 0 {vdd}\n" + NOISE_SOURCES + ".control\npre_osdi {osdi}\nop\n"
-                        + NOISE_RUN.replace("OHMS", "low") + ".endc\n")
 
 MODEL_WAKE_BODY = (WAKE_SOURCES.replace("Ven enx", "Ven en") + ".control\npre_osdi {osdi}\n" + WRDATA
                    + wake_run("model", MODEL_WAKE_STOP_S) + ".endc\n")
@@ -661,11 +669,16 @@ def model_deck(title, body, parameters, osdi, temp_c, vdd, macro=MODEL_MACRO):
 def model_runs(parameters, osdi, folder, temp_c, vdd):
     """Gain, input match, noise figure and wake time of the fitted model."""
     figures = {}
-    print("model: ports of the model", flush=True)
-    decks.run(model_deck("saclna model: ports", MODEL_AC_BODY, parameters, osdi, temp_c, vdd), folder, "model_ports")
+    print("model: ports of the model, in high and in low gain", flush=True)
+    log = decks.run(model_deck("saclna model: ports", MODEL_AC_BODY, parameters, osdi, temp_c, vdd), folder,
+                    "model_ports")
     frequency, z = two_port(folder, "model")
     figures["gain_db"] = sparams.value_at(frequency, sparams.gain_db(z), CENTRE_HZ)
     figures["s11_db"] = sparams.worst_in_band(frequency, sparams.input_reflection_db(z), *BAND_HZ)
+    frequency, z = two_port(folder, "model_low")
+    figures["gain_low_db"] = sparams.value_at(frequency, sparams.gain_db(z), CENTRE_HZ)
+    figures["s11_low_db"] = sparams.worst_in_band(frequency, sparams.input_reflection_db(z), *BAND_HZ)
+    figures["nf_low_db"] = noise_figure_db(echoed(log, "fit_total_low"), echoed(log, "fit_source_low"), temp_c)
 
     print("model: noise of the model", flush=True)
     log = decks.run(model_deck("saclna model: noise", MODEL_NOISE_BODY, parameters, osdi, temp_c, vdd),
@@ -676,16 +689,6 @@ def model_runs(parameters, osdi, folder, temp_c, vdd):
     decks.run(model_deck("saclna model: wake", MODEL_WAKE_BODY, parameters, osdi, temp_c, vdd), folder, "model_wake")
     wait, _ = wake_time(wrdata.columns(Path(folder) / "model_wake.dat", "time", ["v(en)", "v(out)"]))
     figures["t_wake_ns"] = wait * 1e9
-
-    print("model: low gain of the model", flush=True)
-    decks.run(model_deck("saclna model: ports in low gain", MODEL_AC_LOW_BODY,
-                         parameters, osdi, temp_c, vdd, MODEL_MACRO_LOW_GAIN), folder, "model_ports_low")
-    frequency, z = two_port(folder, "model_low")
-    figures["gain_low_db"] = sparams.value_at(frequency, sparams.gain_db(z), CENTRE_HZ)
-    figures["s11_low_db"] = sparams.worst_in_band(frequency, sparams.input_reflection_db(z), *BAND_HZ)
-    log = decks.run(model_deck("saclna model: noise in low gain", MODEL_NOISE_LOW_BODY, parameters, osdi, temp_c, vdd,
-                               MODEL_MACRO_LOW_GAIN), folder, "model_noise_low")
-    figures["nf_low_db"] = noise_figure_db(echoed(log, "fit_total_low"), echoed(log, "fit_source_low"), temp_c)
 
     # compression through the transistors' deck, the model in place of the macro
     print("model: single-tone compression of the model", flush=True)

@@ -315,6 +315,84 @@ def test_missing_port_files_fail(tmp_path):
         fit.two_port(tmp_path)
 
 
+def write_ports(folder, name, frequency, z):
+    """Port files of a two-port z as the ports deck writes them, with 50 ohm across rfin."""
+    y = np.linalg.inv(z)
+    y[:, 0, 0] += 1 / 50
+    measured = np.linalg.inv(y)
+    for port in (0, 1):
+        rows = [" frequency v(rfin) v(rfin) v(out) v(out)"]
+        rows += [" ".join(f"{value:.12e}" for value in (f, m[0, port].real, m[0, port].imag,
+                                                        m[1, port].real, m[1, port].imag))
+                 for f, m in zip(frequency, measured)]
+        (folder / f"{name}_port{port + 1}.dat").write_text("\n".join(rows) + "\n")
+
+
+PORTS_LOG = ("fit_i_active_a = 0.00243545\nfit_iref_v = 0.644887\n"
+             "fit_total_low = 1.10677E-18\nfit_source_low = 1.78429E-19\n")
+
+
+def ports_case(folder, low_frequency=FREQUENCY):
+    """A ports folder: high gain a unilateral amplifier, low gain a passive tee."""
+    high = np.zeros((FREQUENCY.size, 2, 2), dtype=complex)
+    high[:, 0, 0], high[:, 1, 0], high[:, 1, 1] = series_impedance(**INPUT), -300.0, tank_impedance(**TANK)
+    low = np.zeros((low_frequency.size, 2, 2), dtype=complex)
+    low[:] = [[45.0, 25.0], [25.0, 55.0]]
+    write_ports(folder, "ports", FREQUENCY, high)
+    write_ports(folder, "ports_low", low_frequency, low)
+    return high, low
+
+
+def test_ports_blocks_known_answer(tmp_path):
+    print("both gain modes' two-ports, the supply, the reference pin and the low gain's noise from one deck")
+    high, low = ports_case(tmp_path)
+    run = fit.ports_blocks(PORTS_LOG, tmp_path)
+    assert np.allclose(run["frequency"], FREQUENCY, rtol=1e-12)
+    assert np.allclose(run["z"], high, rtol=1e-9)
+    assert np.allclose(run["z_low"], low, rtol=1e-9)
+    assert run["iactive"] == pytest.approx(2.43545e-3, rel=1e-9)
+    assert run["iref_v"] == pytest.approx(0.644887, rel=1e-9)
+    assert run["noise_low"] == pytest.approx({"total": 1.10677e-18, "source": 1.78429e-19}, rel=1e-9)
+
+
+def test_ports_blocks_on_other_grids_fail(tmp_path):
+    print("a low-gain sweep on other frequencies than the high-gain one fails")
+    ports_case(tmp_path, FREQUENCY + 1e6)
+    with pytest.raises(BenchDataError, match="other frequencies"):
+        fit.ports_blocks(PORTS_LOG, tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["ports_low_port2.dat", "fit_total_low", "fit_iref_v"])
+def test_ports_blocks_with_a_missing_piece_fail(tmp_path, missing):
+    print(f"a ports run without {missing} fails")
+    ports_case(tmp_path)
+    log = PORTS_LOG
+    if missing.endswith(".dat"):
+        (tmp_path / missing).unlink()
+    else:
+        log = "\n".join(line for line in PORTS_LOG.splitlines() if not line.startswith(missing))
+    with pytest.raises(BenchDataError, match=missing):
+        fit.ports_blocks(log, tmp_path)
+
+
+def test_ports_blocks_with_a_garbled_noise_fail(tmp_path):
+    print("a low-gain noise echoed as text fails")
+    ports_case(tmp_path)
+    with pytest.raises(BenchDataError, match="fit_source_low"):
+        fit.ports_blocks(PORTS_LOG.replace("1.78429E-19", "1.78429E-1x"), tmp_path)
+
+
+def test_ports_deck_sweeps_low_gain_after_high_gain():
+    print("the ports decks sweep high gain with gs low, then drive gs to the supply and sweep low gain")
+    for body, name in ((fit.PORTS_BODY, "ports"), (fit.MODEL_AC_BODY, "model")):
+        lines = body.splitlines()
+        order = [lines.index(line) for line in (f"wrdata {name}_port2.dat v(rfin) v(out)", "alter vgs dc = $supply",
+                                                 f"wrdata {name}_low_port1.dat v(rfin) v(out)",
+                                                 "noise v(out) i1 lin 1 2.44e9 2.44e9 1")]
+        assert order == sorted(order)
+        assert lines.index('set supply = "$&supply"') < order[1]
+
+
 # the compiled model against the fit's equations
 
 @pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which("ngspice") is None,
@@ -364,12 +442,13 @@ def test_model_gain_select(tmp_path):
     print("gs high selects low gain while en is high, and does nothing while en is low")
     osdi = fit.compile_model(tmp_path)
     parameters = dict(INPUT, gm=0.023, **TANK, **LOW)
+    fit.decks.run(fit.model_deck("modes", fit.MODEL_AC_BODY, parameters, osdi, 27, 1.2), tmp_path / "on", "ports")
+    body = fit.MODEL_AC_BODY.replace("Ven en 0 {vdd}", "Ven en 0 0")
+    fit.decks.run(fit.model_deck("standby", body, parameters, osdi, 27, 1.2, fit.MODEL_MACRO_LOW_GAIN),
+                  tmp_path / "standby", "ports")
     gains = {}
-    for name, macro, enable in (("high", fit.MODEL_MACRO, "{vdd}"), ("low", fit.MODEL_MACRO_LOW_GAIN, "{vdd}"),
-                                ("standby", fit.MODEL_MACRO_LOW_GAIN, "0")):
-        body = fit.MODEL_AC_LOW_BODY.replace("Ven en 0 {vdd}", f"Ven en 0 {enable}")
-        fit.decks.run(fit.model_deck(name, body, parameters, osdi, 27, 1.2, macro), tmp_path / name, "ports")
-        frequency, z = fit.two_port(tmp_path / name, "model_low")
+    for name, folder, sweep in (("high", "on", "model"), ("low", "on", "model_low"), ("standby", "standby", "model")):
+        frequency, z = fit.two_port(tmp_path / folder, sweep)
         with np.errstate(divide="ignore"):
             gains[name] = sparams.value_at(frequency, sparams.gain_db(z), fit.CENTRE_HZ)
     z = np.linalg.inv(fit.low_gain_admittance(parameters, FREQUENCY))
