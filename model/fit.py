@@ -26,28 +26,41 @@ NOISE_KELVIN = 290.0
 REFERENCE_A = 50e-6
 
 # wake: a -40 dBm tone, enable rising at 20 ns, 1 dB band as in the wake row. The transistors' 1 dB
-# wake time reads the same to the picosecond from runs of 200 to 350 ns at every corner; the slowest
-# enters the band 141 ns in (ss_cold), so 250 ns leaves 59 ns over the 50 ns hold, in 41 s of CPU
-# against 59 s. The model's single time constant (up to 55 ns) is still 0.2 dB short of its final
-# over 200 to 250 ns, which moves its wake time 8 ns, so it keeps 350 ns, under a second.
+# wake time reads the same to the picosecond from runs of 200 and 250 ns at ss_cold and ff_hot; the
+# slowest enters the band 140 ns in (ss_cold), so 200 ns leaves 10 ns over the 50 ns hold. At a
+# fixed trapezoidal step of a 12th of a cycle it moves 19 ps at ss_cold and 21 ps at ff_hot against
+# the header's gear under truncation-error control (at most 17 ps), in 5862 time points of 14423 and a
+# third of the CPU; at an 8th of a cycle it moves 0.8 ns at ss_cold. The model's single time
+# constant (up to 55 ns) is still 0.2 dB short of its final over 200 to 250 ns, which moves its
+# wake time 8 ns, so it keeps 350 ns, under a second.
 WAKE_SOURCE_V = 6.3246e-3
 WAKE_EDGE_S = 20e-9
-WAKE_STOP_S = 250e-9
+WAKE_STOP_S = 200e-9
+WAKE_STEPS_PER_CYCLE = 12
 MODEL_WAKE_STOP_S = 350e-9
 WAKE_FINAL_S = 50e-9
 WAKE_BAND_DB = 1.0
 
 # single-tone compression: the small-signal levels read early, as two tones see them, and the
-# large-signal ones settled, as a CW tone sees them, the re-bias's tail extrapolated
+# large-signal ones from the re-bias's limit, as a CW tone sees them. -30 dBm is left out: fitted
+# without it, the model's gain there is within 0.008 dB (ss_cold) and 0.017 dB (ff_hot) of the
+# transistors', and the P1dB of its describing function moves 0.03 and 0.18 dB.
 SMALL_SIGNAL_DBM = (-60.0, -55.0, -50.0, -45.0)
-LARGE_SIGNAL_DBM = (-30.0, -20.0, -15.0, -10.0)
+LARGE_SIGNAL_DBM = (-20.0, -15.0, -10.0)
 
-# low gain: one tone near its compression, read as the large levels are, from the re-bias's limit
+# The transistors' tones at 16 fixed steps a cycle, two thirds of the CPU of 24. Against 24, in high
+# gain the compression at -20, -15 and -10 dBm reads 0.013, 0.037 and 0.081 dB shallower at ss_cold
+# (0.005, 0.020, 0.038 at ff_hot), P1dB 0.12 dB (0.08) higher, k3 3% (1%) smaller and its IIP3
+# 0.14 dB (0.05) higher; the low-gain tone reads 0.010 dB (0.002) lower.
+TONE_STEPS_PER_CYCLE = 16
+
+# low gain: one tone near its compression (0.78 dB at ss_cold), read from the re-bias's limit
 LOW_GAIN_DBM = 4.0
 
-# standby: enable low and the reference off, mean over the last microsecond
-STANDBY_STOP_S = 2e-6
-STANDBY_WINDOW_S = 1e-6
+# standby: enable low and the reference off, mean over the last half microsecond; at ss_cold and
+# ff_hot it reads within 2e-6 of the mean over 1 to 2 us of a 2 us run
+STANDBY_STOP_S = 1e-6
+STANDBY_WINDOW_S = 0.5e-6
 
 # physical ranges of the fitted parameters
 RANGES = {
@@ -423,9 +436,18 @@ Rs rfs rfin 50
 """
 
 
-def wake_run(name, stop_s):
-    """Control lines of a wake transient to stop_s, written to name_wake.dat."""
-    return f"save v(out) v(en)\ntran 17p {stop_s * 1e9:g}n 0 17p\nwrdata {name}_wake.dat v(en) v(out)\n"
+def wake_run(name, stop_s, steps_per_cycle=None):
+    """Control lines of a wake transient to stop_s, written to name_wake.dat: under the header's
+    truncation-error control at steps of at most 17 ps, or, with steps_per_cycle, at that fixed
+    trapezoidal step."""
+    if steps_per_cycle is None:
+        step, options = "17p", ""
+    elif isinstance(steps_per_cycle, int) and steps_per_cycle >= 8:
+        step, options = f"{1e12 / (CENTRE_HZ * steps_per_cycle):.6g}p", "option method=trap trtol=1e7\n"
+    else:
+        raise ValueError(f"{steps_per_cycle!r} steps a cycle: a whole number of 8 at least")
+    return (f"save v(out) v(en)\n{options}tran {step} {stop_s * 1e9:g}n 0 {step}\n"
+            f"wrdata {name}_wake.dat v(en) v(out)\n")
 
 
 WRDATA = "set wr_singlescale\nset wr_vecnames\n"
@@ -442,7 +464,7 @@ NOISE_BODY = (".param reference_sink=50u\nVen enx 0 {vdd}\n" + NOISE_SOURCES + "
     + NOISE_RUN.replace("OHMS", str(ohms)) for ohms in (50, 100)) + ".endc\n")
 
 WAKE_BODY = (".param reference_sink=50u\n" + WAKE_SOURCES + "Cpin iref 0 2p\n.control\n" + WRDATA
-             + wake_run("fit", WAKE_STOP_S) + ".endc\n")
+             + wake_run("fit", WAKE_STOP_S, WAKE_STEPS_PER_CYCLE) + ".endc\n")
 
 STANDBY_BODY = """\
 * enable low and the reference off, as in standby
@@ -452,7 +474,7 @@ Rs rfin 0 50
 .control
 """ + WRDATA + """\
 save i(vdd)
-tran 1n 2u 0 1n
+tran 1n 1u 0 1n
 wrdata fit_standby.dat i(vdd)
 .endc
 """
@@ -522,14 +544,16 @@ def transistor_runs(header, netlist, folder):
     # single-tone compression, one transient a level
     print("model: single-tone compression of the transistor macro", flush=True)
     tones_folder = Path(folder) / "compression"
-    small = compression.single_tone(tones_folder, header, netlist, SMALL_SIGNAL_DBM, reading="early")
-    large = compression.single_tone(tones_folder, header, netlist, LARGE_SIGNAL_DBM, reading="tail")
+    small = compression.single_tone(tones_folder, header, netlist, SMALL_SIGNAL_DBM, reading="early",
+                                    steps_per_cycle=TONE_STEPS_PER_CYCLE)
+    large = compression.single_tone(tones_folder, header, netlist, LARGE_SIGNAL_DBM, reading="tail",
+                                    steps_per_cycle=TONE_STEPS_PER_CYCLE)
     run["compression"] = (np.array(SMALL_SIGNAL_DBM + LARGE_SIGNAL_DBM), np.concatenate([small, large]))
 
     # low gain: one tone
     print("model: low-gain compression of the transistor macro", flush=True)
     gain, = compression.single_tone(Path(folder) / "compression_low", header, netlist, (LOW_GAIN_DBM,),
-                                    reading="tail", low_gain=True)
+                                    reading="tail", low_gain=True, steps_per_cycle=TONE_STEPS_PER_CYCLE)
     run["compression_low"] = gain
     return run
 

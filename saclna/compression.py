@@ -130,7 +130,7 @@ def macro_includes(header, netlist):
     return [path.resolve() for path in paths]
 
 
-def deck(title, includes, circuit, sources, stop, save_from, options=None):
+def deck(title, includes, circuit, sources, stop, save_from, options=None, step=STEP):
     """A transient deck at the fixed step and options, saving v(out) and the source from save_from."""
     lines = [title]
     lines += [f".include {path}" for path in includes]
@@ -145,7 +145,7 @@ def deck(title, includes, circuit, sources, stop, save_from, options=None):
         "set wr_vecnames",
         "set numdgt=12",
         "save v(out) v(rfs)",
-        f"tran {STEP:.12e} {stop:.12e} {save_from:.12e} {STEP:.12e}",
+        f"tran {step:.12e} {stop:.12e} {save_from:.12e} {step:.12e}",
         f"wrdata {DATA_FILE} v(out) v(rfs)",
         ".endc",
         ".end",
@@ -154,9 +154,10 @@ def deck(title, includes, circuit, sources, stop, save_from, options=None):
 
 
 def single_tone_deck(level_dbm, includes, circuit, window_start_cycles=SETTLE_CYCLES,
-                     history_cycles=WINDOW_CYCLES, window_cycles=WINDOW_CYCLES):
+                     history_cycles=WINDOW_CYCLES, window_cycles=WINDOW_CYCLES, steps_per_cycle=STEPS_PER_CYCLE):
     """Deck of one tone at FREQUENCY, level_dbm available from the 50 ohm source, run until a window
-    of window_cycles from window_start_cycles has passed, saved from history_cycles before it."""
+    of window_cycles from window_start_cycles has passed, saved from history_cycles before it, at
+    steps_per_cycle fixed steps a cycle."""
     amplitude = tones.source_amplitude(level_dbm)
     # Hazard: the tone must start at zero. A cosine puts Vs on the input in the operating
     # point, Cin keeps it, and the gain at -45 dBm reads 0.1 dB low while g1 recovers
@@ -165,7 +166,8 @@ def single_tone_deck(level_dbm, includes, circuit, window_start_cycles=SETTLE_CY
     save_from = max(window_start_cycles - history_cycles - 2, 0) * PERIOD
     sources = [f"* 50 ohm source, {level_dbm:g} dBm available: {amplitude * 1e3:.6g} mV open-circuit peak",
                f"Vrf rfs 0 dc 0 sin(0 {amplitude:.10e} {FREQUENCY:.10e})"]
-    return deck(f"saclna single tone at {level_dbm:g} dBm", includes, circuit, sources, stop, save_from)
+    return deck(f"saclna single tone at {level_dbm:g} dBm", includes, circuit, sources, stop, save_from,
+                step=PERIOD / steps_per_cycle)
 
 
 def two_tone_frequencies():
@@ -283,16 +285,19 @@ READINGS = {
 }
 
 
-def measure_single_tone(folder, includes, circuit, levels_dbm, osdi=(), reading="settled"):
+def measure_single_tone(folder, includes, circuit, levels_dbm, osdi=(), reading="settled",
+                        steps_per_cycle=STEPS_PER_CYCLE):
     """One transient a level, in turn, each in its own folder; a Level for each, read in the early,
     settled or extrapolated ("tail") window."""
     if reading not in READINGS:
         raise RunError(f"unknown reading {reading!r}: one of {', '.join(READINGS)}")
+    if not (isinstance(steps_per_cycle, int) and steps_per_cycle >= 8):
+        raise RunError(f"{steps_per_cycle!r} steps a cycle: a whole number of 8 at least")
     start, window, history = READINGS[reading]
     results = []
     for level in levels_dbm:
         level = tones.finite("level", level)
-        text = single_tone_deck(level, includes, circuit, start, history, window)
+        text = single_tone_deck(level, includes, circuit, start, history, window, steps_per_cycle)
         name = f"tone_{level:+.1f}dBm" + ("" if reading == "settled" else f"_{reading}")
         data, cpu = run_deck(Path(folder) / name, text, osdi)
         if reading == "tail":
@@ -327,10 +332,12 @@ def measure_two_tone(folder, includes, circuit, levels_dbm, osdi=(), options=Non
     return results
 
 
-def single_tone(folder, header, netlist, levels_dbm, reading="settled", low_gain=False):
+def single_tone(folder, header, netlist, levels_dbm, reading="settled", low_gain=False,
+                steps_per_cycle=STEPS_PER_CYCLE):
     """Complex gain of the macro at each single-tone level (dBm available), from one transient each."""
     macro = MACRO_LOW_GAIN if low_gain else MACRO
-    runs = measure_single_tone(folder, macro_includes(header, netlist), macro, levels_dbm, kit_osdi(), reading)
+    runs = measure_single_tone(folder, macro_includes(header, netlist), macro, levels_dbm, kit_osdi(), reading,
+                               steps_per_cycle)
     return np.array([run.gain for run in runs])
 
 

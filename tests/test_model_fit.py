@@ -215,6 +215,38 @@ def test_wake_time_from_envelope():
     assert wait == pytest.approx(tau * math.log(1 / (1 - 10 ** (-1 / 20))), rel=0.02)
 
 
+@pytest.mark.parametrize("steps", [12, 24])
+def test_wake_time_at_a_fixed_step(steps):
+    print(f"1 dB wake time of a synthetic first-order wake sampled {steps} times a cycle")
+    time = np.arange(0, 350e-9, 1 / (fit.CENTRE_HZ * steps))
+    edge, tau = 20e-9, 40e-9
+    state = np.where(time > edge, 1 - np.exp(-(time - edge) / tau), 0.0)
+    data = {"time": time, "v(en)": np.where(time > edge, 1.2, 0.0),
+            "v(out)": 1.2 + 0.1 * state * np.sin(2 * np.pi * fit.CENTRE_HZ * time)}
+    wait, gain = fit.wake_time(data)
+    assert wait == pytest.approx(tau * math.log(1 / (1 - 10 ** (-1 / 20))), rel=0.02)
+    assert gain == pytest.approx(20 * math.log10(0.2 / fit.WAKE_SOURCE_V), abs=0.05)
+
+
+def test_wake_run_steps():
+    print("the transistors' wake at a fixed trapezoidal 12th of a cycle, the model's under truncation control")
+    words = {}
+    for name, text in (("fit", fit.WAKE_BODY), ("model", fit.MODEL_WAKE_BODY)):
+        words[name] = next(line for line in text.splitlines() if line.startswith("tran ")).split()
+    step = float(words["fit"][1].rstrip("p")) * 1e-12
+    assert step * fit.CENTRE_HZ * 12 == pytest.approx(1, rel=1e-4)
+    assert words["fit"][1] == words["fit"][4] and words["fit"][2] == "200n"
+    assert "option method=trap trtol=1e7\ntran " in fit.WAKE_BODY
+    assert words["model"] == ["tran", "17p", "350n", "0", "17p"] and "option" not in fit.MODEL_WAKE_BODY
+
+
+@pytest.mark.parametrize("steps", [4, 12.0, "12"])
+def test_wake_run_refuses_a_garbled_step(steps):
+    print(f"{steps!r} steps a cycle are refused for the wake")
+    with pytest.raises(ValueError, match="steps a cycle"):
+        fit.wake_run("fit", 200e-9, steps)
+
+
 def test_wake_without_edge_fails():
     print("a wake run whose enable never rises fails")
     time = np.arange(0, 100e-9, 17e-12)
@@ -380,6 +412,26 @@ def test_ports_blocks_with_a_garbled_noise_fail(tmp_path):
     ports_case(tmp_path)
     with pytest.raises(BenchDataError, match="fit_source_low"):
         fit.ports_blocks(PORTS_LOG.replace("1.78429E-19", "1.78429E-1x"), tmp_path)
+
+
+def test_transistor_tones_at_one_step(tmp_path, monkeypatch):
+    print("every transistor tone runs at the bench's 16 steps a cycle: early, tail and low gain")
+    calls = []
+
+    def single_tone(folder, header, netlist, levels, reading="settled", low_gain=False, steps_per_cycle=24):
+        calls.append((tuple(levels), reading, low_gain, steps_per_cycle))
+        return np.full(len(levels), 2.0 + 0j)
+
+    monkeypatch.setattr(fit.decks, "run", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(fit.decks, "transistor_deck", lambda *arguments: "")
+    monkeypatch.setattr(fit, "ports_blocks", lambda log, folder: {})
+    monkeypatch.setattr(fit, "echoed", lambda log, name: 1.0)
+    monkeypatch.setattr(fit.wrdata, "columns", lambda *arguments: {})
+    monkeypatch.setattr(fit.compression, "single_tone", single_tone)
+    run = fit.transistor_runs("header", "netlist", tmp_path)
+    assert calls == [((-60.0, -55.0, -50.0, -45.0), "early", False, 16), ((-20.0, -15.0, -10.0), "tail", False, 16),
+                     ((4.0,), "tail", True, 16)]
+    assert list(run["compression"][0]) == [-60.0, -55.0, -50.0, -45.0, -20.0, -15.0, -10.0]
 
 
 def test_ports_deck_sweeps_low_gain_after_high_gain():

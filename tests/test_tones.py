@@ -267,6 +267,23 @@ def test_early_window_is_short_and_past_the_input_loop():
     assert stop == pytest.approx(37 * compression.PERIOD, rel=1e-9)
 
 
+@pytest.mark.parametrize("steps", [16, 24])
+def test_single_tone_deck_takes_its_steps_a_cycle(steps):
+    print(f"the tone's fixed step is a {steps}th of a cycle, to the same stop")
+    deck = compression.single_tone_deck(4.0, [], "", 343, 96, 49, steps)
+    words = next(line for line in deck.splitlines() if line.startswith("tran")).split()
+    assert float(words[1]) == pytest.approx(compression.PERIOD / steps, rel=1e-9)
+    assert float(words[4]) == pytest.approx(compression.PERIOD / steps, rel=1e-9)
+    assert float(words[2]) == pytest.approx(393 * compression.PERIOD, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps", [4, 16.0, "16"])
+def test_steps_a_cycle_must_be_a_whole_number_of_eight_at_least(tmp_path, steps):
+    print(f"{steps!r} steps a cycle are refused before any run")
+    with pytest.raises(compression.RunError, match="steps a cycle"):
+        compression.measure_single_tone(tmp_path, [], STAND_IN, [-10.0], steps_per_cycle=steps)
+
+
 def settling_data(level, modes, gain=4.0, start_cycles=compression.TAIL_START_CYCLES):
     """Data of a run whose gain settles to gain as gain (1 + sum of a exp(-t / tau)) over modes
     (a, tau), kept from the first window that the extrapolated reading takes."""
