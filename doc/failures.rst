@@ -198,6 +198,12 @@ Junction areas printed from a device name
    exist only in the schematic. The extracted netlist gives each finger its own areas, so the
    print was dropped.
 
+Fault patch left behind the gs pin
+   When gs was added to the macro's subcircuit line, the fault patch that swaps the gate and
+   source coils kept the old line as its context, so ``git apply --check`` refused it on the
+   netlist. The patch now carries the line with gs, and a test applies every fault patch to the
+   tree.
+
 Standby run with tm high lost the supply
    The second standby transient took tm high to ``$supply``, but the bench saved only ``i(vdd)``,
    so ``v(vdd)`` did not exist and ngspice stopped with "no assignment found". The bench now saves
@@ -267,6 +273,31 @@ Model's two-tone products inexact
    the 1.2 V at out left its two-tone products, 95 dB under the tones at -60 dBm, inexact: the
    model read -12.7 dBm where its cubic gives -13.0 dBm, and the IM3 slope read 3.07. The
    record runs the model's two tones at reltol 1e-9, which reads -12.99 dBm at -70 dBm.
+
+Low-gain network 1 dB off
+   A first low-gain model kept the tank fitted in high gain and shunted the control node with a
+   resistor alone, sized to the residual that gm carries. On the network fitted at ss_cold it read
+   the low gain 1.05 dB under the transistors' (-0.61 against +0.45 dB). The high-gain tank carries
+   the load of the open series switch and of the input device's feedback (0.95 mS and 104 fF at
+   ss_cold), which low gain takes off: 0.45 dB of the miss. The residual lagged V(rfin) by 78
+   degrees where the transistors' lags by 113, the input device's degeneration adding its own lag,
+   and it adds to the series path nearly in phase: the other 0.6 dB. The model now takes the tank's
+   change from Y22, and the shunt as an R-C from the residual's magnitude and phase, which leaves its
+   low gain at 2.44 GHz as the transistors' and its S11 within 0.06 dB of theirs over the band at
+   the five corners. These figures come from the model bench on commit 624c3fb, simulated with the
+   low-gain devices as schematic beside the extracted core of commit 6d2afc5; the first network's
+   gain is worked out from its equations with that run's fitted parameters and ports.
+
+Model bench over its CPU budget
+   With the low-gain runs the model bench took 4.8 CPU-minutes at ss_cold and 4.6 at ff_hot, in
+   the configuration named below, over the 3 minutes a corner that lets the model fault rerun it
+   at every corner. Four tones at -30 to -10 dBm of 44 s each took 176 s; the transistors' wake
+   ran under truncation-error control at about 30 points a cycle, 56 s. The wake now runs at a
+   fixed trapezoidal 12th of a cycle, the fit leaves out -30 dBm, whose gain it gives within
+   0.017 dB without it, and the transistors' tones run at 16 steps a cycle in place of 24, which
+   moves their P1dB 0.12 dB at most; the fit's source gives each figure beside its count. The
+   bench takes 2.4 to 2.5 CPU-minutes at the five corners (commit 624c3fb, low-gain devices as
+   schematic beside the extracted core of commit 6d2afc5).
 
 First records all failed
    The first ``make records`` recorded every corner as failed. The record generators ran ngspice

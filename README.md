@@ -123,7 +123,13 @@ transconductance on the voltage across that C with a small-signal cubic that fad
 voltage and a tanh limiter, the tank as a parallel R-L-C with the quad's load folded in, input noise
 voltage and current sources whose densities hold at 2.44 GHz, and a first-order bias state that en
 drives through `ddt`. The gain, the supply current and the wake-up follow that state, so en low is
-power-down.
+power-down. gs high with en high selects the low-gain mode, as `low = gs and en` does on the macro,
+and gs does nothing while en is low. In low gain a shunt R-C to vss takes the voltage across that C
+down, as the grounded gate coil does, and leaves gm a residual; a pad R-C sits across rfin; a
+switch resistance and a coupling cap in series carry rfin into the tank; the tank loses the load
+that high gain puts on it (the open switch and the input device's feedback); a cubic conductance
+across the tank compresses; and one noise current into the tank stands for the passive path's, the
+tank's and the input device's noise, in place of the input noise sources of high gain.
 
 The model bench (`python3 -m model.fit`, the bench `model` in `signoff/saclna.toml`) fits it at each
 corner from the transistors of that corner, the core extracted. It runs the macro's two ports over
@@ -133,22 +139,50 @@ The noise sources come from `.noise` with 50 and 100 ohm sources, the wake-up ti
 wake run with a -40 dBm tone, and the nonlinearity from a single-tone compression run (model.fit
 and saclna/compression.py). The cubic comes from -60 to -45 dBm read over 12 cycles from 9.8 ns
 after the tone starts, where it peaks before the quad's IF nodes re-bias, as two tones 10 MHz apart
-see it, and the knee and limiter from -30 to -10 dBm once the
+see it, and the knee and limiter from -20 to -10 dBm once the
 quad's IF nodes have re-biased, as a CW tone sees them: the re-bias decays nearly geometrically, so
 its limit is extrapolated from five windows up to 160 ns (Aitken's delta-squared), within 0.012 dB
-of the window after 332 ns at every corner, in under half the time. The bench then compiles the
+of the window after 332 ns at every corner, in under half the time (tones at 24 steps a cycle).
+The bench runs the transistors' tones at 16 fixed steps a cycle and their wake run at a 12th of a
+cycle; model/fit.py says beside each count what it moves. The low-gain mode comes from the
+same ports deck with gs driven high: the series R-C from -1/Y12 over the band, and at 2.44 GHz the
+gate shunt from the residual Y21 - Y12 that gm carries (its magnitude and phase), the pad from what
+is left of Y11 and the tank's change from what is left of Y22, so that the model's low-gain Y
+matches the transistors' there. Its noise current comes from `.noise` at 50 ohm in that deck, over
+the output impedance, and its cubic conductance from one tone at +4 dBm, read from the re-bias's
+limit as the large levels are. The bench then compiles the
 model, runs it in ngspice and prints the gain against the whole macro's, simulated in the same bench
-(model.gain_err_db, row model_gain), and the IIP3 of its cubic (model.iip3_dbm, stretch row iip3).
-Beside them it prints the model's NF, S11, wake time and P1dB with the transistors' figures of
-that corner, and every fitted parameter (`fit_*`).
+(model.gain_err_db, row model_gain), the low gain's likewise (model.gain_err_low_db, row
+model_gain_low), and the IIP3 of its cubic (model.iip3_dbm, stretch row iip3).
+Beside them it prints the model's NF, S11, wake time and P1dB, and its low-gain S11 and NF, with
+the transistors' figures of that corner, and every fitted parameter (`fit_*`).
 
 The model's ports, noise and wake runs follow the transistors to within 0.07 dB of gain, 0.06 dB of
 S11, 0.01 dB of NF and 2 ns of wake time (`make records` on commit a106fa7), and its two-tone IIP3
 lies 0.44 to 0.87 dB above the transistors' at the five corners. Its wake-up is a single time constant fitted to the 1 dB
 wake time, so it rises from the edge where the transistors wait about 40 ns for the reference to
-charge the iref pin and then rise faster. `make records` runs the model bench at every corner and
+charge the iref pin and then rise faster.
+
+The low-gain fit makes the model's Y equal to the transistors' at 2.44 GHz and its output noise
+equal at 50 ohm, so model.gain_err_low_db reads under 2e-6 dB and the low-gain NF is the
+transistors' at every corner; over the band the low-gain S11 lies within 0.06 dB of theirs. The
+figures below come from the model bench at the five corners on commit 624c3fb (`signoff sim
+build/scratch/scratch.toml model --corner C --samples 0`), simulated with the low-gain devices as
+schematic beside the extracted core of commit 6d2afc5, since the core with them is not drawn yet.
+CPU is user and system time of the whole command, ngspice included.
+
+| corner | gain_err_db | gain_err_low_db | low gain (transistors), dB | low S11, model / transistors, dB | low NF, dB | low gain's compression at +4 dBm, dB | iip3_dbm | CPU, min |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.103 | 1.2e-6 | -0.35 | -15.47 / -15.51 | 8.13 | 0.52 | -9.70 | 2.48 |
+| ss_hot | 0.129 | 1.4e-6 | +0.21 | -12.89 / -12.92 | 8.78 | 0.68 | -7.61 | 2.52 |
+| ss_cold | 0.148 | 1.3e-6 | +0.45 | -12.97 / -13.00 | 7.15 | 0.78 | -5.84 | 2.52 |
+| ff_hot | 0.045 | 1.1e-6 | -1.45 | -17.47 / -17.53 | 9.32 | 0.18 | -8.59 | 2.42 |
+| ff_cold | 0.075 | 0.8e-6 | -1.03 | -17.55 / -17.59 | 7.60 | 0.39 | -10.61 | 2.49 |
+
+`make records` runs the model bench at every corner and
 writes doc/records/compression.md (P1dB and IIP3 of the model beside the transistors' single-tone
-P1dB and two-tone IIP3) and doc/records/packet_timing.md (120 wakes over 16 ms on the model: wake
+P1dB and two-tone IIP3, in high gain and in low gain, where the transistors' P1dB comes from a
+settled sweep) and doc/records/packet_timing.md (120 wakes over 16 ms on the model: wake
 time spread and mean supply current against duty cycle).
 
 ## Using it

@@ -267,13 +267,20 @@ pins. Compile it with OpenVAF and load it with `pre_osdi`. The parameters of eac
 | cubic, vknee | small-signal cubic (1/V^2) and the voltage above which it fades |
 | vsat | limiter, vsat tanh(x/vsat) |
 | ltank, ctank, qtank | tank at out, a parallel R-L-C to vdd with R = qtank w0 ltank |
-| vnoise, inoise | input noise voltage (V^2/Hz) and current (A^2/Hz) densities at 2.44 GHz |
+| vnoise, inoise | input noise voltage (V^2/Hz) and current (A^2/Hz) densities at 2.44 GHz, high gain |
 | tau | wake-up time constant of the bias state |
 | iactive, istandby | supply current enabled and in standby |
 | riref | resistance of the iref pin at its operating point |
+| rshunt, cshunt | low gain: shunt from the control node to vss, in parallel with cin |
+| rpad, cpad | low gain: pad across rfin |
+| rswitch, ccouple | low gain: series switch and coupling cap from rfin into the tank |
+| dgtank, dctank | low gain: change of the tank's conductance and capacitance |
+| g3tank | low gain: cubic conductance across the tank (A/V^3) |
+| inoiselow | low gain: noise current density into the tank (A^2/Hz) at 2.44 GHz |
 
 It covers the gain, the input match, the noise figure at 2.44 GHz, the compression and the wake-up,
-with power-down through en. It does not model the test mode, so `test` and `tm` are open, and its
+with power-down through en, in both gain modes: gs high with en high selects low gain, and gs does
+nothing while en is low. It does not model the test mode, so `test` and `tm` are open, and its
 noise is white at the densities fitted at 2.44 GHz. Its wake-up is one time constant fitted to the
 1 dB wake time, where the transistors wait about 40 ns for the reference to charge the iref pin and
 then rise in a few tens of nanoseconds. The record [packet_timing.md](records/packet_timing.md) runs
