@@ -726,10 +726,24 @@ def model_runs(parameters, osdi, folder, temp_c, vdd):
     return figures
 
 
-def gain_errors(model, transistor):
-    """Magnitude of the model's gain less the transistors', in high and in low gain."""
+def band_gain_error_db(model_curve, transistor_curve, band=BAND_HZ):
+    """Worst magnitude of the model's gain less the transistors' over the band, each curve a
+    (frequency, z) pair on one grid. The low-gain network is fitted to the transistors' Y at
+    2.44 GHz, where the two agree by construction, so the band's edges are what tests it."""
+    (frequency, z_model), (frequency_transistor, z_transistor) = model_curve, transistor_curve
+    if not np.array_equal(frequency, frequency_transistor):
+        raise BenchDataError("the model's and the transistors' sweeps have other frequencies")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if not np.any(inside):
+        raise BenchDataError(f"no frequency of the sweep within {band[0]:.4g} to {band[1]:.4g} Hz")
+    return float(np.max(np.abs(sparams.gain_db(z_model) - sparams.gain_db(z_transistor))[inside]))
+
+
+def gain_errors(model, transistor, model_low_curve, transistor_low_curve):
+    """Magnitude of the model's gain less the transistors': high gain at 2.44 GHz, low gain the
+    worst over 2.40 to 2.48 GHz."""
     return {"gain_err_db": abs(model["gain_db"] - transistor["gain_tran_db"]),
-            "gain_err_low_db": abs(model["gain_low_db"] - transistor["gain_low_tran_db"])}
+            "gain_err_low_db": band_gain_error_db(model_low_curve, transistor_low_curve)}
 
 
 def main():
@@ -748,7 +762,7 @@ def main():
         return 1
 
     # the model beside the transistors
-    figures = gain_errors(model, transistor)
+    figures = gain_errors(model, transistor, two_port(folder, "model_low"), (run["frequency"], run["z_low"]))
     figures.update(model)
     figures.update(transistor)
     for name, value in parameters.items():

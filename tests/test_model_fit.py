@@ -154,13 +154,44 @@ def test_output_noise_refuses_garbage(total, source):
         fit.fit_output_noise(total, source, 60.0 + 0j)
 
 
+def gain_curve(gains):
+    """A (frequency, z) sweep over 2.38 to 2.50 GHz whose gain into 50 ohm is the given ratios:
+    Z11 50, Z12 0, Z21 = 100 x ratio, Z22 50, so that 2 |Z21| / (Z11 + 50) is the ratio."""
+    frequency = np.array([2.38e9, 2.40e9, 2.44e9, 2.48e9, 2.50e9])
+    z = np.zeros((5, 2, 2), complex)
+    z[:, 0, 0] = z[:, 1, 1] = 50.0
+    z[:, 1, 0] = 100.0 * np.asarray(gains)
+    return frequency, z
+
+
 @pytest.mark.parametrize("model_db, transistor_db", [(0.45, 0.20), (0.20, 0.45)])
 def test_gain_errors_in_both_orders(model_db, transistor_db):
     print("the model above or below the transistors gives the same error, in each mode")
-    errors = fit.gain_errors({"gain_db": 17.0 + model_db, "gain_low_db": model_db},
-                             {"gain_tran_db": 17.0 + transistor_db, "gain_low_tran_db": transistor_db})
+    # low gain: equal at 2.44 GHz, 0.1 dB apart at 2.40 and the given 0.25 dB apart at 2.48 GHz;
+    # the points outside the band are 3 dB apart and must not count
+    ratio = lambda db: 10 ** (db / 20)
+    model_low = gain_curve([ratio(3.0), ratio(0.1), 1.0, ratio(model_db), ratio(3.0)])
+    transistor_low = gain_curve([1.0, 1.0, 1.0, ratio(transistor_db), 1.0])
+    errors = fit.gain_errors({"gain_db": 17.0 + model_db}, {"gain_tran_db": 17.0 + transistor_db},
+                             model_low, transistor_low)
     assert errors["gain_err_db"] == pytest.approx(0.25, abs=1e-12)
-    assert errors["gain_err_low_db"] == pytest.approx(0.25, abs=1e-12)
+    assert errors["gain_err_low_db"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_low_gain_error_reads_the_band_edge():
+    print("a model exact at 2.44 GHz and 0.4 dB off at 2.40 GHz reads 0.4 dB, not 0")
+    model_low = gain_curve([1.0, 10 ** (0.4 / 20), 1.0, 1.0, 1.0])
+    assert fit.band_gain_error_db(model_low, gain_curve([1.0] * 5)) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_low_gain_error_refuses_other_grids():
+    print("sweeps on other frequency grids, or none in the band, fail")
+    frequency, z = gain_curve([1.0] * 5)
+    with pytest.raises(BenchDataError, match="other frequencies"):
+        fit.band_gain_error_db((frequency * 1.01, z), (frequency, z))
+    outside = np.array([1e9, 2e9, 3e9, 4e9, 5e9])
+    with pytest.raises(BenchDataError, match="no frequency"):
+        fit.band_gain_error_db((outside, z), (outside, z))
 
 
 def test_low_gain_deck():
