@@ -21,7 +21,9 @@ def two_port(folder, name):
 def figures(folder):
     """Return gain_db at the centre, worst s11_db in band, mu_min over the wide sweep, and mu_pin_min
     over the wide sweep with the bond wire and board on the reference pin; then the low-gain
-    mode's gain_low_db, gain_step_db (high less low), s11_low_db and mu_low_min.
+    mode's gain_low_db, gain_step_db (high less low), s11_low_db and mu_low_min; and the reverse
+    transmission S12 at 2.44 GHz in each mode, s12_db and s12_low_db, with 50 ohm at both ports,
+    which tells how much of what the next stage puts on out reaches rfin.
 
     s11_db is the input match in use, port 2 open with the quad as its only load, so it
     comes from Z11; s11_terminated_db is the two-port's S11 with 50 ohm at port 2, for
@@ -33,6 +35,7 @@ def figures(folder):
     gain = sparams.value_at(frequency, sparams.gain_db(z), CENTRE_HZ)
     s11 = sparams.worst_in_band(frequency, sparams.input_reflection_db(z), *BAND_HZ)
     s11_terminated = sparams.worst_in_band(frequency, sparams.s11_db(band.s), *BAND_HZ)
+    s12 = sparams.value_at(frequency, sparams.s12_db(band.s), CENTRE_HZ)
 
     # read the wide sweep: stability
     frequency, z = two_port(folder, "wide")
@@ -48,12 +51,13 @@ def figures(folder):
     frequency, z = two_port(folder, "low_band")
     gain_low = sparams.value_at(frequency, sparams.gain_db(z), CENTRE_HZ)
     s11_low = sparams.worst_in_band(frequency, sparams.input_reflection_db(z), *BAND_HZ)
+    s12_low = sparams.value_at(frequency, sparams.s12_db(sparams.network_from_z(frequency, z).s), CENTRE_HZ)
     frequency, z = two_port(folder, "low_wide")
     mu_low_min = sparams.least_in_band(frequency, sparams.mu(sparams.network_from_z(frequency, z).s),
                                        *STABILITY_HZ)
     return {"gain_db": gain, "s11_db": s11, "s11_terminated_db": s11_terminated, "mu_min": mu_min,
             "mu_pin_min": mu_pin_min, "gain_low_db": gain_low, "gain_step_db": gain - gain_low,
-            "s11_low_db": s11_low, "mu_low_min": mu_low_min}
+            "s11_low_db": s11_low, "mu_low_min": mu_low_min, "s12_db": s12, "s12_low_db": s12_low}
 
 
 def main():

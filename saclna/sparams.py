@@ -77,6 +77,12 @@ def s11_db(s):
     return 20.0 * np.log10(np.abs(s[:, 0, 0]))
 
 
+def s12_db(s):
+    """Reverse transmission S12, port 2 to port 1, both ports terminated in the reference."""
+    with np.errstate(divide="ignore"):
+        return 20.0 * np.log10(np.abs(s[:, 0, 1]))
+
+
 def input_reflection_db(z, reference_ohms=REFERENCE_OHMS):
     """Reflection at port 1 with port 2 left as measured (open), from Z11 alone."""
     z11 = z[:, 0, 0]

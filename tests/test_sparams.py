@@ -53,6 +53,10 @@ def test_tee_from_files():
     # S11 -23/187, S22 -3/187, S21 50/187, delta -13/187: mu = 41/4
     assert values["mu_low_min"] == pytest.approx(10.25, abs=1e-6)
 
+    # reverse transmission: a tee is reciprocal, so S12 is S21, 20/31 and 50/187
+    assert values["s12_db"] == pytest.approx(20 * np.log10(20 / 31), abs=1e-6)
+    assert values["s12_low_db"] == pytest.approx(20 * np.log10(50 / 187), abs=1e-6)
+
 
 def test_unilateral_amplifier():
     # Z11 75, Z12 0, Z21 500, Z22 100, port 1 shunted by 50 ohm: 1 A into port 1 gives 30 V and
@@ -70,6 +74,8 @@ def test_unilateral_amplifier():
     assert sparams.s11_db(network.s) == pytest.approx(20 * np.log10(0.2) * ones, abs=1e-9)
     assert sparams.input_reflection_db(z) == pytest.approx(20 * np.log10(0.2) * ones, abs=1e-9)
     assert sparams.mu(network.s) == pytest.approx(3.0 * ones, abs=1e-9)
+    # no reverse transmission; S21 read in its place would be 2 x 500 x 50 / (125 x 150), -5.5 dB
+    assert np.all(sparams.s12_db(network.s) < -200.0)
 
 
 def test_shunt_removed_only_at_port1():
