@@ -1,6 +1,7 @@
 """Tests of the sp bench's two-port figures."""
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -42,6 +43,20 @@ def test_tee_from_files():
     # pin case: the tee with 30 ohm more in series at port 2, Z22 130. S11 13/103, S22 18/103,
     # S21 50/103, delta -22/103: mu = 10440 / 4640 = 2.25, so a swapped sweep reads 2
     assert values["mu_pin_min"] == pytest.approx(2.25, abs=1e-9)
+
+    # low-gain case: a tee of 30 ohm, 40 ohm shunt, 10 ohm, so Z11 70, Z21 40, Z22 50; the band
+    # files hold Z11 150 at 2.30 and 2.60 GHz. Gain 2 x 40 / (70 + 50) = 2/3; ports swapped it
+    # would be 80/100, without the 2 half of it
+    assert values["gain_low_db"] == pytest.approx(20 * np.log10(2 / 3), abs=1e-6)
+
+    # step, high less low: (200/170) / (2/3) = 30/17, +4.93 dB; a swapped sign reads -4.93
+    assert values["gain_step_db"] == pytest.approx(20 * np.log10(30 / 17), abs=1e-6)
+
+    # input match with port 2 open: 20/120 in band, where the out-of-band points read 1/2
+    assert values["s11_low_db"] == pytest.approx(20 * np.log10(1 / 6), abs=1e-6)
+
+    # S11 1/26, S21 5/13, S22 -2/13, delta -2/13: mu = (675/676) / (100/338) = 3.375
+    assert values["mu_low_min"] == pytest.approx(3.375, abs=1e-9)
 
 
 def test_unilateral_amplifier():
@@ -111,6 +126,43 @@ def test_missing_file_fails(tmp_path):
         sp_post.figures(tmp_path)
 
 
+LOW_GAIN_FILES = ["sp_low_band_port1.dat", "sp_low_band_port2.dat", "sp_low_wide_port1.dat",
+                  "sp_low_wide_port2.dat"]
+
+
+@pytest.mark.parametrize("name", LOW_GAIN_FILES)
+def test_missing_low_gain_file_fails(tmp_path, name):
+    print(f"reading the tee case without {name}")
+    shutil.copytree(CASES / "sp_tee", tmp_path, dirs_exist_ok=True)
+    (tmp_path / name).unlink()
+    with pytest.raises(BenchDataError, match="no such file"):
+        sp_post.figures(tmp_path)
+
+
+@pytest.mark.parametrize("name", LOW_GAIN_FILES)
+def test_garbled_low_gain_file_fails(tmp_path, name):
+    print(f"reading the tee case with a row of {name} cut short")
+    shutil.copytree(CASES / "sp_tee", tmp_path, dirs_exist_ok=True)
+    lines = (tmp_path / name).read_text().splitlines()
+    lines[2] = lines[2][:30]
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchDataError, match="columns"):
+        sp_post.figures(tmp_path)
+
+
+def test_post_fails_without_low_gain_files(tmp_path):
+    print("running the post on the tee case without its low-gain files")
+    shutil.copytree(CASES / "sp_tee", tmp_path, dirs_exist_ok=True)
+    for name in LOW_GAIN_FILES:
+        (tmp_path / name).unlink()
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "saclna.sp_post"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+    assert "gain_step_db" not in result.stdout
+
+
 def test_garbled_file_fails():
     print("reading a data file with a row cut short")
     with pytest.raises(BenchDataError, match="columns"):
@@ -145,3 +197,7 @@ def test_post_prints_figures():
     assert float(figures["s11_db"]) == pytest.approx(-7.7070, abs=1e-4)
     assert float(figures["mu_min"]) == pytest.approx(2.0, abs=1e-4)
     assert float(figures["mu_pin_min"]) == pytest.approx(2.25, abs=1e-4)
+    assert float(figures["gain_low_db"]) == pytest.approx(-3.5218, abs=1e-4)
+    assert float(figures["gain_step_db"]) == pytest.approx(4.9334, abs=1e-4)
+    assert float(figures["s11_low_db"]) == pytest.approx(-15.5630, abs=1e-4)
+    assert float(figures["mu_low_min"]) == pytest.approx(3.375, abs=1e-4)
