@@ -1,4 +1,4 @@
-saclna standby current: enable low, reference off, tone off, tm at both levels
+saclna standby current: enable low, reference off, tone off, tm and gs at both levels
 .include ../cells/coil.spice
 .include ../cells/saclna.spice
 .include ../build/rgate.spice
@@ -17,7 +17,7 @@ Vdd vdd 0 {vdd}
 Vrf rfs 0 0
 Rs rfs rfin 50
 
-* enable low, tester holds the test pin at 0.8 V; tm low in the first run, high in the second
+* enable low, tester holds the test pin at 0.8 V; tm and gs low in the first run, then each high
 Ven ens 0 0
 Ren ens en 200
 Vtm tms 0 0
@@ -31,27 +31,28 @@ Vref vref 0 {vdd}
 Xref iref vref 0 bench_reference sink=0
 
 .control
-save i(vdd) v(vdd)
+set wr_singlescale
+set wr_vecnames
+save i(vdd) v(vdd) v(en) v(tm) v(gs)
 op
 let supply = v(vdd)
 set supply = "$&supply"
+
+* tm low, gs low
 tran 1n 2u 0 2n
-meas tran idd_tm_low avg i(vdd) from=1u to=2u
-let low = -idd_tm_low*1e6
-set low = "$&low"
+wrdata standby_tm_low.dat i(vdd) v(en) v(tm) v(gs)
 
 * tm high, from standby again
 alter vtm dc = $supply
 tran 1n 2u 0 2n
-meas tran idd_tm_high avg i(vdd) from=1u to=2u
-let i_standby_tm_high_ua = -idd_tm_high*1e6
-let i_standby_tm_low_ua = $low
+wrdata standby_tm_high.dat i(vdd) v(en) v(tm) v(gs)
 
-* the worse of the two
-let i_standby_ua = i_standby_tm_low_ua
-if i_standby_tm_high_ua > i_standby_tm_low_ua
-  let i_standby_ua = i_standby_tm_high_ua
-end
-print i_standby_tm_low_ua i_standby_tm_high_ua i_standby_ua
+* gs high with tm high, then with tm low
+alter vgs dc = $supply
+tran 1n 2u 0 2n
+wrdata standby_gs_high_tm_high.dat i(vdd) v(en) v(tm) v(gs)
+alter vtm dc = 0
+tran 1n 2u 0 2n
+wrdata standby_gs_high_tm_low.dat i(vdd) v(en) v(tm) v(gs)
 .endc
 .end
