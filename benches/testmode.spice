@@ -1,4 +1,4 @@
-saclna test mode: detector at -30 dBm, replica current, gain at 2.44 GHz
+saclna test mode: detector at -30 dBm, replica current, gain at 2.44 GHz, low gain at -15 dBm
 .include ../cells/coil.spice
 .include ../cells/saclna.spice
 .include ../build/rgate.spice
@@ -17,14 +17,18 @@ Ren ens en 200
 Vref vref 0 {vdd}
 Xref iref vref 0 bench_reference sink=50u
 
-* 50 ohm source: 20 mV open-circuit amplitude is -30 dBm available, on at 200 ns
-Vrf rfs 0 dc 0 ac 1 sin(0 20m 2.44g 200n)
+* 50 ohm source: 20 mV open-circuit amplitude is -30 dBm available, on at 200 ns; at 400 ns
+* 92.47 mV more in phase make 112.47 mV, -15 dBm (200 ns is 488 whole cycles)
+Vrf rfs rfx dc 0 ac 1 sin(0 20m 2.44g 200n)
+Vextra extra 0 pwl(0 0 400n 0 401n 92.47m)
+Bextra rfx 0 v = v(extra)*sin(6.283185307179586*2.44e9*time)
 Rs rfs rfin 50
 
 * test mode low until 20 ns, then high
 Vtm tms 0 pwl(0 0 20n 0 21n {vdd})
 Rtm tms tm 200
-Vgs gss 0 0
+* gain select low until 400 ns, then high (low gain)
+Vgs gss 0 dc 0 pwl(0 0 400n 0 401n {vdd})
 Rgs gss gs 200
 
 * tester: reads a voltage (10 Mohm, 10 pF), and holds the pin at 0.8 V through its own
@@ -40,17 +44,25 @@ Vrelay relay 0 pwl(0 1 20n 1 21n 0)
 set wr_singlescale
 set wr_vecnames
 
-* gain at 2.44 GHz with tm low, as in the gain row
+* gain at 2.44 GHz with tm low, as in the gain row; then in low gain
+op
+let supply = v(vdd)
+set supply = "$&supply"
 ac lin 1 2.44g 2.44g
 wrdata testmode_ac.dat v(out)
+alter vgs dc = $supply
+ac lin 1 2.44g 2.44g
+wrdata testmode_ac_low.dat v(out)
+alter vgs dc = 0
 
-* replica over 10 to 20 ns; with tm high, V0 over 170 to 200 ns and V1 over 360 to 400 ns
+* replica over 10 to 20 ns; with tm high, V0 over 170 to 200 ns and V1 over 360 to 400 ns,
+* then in low gain V2 over 560 to 600 ns, checked against 520 to 560 ns
 * Gear damps the 2.44 GHz tank by 0.37 dB at 17 ps steps, by 0.01 dB at 6 ps.
-save v(out) v(test) v(tm) i(vhold) i(vdd)
-tran 6p 400n 0 6p
+save v(out) v(test) v(tm) i(vhold) i(vdd) v(gs) v(rfs)
+tran 6p 600n 0 6p
 meas tran replica_a avg i(vhold) from=10n to=20n
 let i_replica_ua = -replica_a*1e6
 echo "i_replica_ua = $&i_replica_ua"
-wrdata testmode_tran.dat v(out) v(test) v(tm) i(vdd)
+wrdata testmode_tran.dat v(out) v(test) v(tm) i(vdd) v(gs) v(rfs)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Test-mode bench post-processing: tank amplitude, detector constant, inferred gain."""
+"""Test-mode bench post-processing: tank amplitude, detector constant, inferred gain in both modes."""
 
 import math
 import sys
@@ -21,8 +21,19 @@ REPLICA = (10e-9, 20e-9)
 BEFORE_TONE = (170e-9, 200e-9)
 WITH_TONE = (360e-9, 400e-9)
 
-# tm counts as high above this (the lowest supply is 1.08 V)
+# low gain: gs high and the tone at -15 dBm from 400 ns, V2 once settled
+LOW_SOURCE_AMPLITUDE = 112.47e-3
+LOW_SETTLING = (520e-9, 560e-9)
+WITH_LOW = (560e-9, 600e-9)
+# The inferred low gain of the window before V2 may differ from V2's by this much; the
+# detector's filter settles an amplitude step to 0.1 % in 60 ns, which is 0.004 dB of gain.
+LOW_SETTLED_DB = 0.02
+# the source's measured amplitude in each window may differ from the deck's by this much
+SOURCE_TOLERANCE = 1e-3
+
+# tm and gs count as high above this, low below LOGIC_LOW (the lowest supply is 1.08 V)
 TM_HIGH = 0.9
+LOGIC_LOW = 0.1
 # a tone this far below the one in the settled window counts as absent
 TONE_ABSENT = 0.01
 
@@ -47,17 +58,36 @@ def read_ac_gain(path):
     return 20 * math.log10(2 * magnitude)
 
 
+def check_source(time, source, amplitude, start, stop):
+    """Fail unless the source's open-circuit tone over [start, stop] has the given peak amplitude."""
+    found = tone_amplitude(time, source, FREQUENCY, start, stop)
+    if abs(found / amplitude - 1) > SOURCE_TOLERANCE:
+        raise BenchDataError(f"source tone of {found * 1e3:.4g} mV from {start * 1e9:.0f} to {stop * 1e9:.0f} ns, "
+                             f"expected {amplitude * 1e3:.4g} mV")
+
+
 def measure(folder, constant):
     """Return the bench's figures as a dict."""
     folder = Path(folder)
     gain_ac = read_ac_gain(folder / "testmode_ac.dat")
-    data = wrdata.columns(folder / "testmode_tran.dat", "time", ["v(out)", "v(test)", "v(tm)", "i(vdd)"])
+    gain_ac_low = read_ac_gain(folder / "testmode_ac_low.dat")
+    data = wrdata.columns(folder / "testmode_tran.dat", "time",
+                          ["v(out)", "v(test)", "v(tm)", "i(vdd)", "v(gs)", "v(rfs)"])
     time = data["time"]
 
-    # both windows in test mode, tone only in the second
-    for start, stop in (BEFORE_TONE, WITH_TONE):
+    # every window in test mode, high gain before the low-gain windows
+    for start, stop in (BEFORE_TONE, WITH_TONE, LOW_SETTLING, WITH_LOW):
         if np.min(data["v(tm)"][window(time, start, stop)]) < TM_HIGH:
             raise BenchDataError(f"tm is not high from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    for start, stop in (BEFORE_TONE, WITH_TONE):
+        if np.max(data["v(gs)"][window(time, start, stop)]) > LOGIC_LOW:
+            raise BenchDataError(f"gs is not low from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    for start, stop in (LOW_SETTLING, WITH_LOW):
+        if np.min(data["v(gs)"][window(time, start, stop)]) < TM_HIGH:
+            raise BenchDataError(f"gs is not high from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    check_source(time, data["v(rfs)"], SOURCE_AMPLITUDE, *WITH_TONE)
+    for low_window in (LOW_SETTLING, WITH_LOW):
+        check_source(time, data["v(rfs)"], LOW_SOURCE_AMPLITUDE, *low_window)
     tank = tone_amplitude(time, data["v(out)"], FREQUENCY, *WITH_TONE)
     quiet = tone_amplitude(time, data["v(out)"], FREQUENCY, *BEFORE_TONE)
     if tank <= 0 or quiet > TONE_ABSENT * tank:
@@ -84,6 +114,26 @@ def measure(folder, constant):
     }
     figures["gain_inferred_db"] = inferred_gain_db(step, constant, SOURCE_AMPLITUDE)
     figures["gain_err_db"] = abs(gain_error_db(figures["gain_inferred_db"], gain_ac))
+
+    # low gain: V2 less V0, inferred with the same constant, and the window before V2 alike
+    step_low = mean_over(time, data["v(test)"], *WITH_LOW) - before
+    settling_low = mean_over(time, data["v(test)"], *LOW_SETTLING) - before
+    gain_low = inferred_gain_db(step_low, constant, LOW_SOURCE_AMPLITUDE)
+    moved = gain_low - inferred_gain_db(settling_low, constant, LOW_SOURCE_AMPLITUDE)
+    if abs(moved) > LOW_SETTLED_DB:
+        raise BenchDataError(f"low gain not settled: the inferred gain moves {moved:+.3f} dB from "
+                             f"{LOW_SETTLING[0] * 1e9:.0f} to {WITH_LOW[1] * 1e9:.0f} ns "
+                             f"(at most {LOW_SETTLED_DB} dB)")
+    tank_low = tone_amplitude(time, data["v(out)"], FREQUENCY, *WITH_LOW)
+    figures.update({
+        "gain_ac_low_db": gain_ac_low,
+        "tank_low_mv": tank_low * 1e3,
+        "det_step_low_mv": step_low * 1e3,
+        "k_measured_low": measured_constant(step_low, tank_low),
+        "gain_inferred_low_db": gain_low,
+        "gain_settle_low_db": moved,
+        "gain_err_low_db": abs(gain_error_db(gain_low, gain_ac_low)),
+    })
     return figures
 
 

@@ -134,21 +134,37 @@ def sample_times(stop, step=6e-12, seed=3):
     return time[time <= stop]
 
 
-def write_run(folder, tank=0.1, step=2.5e-3, tone_start=testmode_post.TONE_START, tm_rise=20.5e-9):
-    """A run whose tank carries tank volts after tone_start and whose test pin steps by step."""
-    time = sample_times(401e-9)
+LOW_TANK = testmode_post.LOW_SOURCE_AMPLITUDE / 2
+LOW_STEP = 0.25 * LOW_TANK ** 2
+
+
+def write_run(folder, tank=0.1, step=2.5e-3, tone_start=testmode_post.TONE_START, tm_rise=20.5e-9,
+              low_tank=LOW_TANK, low_step=LOW_STEP, gs_rise=400.5e-9, low_source=None, low_tau=10e-9,
+              stop=601e-9):
+    """A run whose tank carries tank volts after tone_start and whose test pin steps by step, then
+    with gs high the tank carries low_tank and the test pin stands low_step over its level before
+    the tone; low_source is the source's amplitude then (the deck's unless given)."""
+    time = sample_times(stop)
     on = time >= tone_start
-    out = 1.15 + np.where(on, tank * np.sin(2 * np.pi * FREQUENCY * (time - tone_start)), 0.0)
+    low = time >= 400e-9
+    amplitude = np.where(low, low_tank, np.where(on, tank, 0.0))
+    out = 1.15 + amplitude * np.sin(2 * np.pi * FREQUENCY * (time - tone_start))
     out += np.where(on, 0.02 * tank * np.sin(4 * np.pi * FREQUENCY * time), 0.0)
     settle = 1 - np.exp(-np.clip(time - tone_start, 0, None) / 10e-9)
-    test = 0.53 + step * settle
+    settle_low = 1 - np.exp(-np.clip(time - 400e-9, 0, None) / low_tau)
+    test = 0.53 + step * settle + (low_step - step) * settle_low
     tm = np.where(time >= tm_rise, 1.2, 0.0)
+    gs = np.where(time >= gs_rise, 1.2, 0.0)
+    source_low = testmode_post.LOW_SOURCE_AMPLITUDE if low_source is None else low_source
+    source = np.where(low, source_low, np.where(on, testmode_post.SOURCE_AMPLITUDE, 0.0))
+    source = source * np.sin(2 * np.pi * FREQUENCY * time)
     supply = np.where(time >= tm_rise + 5e-9, -2.7e-3, -2.5e-3)
     with open(Path(folder) / "testmode_tran.dat", "w") as file:
-        file.write(" time v(out) v(test) v(tm) i(vdd)\n")
-        for row in zip(time, out, test, tm, supply):
+        file.write(" time v(out) v(test) v(tm) i(vdd) v(gs) v(rfs)\n")
+        for row in zip(time, out, test, tm, supply, gs, source):
             file.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     (Path(folder) / "testmode_ac.dat").write_text((CASES / "testmode_ac.dat").read_text())
+    (Path(folder) / "testmode_ac_low.dat").write_text((CASES / "testmode_ac_low.dat").read_text())
 
 
 def test_post_known_run(tmp_path):
@@ -161,6 +177,35 @@ def test_post_known_run(tmp_path):
     assert figures["i_detector_ua"] == pytest.approx(200.0, rel=1e-6)
     assert figures["k_measured"] == pytest.approx(0.25, rel=5e-3)
     assert figures["gain_inferred_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["gain_err_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_post_known_low_gain_run(tmp_path):
+    # the low-gain tank is half the source's 112.47 mV, 0 dB, and the step 0.25 A^2 = 0.791 mV;
+    # the low-gain .ac case is 0.3 + 0.4j, 0 dB. V2 less V1 in place of V2 less V0 would leave 0.
+    print("post: 56.2 mV tank in low gain, 0.791 mV step, 0 dB at .ac")
+    write_run(tmp_path)
+    figures = testmode_post.measure(tmp_path, 0.25)
+    assert figures["gain_ac_low_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["tank_low_mv"] == pytest.approx(56.235, rel=2e-3)
+    assert figures["det_step_low_mv"] == pytest.approx(0.7906, rel=1e-3)
+    assert figures["k_measured_low"] == pytest.approx(0.25, rel=5e-3)
+    assert figures["gain_inferred_low_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["gain_err_low_db"] == pytest.approx(0.0, abs=0.01)
+    assert abs(figures["gain_settle_low_db"]) < 1e-3
+    # the high-gain figures read as before
+    assert figures["gain_err_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["det_step_mv"] == pytest.approx(2.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_post_low_gain_error_is_magnitude_in_both_directions(tmp_path, factor):
+    # a step twice or half as large is a tank 1.5 dB off, 10 log10 2 = 3.01 dB of gain either way
+    print(f"post: low-gain step times {factor}")
+    write_run(tmp_path, low_step=LOW_STEP * factor)
+    figures = testmode_post.measure(tmp_path, 0.25)
+    assert figures["gain_inferred_low_db"] == pytest.approx(10 * math.log10(factor), abs=0.01)
+    assert figures["gain_err_low_db"] == pytest.approx(3.01, abs=0.01)
     assert figures["gain_err_db"] == pytest.approx(0.0, abs=0.01)
 
 
@@ -186,6 +231,11 @@ def test_post_reads_ac_gain():
     ({"tone_start": 150e-9}, BenchDataError, "tone of"),
     ({"tm_rise": 180e-9}, BenchDataError, "tm is not high"),
     ({"tm_rise": 5e-9}, BenchDataError, "replica"),
+    ({"gs_rise": 380e-9}, BenchDataError, "gs is not low"),
+    ({"gs_rise": 530e-9}, BenchDataError, "gs is not high"),
+    ({"low_source": 2 * testmode_post.LOW_SOURCE_AMPLITUDE}, BenchDataError, "source tone"),
+    ({"low_step": -LOW_STEP}, DetectorError, "must be positive"),
+    ({"low_tau": 60e-9}, BenchDataError, "not settled"),
 ])
 def test_post_run_out_of_order_fails(tmp_path, change, error, message):
     print(f"post: run with {change} fails")
@@ -218,6 +268,31 @@ def test_post_short_run_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(BenchDataError, match="does not cover"):
+        testmode_post.measure(tmp_path, 0.25)
+
+
+def test_post_run_without_low_gain_fails(tmp_path):
+    print("post: a run that stops at 500 ns, before V2")
+    write_run(tmp_path, stop=500e-9)
+    with pytest.raises(BenchDataError, match="does not cover"):
+        testmode_post.measure(tmp_path, 0.25)
+
+
+def test_post_missing_low_gain_ac_fails(tmp_path):
+    print("post: no low-gain .ac")
+    write_run(tmp_path)
+    (tmp_path / "testmode_ac_low.dat").unlink()
+    with pytest.raises(BenchDataError, match="missing"):
+        testmode_post.measure(tmp_path, 0.25)
+
+
+def test_post_run_without_gs_column_fails(tmp_path):
+    print("post: a transient written without v(gs) and v(rfs)")
+    write_run(tmp_path)
+    path = tmp_path / "testmode_tran.dat"
+    rows = [line.split()[:5] for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(BenchDataError, match="columns"):
         testmode_post.measure(tmp_path, 0.25)
 
 
