@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise wake standby testmode
+BENCHES := sp noise wake standby testmode strong
 CORNER ?= tt
 
 .PHONY: all build results check test gate-term-check signoff-run pending clean

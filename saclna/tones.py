@@ -56,11 +56,11 @@ def window(time, start, stop):
     return inside
 
 
-def phasor(time, signal, frequency, start, stop):
-    """Complex peak X of the tone at frequency, signal = Re(X exp(j 2 pi f t)) + others.
+def resampled(time, signal, frequency, start, stop):
+    """Uniform samples over the whole cycles that fit from start, POINTS_PER_CYCLE a cycle.
 
-    Taken over the whole cycles that fit from start, on a cubic spline through the samples, so
-    that uneven simulator steps and the tone's phase within a step add no error of their own.
+    Taken on a cubic spline through the samples near the window, so that uneven simulator steps
+    and the tone's phase within a step add no error of their own. Returns (times, samples).
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -86,13 +86,30 @@ def phasor(time, signal, frequency, start, stop):
     if len(near_time) < 4:
         raise BenchDataError(f"only {len(near_time)} samples over the window")
 
-    # resample uniformly and correlate
+    # resample uniformly
     points = cycles * POINTS_PER_CYCLE
     uniform = start + np.arange(points) * ((end - start) / points)
-    samples = CubicSpline(near_time, near_signal)(uniform)
+    return uniform, CubicSpline(near_time, near_signal)(uniform)
+
+
+def phasor(time, signal, frequency, start, stop):
+    """Complex peak X of the tone at frequency, signal = Re(X exp(j 2 pi f t)) + others.
+
+    Taken over the whole cycles that fit from start (see resampled).
+    """
+    uniform, samples = resampled(time, signal, frequency, start, stop)
     value = complex(2 * np.mean(samples * np.exp(-2j * np.pi * frequency * uniform)))
     if not (math.isfinite(value.real) and math.isfinite(value.imag)):
         raise BenchDataError("the tone is not finite")
+    return value
+
+
+def cycle_mean(time, signal, frequency, start, stop):
+    """DC level of signal: its mean over the whole cycles of the tone that fit from start."""
+    _, samples = resampled(time, signal, frequency, start, stop)
+    value = float(np.mean(samples))
+    if not math.isfinite(value):
+        raise BenchDataError("the mean is not finite")
     return value
 
 

@@ -101,6 +101,19 @@ def test_phasor_of_sine_lags_cosine():
     assert value == pytest.approx(-0.02j, abs=1e-7)
 
 
+def test_cycle_mean_of_known_tone():
+    # a 0.3 V tone over 0.55 V: the mean over whole cycles is 0.55 V, where a plain mean over a
+    # window of 2.5 cycles would move by up to 0.3 / (2.5 pi), 38 mV
+    print("cycle mean: 0.55 V under a 0.3 V tone and its second harmonic, uneven steps")
+    time = sample_times(30e-9)
+    omega = 2 * np.pi * FREQUENCY
+    signal = 0.55 + 0.3 * np.sin(omega * time + 0.4) + 0.05 * np.cos(2 * omega * time)
+    assert tones.cycle_mean(time, signal, FREQUENCY, 5.1e-9, 25.1e-9) == pytest.approx(0.55, abs=1e-5)
+    assert tones.cycle_mean(time, signal - 0.1, FREQUENCY, 5.1e-9, 6.2e-9) == pytest.approx(0.45, abs=1e-5)
+    with pytest.raises(BenchDataError, match="does not cover"):
+        tones.cycle_mean(time, signal, FREQUENCY, 20e-9, 40e-9)
+
+
 def test_phasor_rejects_window_not_covered_or_short():
     time = sample_times(30e-9)
     signal = np.sin(2 * np.pi * FREQUENCY * time)
