@@ -12,7 +12,7 @@ from matplotlib.figure import Figure
 from saclna import post, sp_post, sparams, wrdata
 from saclna.post import mean_over
 from saclna.wake import envelope
-from saclna.wake_post import FREQUENCY, SOURCE_AMPLITUDE as WAKE_SOURCE_AMPLITUDE
+from saclna.wake_post import FREQUENCY, GS_COLUMNS, SOURCE_AMPLITUDE as WAKE_SOURCE_AMPLITUDE, tone_step
 from saclna.wrdata import BenchDataError
 
 SOURCE_OHMS = 50.0
@@ -68,9 +68,14 @@ def noise_curve(folder):
 
 
 def wake_curve(folder):
-    """Time, enable and gain envelope in dB of the wake bench's two wakes."""
+    """Time, enable and gain envelope in dB of the wake bench's two wakes, up to its tone step."""
     data = wrdata.columns(Path(folder) / "wake_tran.dat", "time",
                           ["v(en)", "v(out)", "v(xdut.fc)", "v(vdd)", "i(vdd)"])
+    gs = wrdata.columns(Path(folder) / "wake_gs.dat", "time", GS_COLUMNS)
+    if gs["time"].shape != data["time"].shape or np.any(gs["time"] != data["time"]):
+        raise BenchDataError(f"{folder}: wake_gs.dat and wake_tran.dat are not of the same run")
+    wakes = data["time"] <= tone_step(gs["time"], gs["v(rfs)"])
+    data = {name: column[wakes] for name, column in data.items()}
     ends, amplitude = envelope(data["time"], data["v(out)"], FREQUENCY)
     floor = WAKE_SOURCE_AMPLITUDE * 1e-3
     gain = 20 * np.log10(2 * np.maximum(amplitude, floor) / WAKE_SOURCE_AMPLITUDE)

@@ -130,15 +130,32 @@ def test_band_curves_from_tee():
 
 
 def test_wake_gain_known_answer(tmp_path):
-    # a tank tone of ten times half the source amplitude is 20 dB of gain
-    print("reading a steady tone as a wake record")
-    time = np.arange(0, 20e-9, 1 / plots.FREQUENCY / 64)
-    out = 1.2 + 10 * plots.WAKE_SOURCE_AMPLITUDE / 2 * np.sin(2 * np.pi * plots.FREQUENCY * time)
+    # a tank tone of ten times half the source amplitude is 20 dB of gain; the curve stops where
+    # the source steps to -10 dBm at 20 ns (48.8 cycles: the last whole one ends at 48 / f)
+    print("reading a steady tone as a wake record, up to its tone step")
+    time = np.arange(0, 30e-9, 1 / plots.FREQUENCY / 64)
+    sine = np.sin(2 * np.pi * plots.FREQUENCY * time)
+    out = 1.2 + 10 * plots.WAKE_SOURCE_AMPLITUDE / 2 * sine
+    source = np.where(time < 20e-9, plots.WAKE_SOURCE_AMPLITUDE, 0.2) * sine
     ones = np.ones_like(time)
     write_columns(tmp_path / "wake_tran.dat", ["time", "v(en)", "v(out)", "v(xdut.fc)", "v(vdd)", "i(vdd)"],
                   [time, 1.2 * ones, out, 0 * ones, 1.2 * ones, -2.5e-3 * ones])
-    _, _, ends, gain = plots.wake_curve(tmp_path)
+    write_columns(tmp_path / "wake_gs.dat", ["time", "v(gs)", "v(rfs)", "v(xdut.xcore.g1)"],
+                  [time, 0 * ones, source, 0.55 * ones])
+    curve_time, _, ends, gain = plots.wake_curve(tmp_path)
+    assert curve_time[-1] == pytest.approx(48 / plots.FREQUENCY, abs=2 / plots.FREQUENCY / 64)
+    assert curve_time[-1] <= 48 / plots.FREQUENCY
     assert gain[2:] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_wake_curve_without_gs_file_fails(tmp_path):
+    print("reading a wake record without its gs columns")
+    time = np.arange(0, 20e-9, 1 / plots.FREQUENCY / 64)
+    ones = np.ones_like(time)
+    write_columns(tmp_path / "wake_tran.dat", ["time", "v(en)", "v(out)", "v(xdut.fc)", "v(vdd)", "i(vdd)"],
+                  [time, 1.2 * ones, 1.2 * ones, 0 * ones, 1.2 * ones, -2.5e-3 * ones])
+    with pytest.raises(BenchDataError, match="no such file"):
+        plots.wake_curve(tmp_path)
 
 
 def test_noise_garbled_file_fails(tmp_path):
