@@ -1,4 +1,4 @@
-saclna standby current: enable low, reference off, tone off, tm and gs at both levels
+saclna standby current: enable low, reference off, tone off, tm and gs at both levels, gs at mid-rail
 .include ../cells/coil.spice
 .include ../cells/saclna.spice
 .include ../build/rgate.spice
@@ -54,5 +54,13 @@ wrdata standby_gs_high_tm_high.dat i(vdd) v(en) v(tm) v(gs)
 alter vtm dc = 0
 tran 1n 2u 0 2n
 wrdata standby_gs_high_tm_low.dat i(vdd) v(en) v(tm) v(gs)
+
+* gs at half the supply, as a pin left floating might sit, tm low: the gain select's gate on gs
+* must draw no crowbar current while en is low
+let half = $supply / 2
+set half = "$&half"
+alter vgs dc = $half
+tran 1n 2u 0 2n
+wrdata standby_gs_mid.dat i(vdd) v(en) v(tm) v(gs) v(vdd)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Standby bench figures: supply current in each case and the worst."""
+"""Standby bench figures: supply current in each case and the worst, and with gs at mid-rail."""
 
 import sys
 from pathlib import Path
@@ -41,6 +41,24 @@ def case_current(path, tm_high, gs_high):
     return current
 
 
+# gs at mid-rail: between these fractions of the supply
+MID_RAIL = (0.4, 0.6)
+
+
+def mid_rail_current(path):
+    """Mean supply current in uA over WINDOW with en and tm low and gs near half the supply."""
+    data = wrdata.columns(path, "time", ["i(vdd)", "v(en)", "v(tm)", "v(gs)", "v(vdd)"])
+    time = data["time"]
+    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    current = -mean_over(time, data["i(vdd)"], *WINDOW) * 1e6
+    if np.max(data["v(en)"][inside]) > LOGIC_LOW or np.max(data["v(tm)"][inside]) > LOGIC_LOW:
+        raise BenchDataError(f"{path}: en or tm is not low")
+    fraction = data["v(gs)"][inside] / data["v(vdd)"][inside]
+    if np.min(fraction) < MID_RAIL[0] or np.max(fraction) > MID_RAIL[1]:
+        raise BenchDataError(f"{path}: gs is not near half the supply")
+    return current
+
+
 def worst(currents):
     """The largest of the cases' currents."""
     if not currents:
@@ -53,7 +71,10 @@ def measure(folder):
     currents = {}
     for name, (tm_high, gs_high) in CASES.items():
         currents[f"i_standby_{name}_ua"] = case_current(Path(folder) / f"standby_{name}.dat", tm_high, gs_high)
-    return {**currents, "i_standby_ua": worst(currents)}
+    figures = {**currents, "i_standby_ua": worst(currents)}
+    # gs at mid-rail is no level of the pin's, so it is printed on its own and not in the worst
+    figures["i_standby_gs_mid_ua"] = mid_rail_current(Path(folder) / "standby_gs_mid.dat")
+    return figures
 
 
 def main():

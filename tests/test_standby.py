@@ -23,9 +23,21 @@ def write_case(folder, name, current_ua, tm_high, gs_high, en=0.0, stop=2e-6, ea
             file.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
+def write_mid_rail(folder, current_ua=0.25, gs_fraction=0.5, supply=1.32, stop=2e-6):
+    """The mid-rail case: en and tm low, gs at gs_fraction of the supply."""
+    time = np.linspace(0, stop, 2001)
+    current = np.where(time < 0.5e-6, 30.0, current_ua) * 1e-6
+    with open(Path(folder) / "standby_gs_mid.dat", "w") as file:
+        file.write(" time i(vdd) v(en) v(tm) v(gs) v(vdd)\n")
+        for row in zip(time, -current, np.zeros(time.size), np.zeros(time.size),
+                       np.full(time.size, gs_fraction * supply), np.full(time.size, supply)):
+            file.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
 def write_bench(folder, currents=CURRENTS):
     for name, (tm_high, gs_high) in standby_post.CASES.items():
         write_case(folder, name, currents[name], tm_high, gs_high)
+    write_mid_rail(folder)
 
 
 def test_each_case_and_the_worst(tmp_path):
@@ -100,3 +112,30 @@ def test_post_fails_on_an_empty_folder(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "i_standby_ua" not in captured.out
     assert "no such file" in captured.err
+
+
+def test_mid_rail_case_apart_from_the_worst(tmp_path):
+    # 1.7 uA at mid-rail, above every case at the rails, after 30 uA for the first 0.5 us: the
+    # worst of the rails stays 0.35 uA
+    print("standby: gs at mid-rail printed on its own")
+    write_bench(tmp_path)
+    write_mid_rail(tmp_path, current_ua=1.7)
+    figures = standby_post.measure(tmp_path)
+    assert figures["i_standby_gs_mid_ua"] == pytest.approx(1.7, rel=1e-9)
+    assert figures["i_standby_ua"] == pytest.approx(0.35, rel=1e-9)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, 0.3])
+def test_mid_rail_case_at_a_rail_fails(tmp_path, fraction):
+    print(f"standby: gs at {fraction} of the supply is no mid-rail case")
+    write_bench(tmp_path)
+    write_mid_rail(tmp_path, gs_fraction=fraction)
+    with pytest.raises(BenchDataError, match="half the supply"):
+        standby_post.measure(tmp_path)
+
+
+def test_missing_mid_rail_case_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "standby_gs_mid.dat").unlink()
+    with pytest.raises(BenchDataError, match="no such file"):
+        standby_post.measure(tmp_path)
