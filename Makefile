@@ -24,7 +24,12 @@ results: build
 test: build
 	$(PYTHON) -m pytest
 
-check: build test detector-check gate-term-check rules signoff-run pending
+# The checks run side by side: pytest and the detector constant's single testmode run each take one
+# core while the sign-off runs its benches on the rest; each target's output is printed whole when
+# it ends, and any failure fails the check
+check: build
+	$(MAKE) --no-print-directory -j 5 --output-sync=target test detector-check gate-term-check rules signoff-run
+	@$(MAKE) --no-print-directory pending
 
 signoff-run: build
 	@for config in $(CONFIGS); do \

@@ -23,10 +23,11 @@ WITH_TONE = (360e-9, 400e-9)
 
 # low gain: gs high and the tone at -15 dBm from 400 ns, V2 once settled
 LOW_SOURCE_AMPLITUDE = 112.47e-3
-LOW_SETTLING = (520e-9, 560e-9)
-WITH_LOW = (560e-9, 600e-9)
+LOW_SETTLING = (460e-9, 490e-9)
+WITH_LOW = (490e-9, 520e-9)
 # The inferred low gain of the window before V2 may differ from V2's by this much; the
-# detector's filter settles an amplitude step to 0.1 % in 60 ns, which is 0.004 dB of gain.
+# detector's filter settles an amplitude step to 0.1 % in 60 ns, which is 0.004 dB of gain, and
+# the tank's swing moves little at the step (-30 dBm in high gain to -15 dBm in low gain).
 LOW_SETTLED_DB = 0.02
 # the source's measured amplitude in each window may differ from the deck's by this much
 SOURCE_TOLERANCE = 1e-3

@@ -139,8 +139,8 @@ LOW_STEP = 0.25 * LOW_TANK ** 2
 
 
 def write_run(folder, tank=0.1, step=2.5e-3, tone_start=testmode_post.TONE_START, tm_rise=20.5e-9,
-              low_tank=LOW_TANK, low_step=LOW_STEP, gs_rise=400.5e-9, low_source=None, low_tau=10e-9,
-              stop=601e-9):
+              low_tank=LOW_TANK, low_step=LOW_STEP, gs_rise=400.5e-9, low_source=None, low_tau=6e-9,
+              stop=521e-9):
     """A run whose tank carries tank volts after tone_start and whose test pin steps by step, then
     with gs high the tank carries low_tank and the test pin stands low_step over its level before
     the tone; low_source is the source's amplitude then (the deck's unless given)."""
