@@ -49,6 +49,11 @@ Xref iref vref 0 bench_reference sink=50u
 Cpin iref 0 2p
 
 .control
+* reltol 1e-3 in this deck, against the project's 1e-4: high gain at -10 dBm cuts the steps to a few
+* ps, and at ss_cold the run takes 508 s of CPU against 865 s. Run so, it reads the wake time the
+* same to 1 ps (120.077 ns), the gains 0.09 dB lower (16.85 against 16.94 dB), the gs times the same
+* (2.05 and 1.64 ns), and M1's gate shifts at the gs edges within 2 mV of the other run's.
+option reltol=1e-3
 save v(out) v(en) v(xdut.fc) v(vdd) i(vdd) v(gs) v(rfs) v(xdut.xcore.g1)
 set wr_singlescale
 set wr_vecnames
