@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise wake standby testmode strong
 CORNER ?= tt
 
-.PHONY: all build results check test gate-term-check signoff-run pending clean
+.PHONY: all build results check test gate-term-check model-check signoff-run pending clean
 
 all: build results
 
@@ -13,6 +13,10 @@ build: build/rgate.spice
 
 build/rgate.spice: build/gds/saclna_core.gds saclna/rgate.py
 	$(PYTHON) -m saclna.rgate --gds build/gds/saclna_core.gds --cell saclna_core --output $@
+
+# the model's equations on a committed fit at tt give the transistors' gain of that fit
+model-check:
+	$(PYTHON) -m model.check
 
 # every finger of the drawn M1 must be strapped at both gate ends
 gate-term-check: build/gds/saclna_core.gds
@@ -28,7 +32,7 @@ test: build
 # core while the sign-off runs its benches on the rest; each target's output is printed whole when
 # it ends, and any failure fails the check
 check: build
-	$(MAKE) --no-print-directory -j 5 --output-sync=target test detector-check gate-term-check rules signoff-run
+	$(MAKE) --no-print-directory -j 6 --output-sync=target test detector-check gate-term-check model-check rules signoff-run
 	@$(MAKE) --no-print-directory pending
 
 signoff-run: build

@@ -5,7 +5,9 @@ SG13G2 with sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C). It is a cascode 
 with inductive source degeneration, whose tank drives a mixer switch quad. A low-voltage cascode
 mirror takes a 50 uA reference and biases the input device, a switched fast-charge path wakes it
 within about 120 ns, power-down switches cut the core and bias in standby, and a DC test mode puts a
-squaring detector's output or a bias-current replica on one test pin. Enable and test mode are pins.
+squaring detector's output or a bias-current replica on one test pin. A gain step of 15 to 17 dB on
+pin gs takes strong signals: in low gain the input device's gate coil is grounded at its inner end,
+and a switched passive path carries rfin into the tank. Enable, test mode and gain select are pins.
 There is no logic in saclna: its few gates are transistors inside their cells, so there is no logic
 bench and no place-and-route flow.
 
@@ -18,19 +20,20 @@ the gate net. That resistance is inserted in series with the gate in the noise a
 ## Block diagram
 
 ```
-            vdd ──────────────┬────────────────────────────────┐
-                              Ld (coil, Q 15) ∥ Rl (in core)    │
-rfin ─Lg─Rg─┐                 │                                 │
- (coil)     │   ┌─────────────┴─ out (tank) ──┬─► mixer_quad (next stage, bench load)
-            └──►│ saclna_core  [drawn]        ├─► saclna_det ─ det ─┐
-                │ M1 input, M2 cascode,       │                     ├─ saclna_mux ─► test
-                │ M3/M3C mirror, M4 replica,  ├─ rep ───────────────┘   ▲ en, tm
- iref ──────┬──►│ cascode bias (M5, Mp5/Mp6,  │
-            │   │ Md, Rc), Rb, Cin, Ccas,     │◄─ enb, fc, fcb ─ saclna_wake ◄─ en
-            │   │ power-down and FC switches  │   (buffers, rppd + cap_cmim delay)
-            │   └──────┬──────────────┬───────┘
-            │          src            vss
-            │          Ls (coil, Q 15)
+             vdd ──────────────┬────────────────────────────────┐
+                               Ld (coil, Q 15) ∥ Rl (in core)    │
+rfin ─┬─Lg─Rg─┐ rfg            │                                 │
+      │ (coil)│   ┌─────────────┴─ out (tank) ──┬─► mixer_quad (next stage, bench load)
+      │       └──►│ saclna_core  [drawn]        ├─► saclna_det ─ det ─┐
+      └──────────►│ M1 input, M2 cascode,       │                     ├─ saclna_mux ─► test
+   (low-gain path)│ M3/M3C mirror, M4 replica,  ├─ rep ───────────────┘   ▲ en, tm
+ iref ──────┬────►│ cascode bias (M5, Mp5/Mp6,  │
+            │     │ Md, Rc), Rb, Cin, Ccas,     │◄─ enb, fc, fcb, low ─ saclna_wake ◄─ en, gs
+            │     │ power-down and FC switches, │   (buffers, rppd + cap_cmim delay,
+            │     │ low-gain switches, Cc, pad  │    gain select low = gs and en)
+            │     └──────┬──────────────┬───────┘
+            │            src            vss
+            │            Ls (coil, Q 15)
             └─► saclna_det (sink mirror)
 ```
 
@@ -47,6 +50,7 @@ pin.
 | out | tank (cascode drain), DC at vdd through Ld; drives the mixer quad and the detector |
 | en | enable, CMOS level; 0 is standby |
 | tm | test mode: with en high, 1 puts the detector voltage on `test` and powers the detector, 0 puts the replica current there |
+| gs | gain select, CMOS level: with en high, 0 is high gain and 1 low gain; with en low it does nothing and draws nothing at any level. Drive it: a floating pin with en high sits where the gate's leakage puts it |
 | iref | reference current, 50 uA into the pin from an on-chip PMOS mirror off vdd. The pin is the mirror's diode and sits at 0.47 to 0.65 V, at least 0.43 V below vdd. It must carry at most 2 pF, because the reference charges it from 0 V at every wake |
 | test | test pin: detector voltage (tester 10 Mohm, 10 pF), or replica current into a tester held at 0.8 V |
 
@@ -114,6 +118,31 @@ there, with the gain at 15.13 dB or more and the NF at 2.48 dB or less.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which `make check`
 prints.
+
+## Gain step
+
+gs selects the gain while en is high: 0 is high gain, which every row of the specification judges,
+and 1 is low gain, for inputs up to -10 dBm and beyond. In standby gs does nothing and draws no
+current at any level. In low gain a 24 um switch grounds the inner end of the gate coil, so M1 stays
+biased as in high gain but sees about a tenth of its gate swing; a 40 um switch and a 1.35 pF cap
+carry rfin into the tank, and a switched 200 ohm pad across rfin holds the match. Nothing of it
+sits in series with the high-gain path, and M1's gate keeps its DC bias in both modes (the
+switches act on the coil side of Cin, where both their ends sit at 0 V).
+
+| en | gs | tm | mode |
+|---|---|---|---|
+| 0 | x | x | standby, whatever gs is |
+| 1 | 0 | 0 or 1 | high gain (test mode with tm 1) |
+| 1 | 1 | 0 or 1 | low gain (test mode with tm 1) |
+
+A receiver's gain control takes the step as one coarse step: low gain when the signal at the LNA
+rises over about -25 dBm, high gain again under about -35 dBm, and the step measured once rather
+than assumed, since it moves over the corners (see Results). A gs edge settles within a few
+carrier cycles, so the step can be taken inside a packet's preamble. The tester checks the step as
+it checks the gain, through the detector: after V1 in high gain at -30 dBm, gs high and the tone at
+-15 dBm give V2, and the low gain is inferred from V2 - V0 with the same constant. The datasheet
+gives both procedures, and states what low gain costs: reverse isolation (S12 about -6 dB), so LO
+leakage from the mixer reaches rfin far less attenuated than in high gain.
 
 ## The model
 
@@ -193,12 +222,13 @@ command `signoff`. The project needs `signoff` as a tool: it runs DRC, LVS and e
 drawn core, runs the benches at every corner, and judges each figure against the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. A row of the sign-off's that
 stands in `signoff/pending` makes the run end SIGNOFF OPEN. The items there now are the project's
-own, beyond the specification's rows: the gain step for strong signals, the detector made to reject
-the supply, the detector, mux and wake cells drawn, and the Touchstone views.
+own, beyond the specification's rows: the detector made to reject the supply, the detector, mux and
+wake cells drawn, and the Touchstone views.
 
 ```
 make               # draw the core, measure its gate term, then every bench at tt
-make check         # the test command: build, pytest, detector constant, gate straps, rules, signoff run
+make check         # the test command: build, then side by side pytest, detector constant, gate straps, model check, rules, signoff run
+make model-check   # the committed tt fit through the model, against the transistors' gain of that fit
 make gds           # build/gds/saclna_core.gds (never committed)
 make rules         # LU.b and the wide-line metal spacing on the drawn core, worst case of each
 make layout-png    # doc/saclna_core_layout.png
@@ -226,7 +256,8 @@ requires a check that passes on the product to fail on the copy.
 | lg_ls_swapped | gate and source coil values exchanged in the top netlist | row s11 |
 | m1_one_end_strap | M1's gate fingers strapped at one end in the layout script; DRC and LVS still pass | `make gate-term-check` (contacted at one end) |
 | detector_load_resized | detector load resized without measuring the detector constant again | `make detector-check` (constant stale) |
-| model_tank_q | the model's tank resistance written as Q/(omega L) in place of Q omega L | row model_gain |
+| model_tank_q | the model's tank resistance written as Q/(omega L) in place of Q omega L | `make model-check` (the committed tt fit through the model misses the transistors' gain by 106 dB) |
+| gs_phase_swapped | the gain select's NAND and inverter outputs exchanged, so the switches take the wrong phase of gs and gs low selects low gain | row gain (sp bench) |
 
 ## Layout of the tree
 
@@ -234,7 +265,7 @@ requires a check that passes on the product to fail on the copy.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: saclna (top), saclna_core, saclna_wake, saclna_det, saclna_mux, mixer_quad (the next stage, used as the load), coil |
 | layout/ | the core's klayout.db script, its picture, and the own rule check |
-| benches/ | ngspice decks: sp, noise, wake, standby, testmode, the core alone, the bench reference, and the detector constant |
+| benches/ | ngspice decks: sp, noise, wake (with the gs edges), standby, testmode, strong (low gain at -8 dBm), the core alone, the bench reference, and the detector constant |
 | saclna/ | measurements: gate resistance, S-parameters and mu, noise shares, wake envelope, detector inference, tone phasors, compression and two-tone runs, crossings and detector records, datasheet curves |
 | model/ | the Verilog-A model, its fit (the model bench) and the compression and packet-timing records |
 | plots/ | the configuration of the datasheet's detector sweep and the detector record's temperature ends, outside CI |
