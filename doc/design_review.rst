@@ -266,8 +266,8 @@ Review of the plan for strong signals
 The plan's later parts (the high-gain mode re-balanced for IIP3, a gain step on a pin gs, the test
 path made to reject the supply and drawn, the wake cell drawn) were reviewed by hand with the
 specification, the plan and the landed netlists; nothing was simulated in that review. G1, G2 and
-G4 bear on the gain step and on the test path, which are not built yet. G3 and G5 bear on the
-re-balance, which is.
+G4 bear on the gain step and on the test path, G3 and G5 on the re-balance and on CI time. The gain
+step is now built; the test path's repair (G4) is not.
 
 .. list-table::
    :header-rows: 1
@@ -286,14 +286,26 @@ re-balance, which is.
        so these means cannot reach a low-gain P1dB of -8 dBm.
      - Risks the low-gain P1dB
      - The gain step keeps M1 biased and steers its signal current to vdd while a passive path
-       feeds the tank, or uses a matched switched pad ahead of Lg.
-     - Not built: the gain step is open in signoff/pending (gain_step).
+       feeds the tank, or uses a matched switched pad ahead of Lg. Built: a 24 um switch grounds
+       the gate coil's inner end (rfg), which leaves M1 0.09 to 0.18 of its high-gain gate swing
+       over half the source voltage (2.85 to 3.06 in high gain), and a 40 um switch with a 1.35 pF
+       cap carries rfin into the tank, with a switched 200 ohm pad across rfin for the match.
+     - Before the drawing, on the schematic (the step's devices as schematic beside the core
+       extracted at commit 6d2afc5): the low-gain sp at five corners, S11 in low gain -13.3 to
+       -17.9 dB and M1's gate swing over half the source voltage 0.09 to 0.18 in low gain and 2.89
+       to 3.06 in high gain (sp.gate_swing_lo and gate_swing_hi), and one settled -8 dBm run at
+       ss_cold on the strong bench, 0.053 dB of compression with the gain settling at a 101 ns
+       time constant (doc/failures.rst, "Gain step"). Since, rows p1db_low (one settled -8 dBm
+       run at every corner), s11_low and gain_step on the extracted core.
    * - G2
      - gs from 1 to 0 while active after a low-gain mode that moved M1's gate: the fast charge
        fires only on en's edge, and the gate recovers through Rb in about 1 us to 1 dB.
      - Risks the gs edge
-     - M1's gate keeps its DC bias in both modes, within 10 mV.
-     - Not built: the gain step is open in signoff/pending (gain_step).
+     - M1's gate keeps its DC bias in both modes, within 10 mV: the rfg switch works on the coil
+       side of Cin, where both of its ends sit at 0 V DC, so no switch touches the gate node.
+     - Row gs_edge (wake bench, -10 dBm after the second wake, gs up and down, every corner); the
+       bench prints M1's gate voltage at each edge and 200 ns later (wake.g1_gs_up_shift_mv and
+       g1_gs_down_shift_mv), within about 1 mV at ss_cold and ff_hot.
    * - G3
      - After the re-balance, a series switch in the input loop costs about 0.05 dB of NF per ohm,
        and the plan first allowed 3.5 dB at ss_hot against the 3.0 dB the re-balance keeps. The
@@ -304,7 +316,9 @@ re-balance, which is.
        low-gain circuit may sit in series with the high-gain path.
      - Own row nf_room (at most 3.0 dB at every corner). The noise bench prints the Lg, Rg, M1, Rb
        and Rl shares; doc/failures.rst lists them before and after, with the three attempts at the
-       tank load.
+       tank load. The gain step puts nothing in series with the high-gain path: the off switches
+       sit in shunt on rfg, rfin and, through Cc, on the tank. With them drawn and extracted the NF
+       is 2.57 dB at ff_hot against 2.54 dB before (row nf_room, CI on commit e3a4d05).
    * - G4
      - The detector referred to vss: K goes as the square root of beta, and NMOS beta's temperature
        exponent (2.42 against 1.70) adds about 0.4 dB of drift; its output would sit at 0.67 to
@@ -326,4 +340,113 @@ re-balance, which is.
        to 0.04 dB lower). Later benches join the existing decks.
      - .ci/run prints each configuration's wall time. On a fresh clone of commit 3741aa0 with an
        empty HOME, CI took 19 min 43 s on 8 cores; the whole macro's configuration took 1034 s, of
-       which its planted faults took 506 s (908 s before the cut).
+       which its planted faults took 506 s (908 s before the cut). With the gain step, CI on commit
+       2fed56f took 51 min (rows 1702 s, faults 963 s); after the cuts in doc/failures.rst ("CI
+       over its 30 minutes") CI on commit e3a4d05 took 27 min (1609 s): the whole macro 1598 s, its
+       rows 1203 s and faults 394 s. The gs edges run in the wake deck after its second wake, the
+       -15 dBm reading in the testmode transient, the low-gain cases in the sp, noise and standby
+       decks, and the P1dB row is one settled -8 dBm run (strong bench).
+
+Review of the gain step before it was drawn
+-------------------------------------------
+
+The low-gain circuit (the changed top level, core and wake cell) was reviewed before it was drawn by
+a reviewer who had no part in it, with only the specification, the plan and the changed netlists,
+for about fifteen minutes. The reviewer's benches were its own: the changed netlists with ideal
+coils of Q 15, 68 fF in place of the drawn core on M1's gate, an ideal 50 uA reference, the quad,
+and no detector or mux, at tt, ss_cold, ff_hot and ff_cold (ac, noise, transient and standby runs,
+one thread each). Its figures are comparisons with and without the step's devices on those
+benches, not the project's extracted figures. It found no case that breaks a row of the low-gain
+mode, and these risks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Standby with gs left floating at mid-rail: the gain select's inverter on gs was always
+       powered, and drew 33.5 uA at ff, 85 C, 1.32 V (13.5 uA at 1.08 V), against 0.16 uA with gs
+       at a rail. The standby row drives gs to a rail, so it passed.
+     - Risk: standby in use
+     - The gain select is a NAND of gs and en, then an inverter: with en low the NAND's NMOS stack
+       is open and its en PMOS holds its output high, so gs draws nothing at any level. The
+       datasheet says to drive gs while en is high.
+     - Own row standby_gs_mid (standby bench, gs at half the supply, at most 2 uA at ff_hot):
+       0.209 uA with the NAND.
+   * - H2
+     - Reverse isolation in low gain: the series switch and Cc join the tank to rfin, so S12 at
+       2.44 GHz is -6.2 to -6.7 dB in low gain against -35.7 to -36.6 dB in high gain. What a
+       switching mixer puts on the tank (LO feedthrough, kickback) reaches the antenna about 6 dB
+       down. The benches hold the LO at DC, so no row sees it.
+     - Risk: LO leakage in low gain
+     - None in the circuit: feeding the passive path into the cascode's source so that M2 isolates
+       it would put the low-gain signal current through M2, which at -8 dBm is near its bias
+       current. The sp bench prints S12 in both modes and the datasheet states it, for the user's
+       LO-leakage budget. A record with a switching LO is not made.
+     - sp bench figures s12_db and s12_low_db at every corner (-33.1 and -6.4 dB at tt on the
+       extracted core).
+   * - H3
+     - High gain at -12 dBm: Cc (1.35 pF) against about 60 fF on nc makes nc follow the tank's
+       swing around 0 V, so the off series switch (gate at 0 V) conducts on the tank's negative
+       peaks (nc to -0.42 V at ss_cold, -0.27 V at ff_hot). At ff_hot the gain at -12 dBm read
+       14.24 dB with the step's devices and 14.60 dB without, 0.21 dB more compression than their
+       small-signal cost.
+     - Risk: high-gain compression above -15 dBm
+     - A 20 kohm gate resistor on each switch was tried. On the series switch it removed the extra
+       compression (schematic run at ff_hot, -12 dBm) but let its gate float at RF, which coupled
+       rfin to nc through Cgd and Cgs in series: 0.07 dB of small-signal high gain at ff_hot, where
+       the own row gain_room has about 0.2 dB left, and mu fell from 2.09 to 1.86 at ss_cold. So
+       the series switch keeps its gate on low, and the two shunt switches (on rfg and on the pad)
+       take 20 kohm gate resistors, which cost nothing and keep the RF that the series switch puts
+       on low off their gates. The extra compression stays; the low-gain mode is for inputs above
+       about -20 dBm.
+     - The high-gain P1dB with the devices in place: the model bench prints the transistors'
+       single-tone P1dB at every corner (-10.75 to -15.92 dBm in the CI run of commit e3a4d05),
+       and doc/records/compression.md holds the settled figure at four corners (ff_hot is not
+       recorded, signoff/pending records_gain_step); rows gain_room and stability on the extracted
+       core.
+   * - H4
+     - The off devices cost 0.16 to 0.19 dB of high gain and 0.02 to 0.03 dB of NF at the four
+       corners the reviewer ran, more than the 0.1 dB the core's comment then gave for the rfg
+       switch alone, which leaves less of gain_room's margin for the drawing.
+     - Risk: gain_room at ff_hot
+     - The drawing keeps the new wires off rfg, g1 and out: the rfg switch sits at Cin's corner,
+       Cc lies over the out plane, and the series switch is drawn with rfin and nc contacted on
+       opposite halves of each finger so that its strips do not couple the tank back to rfin
+       (doc/failures.rst, "Series switch's strips coupled rfin to nc").
+     - Rows gain_room (13.68 dB at ff_hot with the step drawn and extracted, schematic 13.75 dB),
+       nf_room and iip3 on the extracted core.
+   * - H5
+     - M1's gate keeps its bias because rfg returns to 0 V through Lg and the source. An
+       application that AC-couples rfin with no DC return leaves the rfin and rfg island floating,
+       and the switches' charge then stays on it.
+     - Note
+     - With rfin at DC 0 V a gs edge moved the gate by at most 0.8 mV (reviewer's run); for a
+       floating island about 33 fC of the rfg switch's channel into about 10 pF gives 1.3 mV, still
+       within the 10 mV budget. The datasheet states that rfin needs a DC path to 0 V.
+     - Row gs_edge with the gate's voltage at each edge and 200 ns later; the datasheet's pin table.
+   * - H6
+     - The series switch's drain and, behind 200 ohm, the pad switch now sit on the rfin pad, where
+       before there were only the gate coil and a MIM cap. An ESD event, or a swing below about
+       -0.4 V on a pin shared with a transmitter while en is low, forward-biases their junctions.
+     - Note, argued only
+     - None in the macro; the pad's ESD plan must take the two NMOS drains, and the datasheet says
+       so.
+     - Not simulated: ESD and the pad ring are outside the macro.
+
+Checked and held by the reviewer: the gain select's logic (low = gs and en; in standby low sits at a
+few uV whatever gs is); no DC path through the switches in any mode, since every switch terminal sits
+at 0 V; supply current the same with gs at 0 or 1 within 0.03 uA; low gain +0.10 to -0.95 dB, step
+16.0 to 17.4 dB, S11 -14.9 to -17.8 dB, NF 7.2 to 9.0 dB and mu at least 1.49 on its benches; low
+gain at -8 dBm within 0.1 dB of -30 dBm at ss_cold and ff_hot; a gs edge either way within one
+10-cycle window at -30 dBm; a wake with gs high within 1 dB by 62 ns; gs falling inside the
+fast-charge window giving the same trace as a wake in high gain from 120 ns on, with M1's gate within
+1.2 mV of the bias node when the fast charge ends. Not run by the reviewer: the two-tone IIP3 with
+the step's devices in place (the model bench's iip3 row and `make records` take it), the extracted
+core, the detector and mux in test mode (argued: they share no node with the step's devices), and a
+switching LO.

@@ -299,6 +299,32 @@ Model bench over its CPU budget
    bench takes 2.4 to 2.5 CPU-minutes at the five corners (commit 624c3fb, low-gain devices as
    schematic beside the extracted core of commit 6d2afc5).
 
+CI over its 30 minutes
+   The first CI run with the gain step (a fresh clone of commit 2fed56f, empty HOME, 8 cores) ended
+   SIGNOFF PASS on both configurations but took 51 min: the whole macro's rows 1702 s and its
+   faults 963 s. The wake bench ran 17 to 19 min a corner, twice its time before, since high gain
+   at -10 dBm cut the steps to a few ps; the testmode transient, 600 ns at 6 ps, ran 15 times (five
+   corners and ten mismatch samples) at about 5.7 min; and the faults run one after another inside
+   each fault, so the model fault refitted the model at five corners in 16 min, and the detector
+   fault ran the testmode bench twice, 10 min. Before the sign-off, pytest and the detector check
+   ran alone for 6.5 min. Now the wake deck runs at reltol 1e-3 (the same wake and gs times, gains
+   0.09 dB lower, three fifths of the CPU), the testmode and strong transients at 8 ps with the
+   low-gain reading 80 ns shorter, the model fault is caught by the model's own check on a
+   committed tt fit in seconds, and `make check` runs its parts side by side.
+
+Records with the gain step
+   ``make records`` on commit e3a4d05 (a clean clone, run alone after CI) wrote a compression
+   record with failures. At ff_hot the low gain compresses 0.91 dB at +10 dBm, the sweep's highest
+   level, and the generator fails the corner, so neither mode is recorded there. The low gain's
+   two tones at -15 dBm a tone give IM3 slopes of -1.0 to 6.5 at tt, ss_hot and ff_cold: their
+   products lie near the transient's numerical floor, and only ss_cold reads a slope of 3. The
+   packet-timing record's model run, at reltol 1e-5, failed its operating point ("timestep too
+   small" on vdd's branch) with the model's low-gain equations, so that record is still the one of
+   commit a106fa7. Not fixed: the sweep needs higher levels for ff_hot, the two tones a tighter
+   tolerance or higher levels, and the packet-timing deck an operating point that converges; the
+   item stands in signoff/pending (records_gain_step). An earlier run of the same command beside a
+   CI run, at nice 19, timed out in the model bench at every corner and was discarded.
+
 First records all failed
    The first ``make records`` recorded every corner as failed. The record generators ran ngspice
    in the run folder with the deck's path relative to the project, and loaded the model's compiled
@@ -356,6 +382,22 @@ Low-gain match at ss_cold
    Without a pad, the low-gain input was 86 + j42 ohm at ss_cold (S11 -8.3 dB), because the quad
    is open there and the tank is at its highest. The switched 200 ohm pad brings S11 to -13.0 dB
    at ss_cold and -17.5 dB at ff_hot, and the step to 15.2 to 16.9 dB.
+
+Gain select drew current from a floating gs
+   The first gain select put an inverter on gs ahead of a NOR with enb, so the inverter was powered
+   in standby. With gs at mid-rail it drew 33.5 uA at ff, 85 C and 1.32 V (review finding H1). The
+   gain select is now a NAND of gs and en followed by an inverter; with en low the NAND's NMOS stack
+   is open, and the standby bench reads 0.209 uA at ff_hot with gs at half the supply (row
+   standby_gs_mid, on commit 2fed56f).
+
+Gate resistor on the series switch
+   A 20 kohm gate resistor on each of the three switches (review finding H3) let the series
+   switch's gate float at RF, so its Cgd and Cgs in series coupled rfin to nc, and through Cc to the
+   tank. On the sp bench with the devices as schematic beside the old extracted core, the high gain
+   fell from 13.745 to 13.682 dB at ff_hot and mu from 2.09 to 1.86 at ss_cold. Without the series
+   switch's resistor, with the two shunt switches' kept, the gain read 13.752 dB at ff_hot and the
+   NF 2.573 dB, as with none. The series switch's gate is on low, and its conduction on the tank's
+   negative peaks in high gain above about -15 dBm stays (doc/design_review.rst, H3).
 
 Layout
 ------

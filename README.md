@@ -60,50 +60,61 @@ cut from vdd whatever the level of tm, and its mux path is open.
 ## Results
 
 The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core extracted
-(capacitance only) and the wake, detector, mux and quad as schematics with junction areas, coils as
-lumped Q 15 models, run in `.ci/run` with an empty HOME on a fresh clone of commit 3741aa0 (20 min
-on 8 cores, of which the whole macro's configuration took 17 min: its rows 528 s, its planted
-faults 506 s). Both configurations end SIGNOFF PASS, and every row reads as it did on commit
-b5509eb. Later commits changed only documents. signoff
-labels a row "met on the schematic" whenever any block of its bench is a schematic; its note lists
-those blocks, and saclna_core is not among them. The worst corner is named, and the mismatch rows
-take 10 fixed-seed samples at tt.
+(capacitance only, the gain step's devices drawn with it) and the wake, detector, mux and quad as
+schematics with junction areas, coils as lumped Q 15 models, run in `.ci/run` with an empty HOME on
+a fresh clone of commit e3a4d05 (27 min on 8 cores, of which the whole macro's configuration took
+1598 s: its rows 1203 s, its planted faults 394 s). Both configurations end SIGNOFF PASS. Later
+commits changed only documents. signoff labels a row "met on the schematic" whenever any block of
+its bench is a schematic; its note lists those blocks, and saclna_core is not among them. The
+worst corner is named, and the mismatch rows take 10 fixed-seed samples at tt. Rows marked low
+gain are taken with gs high; every other row with gs low.
 
 | row | limit | worst | at | all corners | from |
 |---|---|---|---|---|---|
-| gain | >= 11 dB | 13.94 dB | ff_hot | 13.94 to 17.66 dB | extracted core |
-| nf | <= 4.5 dB | 2.54 dB | ff_hot | 1.54 to 2.54 dB | extracted core |
-| s11 (2.40 to 2.48 GHz) | <= -7 dB | -14.6 dB | ff_hot | -18.8 to -14.6 dB | extracted core |
+| gain | >= 11 dB | 13.68 dB | ff_hot | 13.68 to 17.28 dB | extracted core |
+| nf | <= 4.5 dB | 2.57 dB | ff_hot | 1.57 to 2.57 dB | extracted core |
+| s11 (2.40 to 2.48 GHz) | <= -7 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | extracted core |
 | power | <= 10 mW, tt | 3.07 mW | tt | | extracted core |
 | wake | <= 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | extracted core |
-| standby | <= 2 uA, ff_hot | 0.198 uA | ff_hot, tm high | | extracted core |
-| testmode | <= 2.5 dB | 0.61 dB | ff_cold | 0.03 to 0.61 dB | extracted core |
-| function_typical | >= 11 dB, tt | 15.71 dB | tt | | extracted core |
-| function | >= 11 dB | 13.70 dB | ff_hot | 13.70 to 17.35 dB | extracted core |
-| stability (mu, 0.1 to 10 GHz) | >= 1 | 2.18 | ss_cold | 2.18 to 2.23 | extracted core |
-| gain_mismatch | >= 11 dB | 15.42 dB | tt, sample 9 | 15.42 to 16.15 dB | extracted core |
-| testmode_mismatch | <= 2.5 dB | 0.53 dB | tt, sample 10 | 0.04 to 0.53 dB | extracted core |
-| nf_typical (stretch) | <= 3.5 dB, tt | 2.04 dB | tt | | extracted core |
+| standby | <= 2 uA, ff_hot | 0.215 uA | ff_hot, gs and tm high | | extracted core |
+| testmode | <= 2.5 dB | 0.59 dB | ss_hot | 0.06 to 0.59 dB | extracted core |
+| function_typical | >= 11 dB, tt | 15.28 dB | tt | | extracted core |
+| function | >= 11 dB | 13.33 dB | ff_hot | 13.33 to 16.85 dB | extracted core |
+| stability (mu, 0.1 to 10 GHz) | >= 1 | 2.00 | ss_cold | 2.00 to 2.24 | extracted core |
+| gain_mismatch | >= 11 dB | 15.33 dB | tt, sample 8 | 15.33 to 16.00 dB | extracted core |
+| testmode_mismatch | <= 2.5 dB | 0.44 dB | tt, sample 6 | 0.02 to 0.44 dB | extracted core |
+| nf_typical (stretch) | <= 3.5 dB, tt | 2.07 dB | tt | | extracted core |
 | iref_headroom (own) | >= 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | extracted core |
-| stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 2.18 | ss_cold | 2.18 to 2.23 | extracted core |
-| gain_room (own) | >= 13.5 dB | 13.94 dB | ff_hot | 13.94 to 17.66 dB | extracted core |
-| nf_room (own) | <= 3.0 dB | 2.54 dB | ff_hot | 1.54 to 2.54 dB | extracted core |
-| s11_room (own) | <= -10 dB | -14.6 dB | ff_hot | -18.8 to -14.6 dB | extracted core |
+| stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 1.99 | ss_cold | 1.99 to 2.23 | extracted core |
+| gain_room (own) | >= 13.5 dB | 13.68 dB | ff_hot | 13.68 to 17.28 dB | extracted core |
+| nf_room (own) | <= 3.0 dB | 2.57 dB | ff_hot | 1.57 to 2.57 dB | extracted core |
+| s11_room (own) | <= -10 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | extracted core |
 | power_room (own) | <= 6 mW, tt | 3.07 mW | tt | | extracted core |
-| model_gain | <= 0.5 dB | 0.065 dB | ss_cold | 0.010 to 0.065 dB | model against the extracted core |
-| iip3 (stretch) | >= -12 dBm | -10.94 dBm | ff_cold | -10.94 to -6.41 dBm | model |
+| gain_step (own) | 12 to 20 dB | 16.89 dB | ss_cold | 15.16 to 16.89 dB | extracted core |
+| s11_low (own, low gain, 2.40 to 2.48 GHz) | <= -7 dB | -13.2 dB | ss_hot | -17.7 to -13.2 dB | extracted core |
+| nf_low (own, low gain) | <= 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | extracted core |
+| stability_low (own, low gain, mu) | >= 1 | 1.45 | ff_cold | 1.45 to 1.64 | extracted core |
+| p1db_low (own, low gain, compression at -8 dBm) | <= 1 dB | 0.076 dB | ss_cold | -0.043 to 0.076 dB | extracted core |
+| gs_edge (own, -10 dBm, each way) | <= 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | extracted core |
+| testmode_low (own, low gain at -15 dBm) | <= 2.5 dB | 0.64 dB | ff_cold | 0.01 to 0.64 dB | extracted core |
+| standby_gs_mid (own, gs at half the supply) | <= 2 uA, ff_hot | 0.209 uA | ff_hot | | extracted core |
+| model_gain | <= 0.5 dB | 0.226 dB | ss_cold | 0.101 to 0.226 dB | model against the extracted core |
+| model_gain_low (own, worst over 2.40 to 2.48 GHz) | <= 0.5 dB | 0.008 dB | ff_cold | 0.007 to 0.008 dB | model against the extracted core |
+| iip3 (stretch) | >= -12 dBm | -10.50 dBm | ff_cold | -10.50 to -5.69 dBm | model |
 
 The high-gain mode is loaded for linearity. Rl across the tank is 85 ohm, where the quad's
 third-order products leave the IIP3 over -12 dBm at every corner, on the model and on the
-transistors' two tones (-11.31 dBm at ff_cold, doc/records/compression.md). The own rows
+transistors' two tones (-10.97 dBm at ff_cold with the gain step's devices in place,
+doc/records/compression.md, `make records` on commit e3a4d05, where ff_hot is not recorded). The own rows
 gain_room, nf_room, s11_room and power_room hold the margins over the specification's gain, NF, S11
 and power rows that this loading keeps.
 doc/failures.rst holds the three attempts at the tank load and their figures at the five corners.
 
 `signoff run signoff/saclna_core.toml` signs off the drawn core alone: zero DRC errors, an LVS
 match, extraction, and its own row core_gain (the core with the lumped coils and the quad, at least
-11 dB), 14.01 dB at ff_hot to 17.83 dB at ss_cold, extracted. The core is 50.5 by 71.6 um
-(3618 um2); doc/saclna_core_layout.png shows it.
+11 dB), 13.81 dB at ff_hot to 17.53 dB at ss_cold, extracted (the CI run above). The core, with
+the gain step's switches, coupling cap, pad and gate resistors, is 57.43 by 78.14 um (4487 um2,
+3618 um2 before the step); doc/saclna_core_layout.png shows it.
 
 The gate resistance of M1, measured on the drawing (48 fingers of 4 um, L 0.13 um, every finger
 contacted at both ends), is 0.374 ohm of gate poly at 7.0 ohm/sq (process specification, section
@@ -186,27 +197,32 @@ model_gain_low), and the IIP3 of its cubic (model.iip3_dbm, stretch row iip3).
 Beside them it prints the model's NF, S11, wake time and P1dB, and its low-gain S11 and NF, with
 the transistors' figures of that corner, and every fitted parameter (`fit_*`).
 
-The model's ports, noise and wake runs follow the transistors to within 0.07 dB of gain, 0.06 dB of
-S11, 0.01 dB of NF and 2 ns of wake time (`make records` on commit a106fa7), and its two-tone IIP3
-lies 0.44 to 0.87 dB above the transistors' at the five corners. Its wake-up is a single time constant fitted to the 1 dB
+The model's ports, noise and wake runs follow the transistors to within 0.23 dB of gain in the CI
+run of commit e3a4d05 (0.07 dB before the gain step, `make records` on commit a106fa7), and its
+two-tone IIP3 lies above the transistors' at the five corners (doc/records/compression.md). Its wake-up is a single time constant fitted to the 1 dB
 wake time, so it rises from the edge where the transistors wait about 40 ns for the reference to
 charge the iref pin and then rise faster.
 
 The low-gain fit makes the model's Y equal to the transistors' at 2.44 GHz and its output noise
-equal at 50 ohm, so model.gain_err_low_db reads under 2e-6 dB and the low-gain NF is the
-transistors' at every corner; over the band the low-gain S11 lies within 0.06 dB of theirs. The
-figures below come from the model bench at the five corners on commit 624c3fb (`signoff sim
-build/scratch/scratch.toml model --corner C --samples 0`), simulated with the low-gain devices as
-schematic beside the extracted core of commit 6d2afc5, since the core with them is not drawn yet.
-CPU is user and system time of the whole command, ngspice included.
+equal at 50 ohm, so at 2.44 GHz the low gain and its NF are the transistors' by construction;
+model.gain_err_low_db is therefore the worst gain error over 2.40 to 2.48 GHz, where the fit is not
+forced. The figures below come from the model bench at the five corners in the CI run of commit
+e3a4d05 named under Results (the core extracted with the step's devices drawn). P1dB is the
+model's beside the transistors' from the bench's single-tone levels.
 
-| corner | gain_err_db | gain_err_low_db | low gain (transistors), dB | low S11, model / transistors, dB | low NF, dB | low gain's compression at +4 dBm, dB | iip3_dbm | CPU, min |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.103 | 1.2e-6 | -0.35 | -15.47 / -15.51 | 8.13 | 0.52 | -9.70 | 2.48 |
-| ss_hot | 0.129 | 1.4e-6 | +0.21 | -12.89 / -12.92 | 8.78 | 0.68 | -7.61 | 2.52 |
-| ss_cold | 0.148 | 1.3e-6 | +0.45 | -12.97 / -13.00 | 7.15 | 0.78 | -5.84 | 2.52 |
-| ff_hot | 0.045 | 1.1e-6 | -1.45 | -17.47 / -17.53 | 9.32 | 0.18 | -8.59 | 2.42 |
-| ff_cold | 0.075 | 0.8e-6 | -1.03 | -17.55 / -17.59 | 7.60 | 0.39 | -10.61 | 2.49 |
+| corner | gain_err_db | gain_err_low_db | low gain (transistors), dB | low S11, model / transistors, dB | low NF, model / transistors, dB | iip3_dbm | P1dB, model / transistors, dBm |
+|---|---|---|---|---|---|---|---|
+| tt | 0.170 | 0.0083 | -0.40 | -15.73 / -15.77 | 8.17 / 8.17 | -9.57 | -12.95 / -13.01 |
+| ss_hot | 0.205 | 0.0070 | +0.15 | -13.16 / -13.19 | 8.83 / 8.83 | -7.45 | -15.01 / -15.01 |
+| ss_cold | 0.226 | 0.0079 | +0.39 | -13.23 / -13.26 | 7.19 / 7.19 | -5.69 | -15.83 / -15.92 |
+| ff_hot | 0.101 | 0.0072 | -1.49 | -17.61 / -17.68 | 9.35 / 9.35 | -8.49 | -10.25 / -10.75 |
+| ff_cold | 0.130 | 0.0084 | -1.05 | -17.60 / -17.65 | 7.62 / 7.62 | -10.50 | -12.05 / -12.17 |
+
+On the scratch configuration of commit 624c3fb (the step's devices as schematic beside the core
+extracted at commit 6d2afc5) the bench took 2.4 to 2.5 CPU-min a corner, user and system time of
+the whole command with ngspice. The model fault is caught by `make model-check`, which runs the
+committed tt fit (tests/cases/model_fit_tt.spice) through the model alone in seconds, since a
+fault's run refits the model at the five corners one after another.
 
 `make records` runs the model bench at every corner and
 writes doc/records/compression.md (P1dB and IIP3 of the model beside the transistors' single-tone
@@ -223,7 +239,8 @@ drawn core, runs the benches at every corner, and judges each figure against the
 limits. Only a run whose last line is SIGNOFF PASS is signed off. A row of the sign-off's that
 stands in `signoff/pending` makes the run end SIGNOFF OPEN. The items there now are the project's
 own, beyond the specification's rows: the detector made to reject the supply, the detector, mux and
-wake cells drawn, and the Touchstone views.
+wake cells drawn, the Touchstone views, and the compression and packet-timing records of the gain
+step, which `make records` does not yet complete.
 
 ```
 make               # draw the core, measure its gate term, then every bench at tt

@@ -5,9 +5,11 @@ sg13_lv MOS, for a supply of 1.08 to 1.32 V and a temperature of -40 to 85 C. It
 cascode common-source amplifier with inductive source degeneration, whose tank drives the mixer
 switch quad of the next stage. A cascode current mirror takes a 50 uA reference and biases the input
 device at 48 times that current. A fast-charge path brings the bias up within about 120 ns of
-enable, and power-down switches cut the core, the bias and the detector in standby. For production
-test, a squaring detector on the tank or a replica of the bias current can be put on one DC test
-pin. The gate, source and tank coils (11.5, 0.56 and 24 nH) belong to the macro's netlist as lumped
+enable, and power-down switches cut the core, the bias and the detector in standby. A gain step of
+15 to 17 dB on pin gs takes strong signals up to -10 dBm and beyond: in low gain the inner end of the
+gate coil is grounded, so the input device stays biased but carries almost no signal, and a switched
+passive path carries rfin into the tank. For production test, a squaring detector on the tank or a
+replica of the bias current can be put on one DC test pin. The gate, source and tank coils (11.5, 0.56 and 24 nH) belong to the macro's netlist as lumped
 models with a Q of 15, and the drawn core does not contain them.
 
 Every figure below names the run that made it. In all of these runs the core is the drawn layout,
@@ -24,16 +26,21 @@ tt_hot, which are tt at 1.2 V and -40 or 85 C.
 | out | RF output | the tank, at vdd through the tank coil, which drives the mixer quad and the detector |
 | en | CMOS input | enable, low for standby |
 | tm | CMOS input | test mode select. With en high, high puts the detector voltage on `test` and low puts the replica current there |
+| gs | CMOS input | gain select. With en high, low is high gain and high is low gain; with en low it does nothing and draws no current at any level. Drive it to a rail while en is high |
 | iref | bias input | 50 uA into the pin from an on-chip PMOS mirror off vdd (see below) |
 | test | DC output | detector voltage into a voltmeter, or replica current into a tester held at 0.8 V |
 
 ## Modes
 
-| en | tm | mode | what is on |
-|---|---|---|---|
-| 0 | either | standby | nothing, since core, bias, replica and detector carry no current and iref is pulled to vss |
-| 1 | 0 | active | amplifier, with the replica current flowing into `test` |
-| 1 | 1 | test mode | amplifier and detector, with the detector voltage on `test` |
+| en | gs | tm | mode | what is on |
+|---|---|---|---|---|
+| 0 | either | either | standby | nothing, since core, bias, replica and detector carry no current and iref is pulled to vss |
+| 1 | 0 | 0 | active, high gain | amplifier, with the replica current flowing into `test` |
+| 1 | 1 | 0 | active, low gain | amplifier biased as in high gain, its gate coil grounded at the inner end, rfin switched into the tank through Cc, and a 200 ohm pad across rfin |
+| 1 | either | 1 | test mode | amplifier in the gain that gs selects, and detector, with the detector voltage on `test` |
+
+Every row of the specification is taken in high gain (gs low). The low-gain mode has the project's
+own rows, listed under Results.
 
 In standby the detector is cut from vdd whatever the level of tm, and its path to `test` is open. The
 sign-off benches hold `test` at 0.8 V in active mode, and other terminations of the pin are not
@@ -53,6 +60,9 @@ simulated.
 4. Lower en for standby. The delay is discharged within 20 ns, so a wake-up after 200 ns of standby
    takes as long as the first. The wake bench covers exactly that case.
 5. For test mode, raise tm while en is high, and allow the settling times of the tester procedure.
+6. gs may be set before en rises or changed at any time while en is high, also inside a packet's
+   preamble: the gain is within 1 dB of the new mode's within 2.0 ns of a gs edge at -10 dBm, at
+   every corner (row gs_edge, limit 200 ns). A wake with gs high settles as one with gs low.
 
 The reference can stay on in standby. Its 50 uA then flows to vss through the core's power-down
 switch on iref, and it is not included in the standby current, which is specified with the
@@ -75,6 +85,59 @@ The two-port stays stable with a bond wire and board on the pin. The sign-off ro
 puts 1.5 nH and 20 pF there and reads a least mu of 1.96 from 0.1 to 10 GHz at tt (sp bench, as
 above). That capacitance is ten times the 2 pF allowed for the wake-up time, so a reference brought
 in from off chip is covered for stability and not for the wake-up time.
+
+## Gain step
+
+gs high with en high selects low gain. A switch grounds the inner end of the gate coil (rfg), so the
+gate coil becomes a shunt inductor at rfin and the input device, still biased as in high gain, sees
+0.09 to 0.18 of its high-gain gate swing. A switch and a 1.35 pF cap carry rfin into the tank, and a
+switched 200 ohm pad across rfin holds the match. Nothing of the low-gain circuit sits in series with
+the high-gain path, whose rows hold with the step's devices in place; M1's gate keeps its DC bias
+in both modes, and a gs edge moves it by about 1 mV.
+
+| figure | limit (own row) | worst | run |
+|---|---|---|---|
+| gain step, high less low gain at 2.44 GHz | 12 to 20 dB (gain_step) | 15.16 to 16.89 dB | sp bench |
+| S11, 2.40 to 2.48 GHz | at most -7 dB (s11_low) | -13.2 dB, ss_hot | sp bench |
+| NF at 2.44 GHz | at most 12 dB (nf_low) | 9.35 dB, ff_hot | noise bench |
+| mu, 0.1 to 10 GHz | at least 1 (stability_low) | 1.45, ff_cold | sp bench |
+| compression at -8 dBm, settled, against the .ac gain | at most 1 dB (p1db_low), so P1dB at least -8 dBm | 0.076 dB, ss_cold | strong bench |
+| gs edge at -10 dBm, to within 1 dB of the new mode | at most 200 ns (gs_edge) | 2.0 ns, ss_cold | wake bench |
+| test mode's inferred low gain at -15 dBm | within 2.5 dB (testmode_low) | 0.64 dB, ff_cold | testmode bench |
+| standby with gs at half the supply | at most 2 uA at ff_hot (standby_gs_mid) | 0.209 uA | standby bench |
+
+Each corner, from the same CI run (`signoff run signoff/saclna.toml` on a fresh clone of commit
+e3a4d05, transistors with the core extracted); M1's gate swing is its 2.44 GHz amplitude over half
+the source's open-circuit voltage, and the gate's move is its DC 200 ns after the gs edge less at
+the edge:
+
+| corner | high gain (dB) | low gain (dB) | step (dB) | S11, low, worst in band (dB) | NF, low (dB) | mu, low | compression at -8 dBm, low (dB) | gs edge up / down (ns) | M1 gate moved, 200 ns after gs up / down (mV) | test mode, low-gain error (dB) | S12 high / low (dB) | M1 gate swing over Vs/2, high / low |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.67 | -0.40 | 16.07 | -15.8 | 8.17 | 1.52 | +0.028 | 1.6 / 1.6 | -0.3 / +1.5 | 0.01 | -33.1 / -6.4 | 2.96 / 0.12 |
+| ss_hot | 16.22 | +0.15 | 16.07 | -13.2 | 8.83 | 1.64 | +0.051 | 2.0 / 1.6 | -0.3 / +1.4 | 0.48 | -33.0 / -6.4 | 3.03 / 0.18 |
+| ss_cold | 17.28 | +0.39 | 16.89 | -13.3 | 7.19 | 1.56 | +0.076 | 2.0 / 1.6 | -0.3 / +1.9 | 0.43 | -33.8 / -6.0 | 2.89 / 0.15 |
+| ff_hot | 13.68 | -1.49 | 15.16 | -17.7 | 9.35 | 1.55 | -0.043 | 1.2 / 1.6 | -0.4 / +1.4 | 0.14 | -33.1 / -7.3 | 3.02 / 0.12 |
+| ff_cold | 14.99 | -1.05 | 16.05 | -17.6 | 7.62 | 1.45 | -0.004 | 1.2 / 1.6 | -0.0 / +1.2 | 0.64 | -33.5 / -6.8 | 2.86 / 0.09 |
+
+A receiver's gain control uses the step as one coarse step ahead of its own: switch to low gain
+when the wanted signal or a blocker at the LNA's input rises over about -25 dBm, where high gain is
+still about 9 dB under its P1dB at the worst corner (-15.9 dBm at ss_cold, compression record), and back to high gain when it falls under about
+-35 dBm, a 10 dB hysteresis that keeps a fading signal from toggling the step. The step is
+15.2 to 16.9 dB over the corners, so the receiver measures it once (the tester's check below, or its own
+RSSI before and after a switch) rather than assuming a fixed value. The switch settles in a few
+cycles of the carrier, so it can be taken inside a packet's preamble; a receiver that switches
+inside a packet sees a phase step of the carrier as well as the amplitude step.
+
+In low gain the reverse transmission is far higher than in high gain (S12 at 2.44 GHz -6.0 to -7.3 dB
+against -33.0 to -33.8 dB, 50 ohm at both ports, sp bench): what the mixer puts on the tank, its LO
+feedthrough and its switching kickback, reaches rfin about 6 dB down. Budget the LO leakage at the
+antenna in low gain with that figure; the benches hold the LO at its DC level and do not simulate
+it.
+
+rfin needs a DC path to 0 V, as the 50 ohm source of the benches gives: the rfg switch and M1's
+gate bias rely on rfin and rfg sitting at 0 V. The series switch's drain sits on the rfin pad and the
+pad switch behind 200 ohm, so the pad's ESD protection must take two NMOS drains; with en low a swing
+below about -0.4 V at rfin forward-biases their junctions.
 
 ## Tester procedure
 
@@ -129,6 +192,21 @@ Over temperature at tt, K moves by -9.0 % to +11.1 %, which is -0.41 to +0.46 dB
 Over the five sign-off corners the error reaches -0.51 dB (ss_hot) and +0.61 dB (ff_cold). The
 testmode gain error is the magnitude of the inferred gain less the .ac gain at that corner, and the
 specification's limit is 2.5 dB.
+
+### The gain step through the detector
+
+The low gain is read as the high gain is, with the same constant K, at -15 dBm, where the tank's
+swing is near that of high gain at -30 dBm:
+
+1. After V1 in high gain, raise gs with the tone still on, and set the tone to -15 dBm (an
+   open-circuit amplitude Vs of 112.47 mV from 50 ohm). Wait at least 90 ns, then read V2.
+2. Compute the low gain as G_low = 20 log10(2 sqrt((V2 - V0) / K) / Vs) with Vs = 0.11247 V, and
+   the step as G - G_low.
+
+The testmode bench reads V2 over 90 to 120 ns after gs rises and the tone steps, and checks it
+against the 30 ns before. Its inferred low gain lies within 0.64 dB of the low gain at .ac at
+every corner (row testmode_low, limit 2.5 dB); the supply must be held between V0 and V2 as
+between V0 and V1.
 
 ### Voltmeter resolution
 
@@ -198,33 +276,43 @@ within 0.1 %.
 ## Results
 
 These are the sign-off's figures, from `signoff run signoff/saclna.toml` in CI (`make check` with an
-empty HOME on a fresh clone of commit 3741aa0, which ended SIGNOFF PASS). The core is extracted in
-every run, and the wake-up, detector and mux cells and the quad are schematics, so the sign-off
-labels the whole-macro rows as met on the schematic. Mismatch rows take 10 fixed-seed samples at tt.
-The model's rows compare the fitted model with the transistors of the same corner.
+empty HOME on a fresh clone of commit e3a4d05, which ended SIGNOFF PASS). The core is extracted in
+every run, with the gain step's devices drawn in it, and the wake-up, detector and mux cells and
+the quad are schematics, so the sign-off labels the whole-macro rows as met on the schematic.
+Mismatch rows take 10 fixed-seed samples at tt. The model's rows compare the fitted model with the
+transistors of the same corner. Rows marked low gain are taken with gs high, all others with gs low.
 
 | row | limit | worst | at | all corners | from |
 |---|---|---|---|---|---|
-| gain | at least 11 dB | 13.94 dB | ff_hot | 13.94 to 17.66 dB | transistors, extracted core |
-| nf | at most 4.5 dB | 2.54 dB | ff_hot | 1.54 to 2.54 dB | transistors, extracted core |
-| s11, 2.40 to 2.48 GHz | at most -7 dB | -14.6 dB | ff_hot | -18.8 to -14.6 dB | transistors, extracted core |
+| gain | at least 11 dB | 13.68 dB | ff_hot | 13.68 to 17.28 dB | transistors, extracted core |
+| nf | at most 4.5 dB | 2.57 dB | ff_hot | 1.57 to 2.57 dB | transistors, extracted core |
+| s11, 2.40 to 2.48 GHz | at most -7 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | transistors, extracted core |
 | power | at most 10 mW at tt | 3.07 mW | tt | | transistors, extracted core |
 | wake | at most 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | transistors, extracted core |
-| standby | at most 2 uA at ff_hot | 0.198 uA | ff_hot, tm high | | transistors, extracted core |
-| testmode | at most 2.5 dB | 0.61 dB | ff_cold | 0.03 to 0.61 dB | transistors, extracted core |
-| function | at least 11 dB | 13.70 dB | ff_hot | 13.70 to 17.35 dB | transistors, extracted core |
-| stability (mu, 0.1 to 10 GHz) | at least 1 | 2.18 | ss_cold | 2.18 to 2.23 | transistors, extracted core |
-| gain_mismatch | at least 11 dB | 15.42 dB | tt, sample 9 | 15.42 to 16.15 dB | transistors, extracted core |
-| testmode_mismatch | at most 2.5 dB | 0.53 dB | tt, sample 10 | 0.04 to 0.53 dB | transistors, extracted core |
-| nf_typical (stretch) | at most 3.5 dB at tt | 2.04 dB | tt | | transistors, extracted core |
+| standby | at most 2 uA at ff_hot | 0.215 uA | ff_hot, gs and tm high | | transistors, extracted core |
+| testmode | at most 2.5 dB | 0.59 dB | ss_hot | 0.06 to 0.59 dB | transistors, extracted core |
+| function | at least 11 dB | 13.33 dB | ff_hot | 13.33 to 16.85 dB | transistors, extracted core |
+| stability (mu, 0.1 to 10 GHz) | at least 1 | 2.00 | ss_cold | 2.00 to 2.24 | transistors, extracted core |
+| gain_mismatch | at least 11 dB | 15.33 dB | tt, sample 8 | 15.33 to 16.00 dB | transistors, extracted core |
+| testmode_mismatch | at most 2.5 dB | 0.44 dB | tt, sample 6 | 0.02 to 0.44 dB | transistors, extracted core |
+| nf_typical (stretch) | at most 3.5 dB at tt | 2.07 dB | tt | | transistors, extracted core |
 | iref_headroom | at least 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | transistors, extracted core |
-| stability_iref_pin | at least 1 | 2.18 | ss_cold | 2.18 to 2.23 | transistors, extracted core |
-| gain_room | at least 13.5 dB | 13.94 dB | ff_hot | 13.94 to 17.66 dB | transistors, extracted core |
-| nf_room | at most 3.0 dB | 2.54 dB | ff_hot | 1.54 to 2.54 dB | transistors, extracted core |
-| s11_room | at most -10 dB | -14.6 dB | ff_hot | -18.8 to -14.6 dB | transistors, extracted core |
+| stability_iref_pin | at least 1 | 1.99 | ss_cold | 1.99 to 2.23 | transistors, extracted core |
+| gain_room | at least 13.5 dB | 13.68 dB | ff_hot | 13.68 to 17.28 dB | transistors, extracted core |
+| nf_room | at most 3.0 dB | 2.57 dB | ff_hot | 1.57 to 2.57 dB | transistors, extracted core |
+| s11_room | at most -10 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | transistors, extracted core |
 | power_room | at most 6 mW at tt | 3.07 mW | tt | | transistors, extracted core |
-| model_gain | at most 0.5 dB | 0.065 dB | ss_cold | 0.010 to 0.065 dB | model against transistors |
-| iip3 (stretch) | at least -12 dBm | -10.94 dBm | ff_cold | -10.94 to -6.41 dBm | model |
+| gain_step, high less low gain | 12 to 20 dB | 16.89 dB | ss_cold | 15.16 to 16.89 dB | transistors, extracted core |
+| s11_low, low gain, 2.40 to 2.48 GHz | at most -7 dB | -13.2 dB | ss_hot | -17.7 to -13.2 dB | transistors, extracted core |
+| nf_low, low gain | at most 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | transistors, extracted core |
+| stability_low, low gain (mu) | at least 1 | 1.45 | ff_cold | 1.45 to 1.64 | transistors, extracted core |
+| p1db_low, low gain's compression at -8 dBm | at most 1 dB | 0.076 dB | ss_cold | -0.043 to 0.076 dB | transistors, extracted core |
+| gs_edge, -10 dBm, each way | at most 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | transistors, extracted core |
+| testmode_low, low gain at -15 dBm | at most 2.5 dB | 0.64 dB | ff_cold | 0.01 to 0.64 dB | transistors, extracted core |
+| standby_gs_mid, gs at half the supply | at most 2 uA at ff_hot | 0.209 uA | ff_hot | | transistors, extracted core |
+| model_gain | at most 0.5 dB | 0.226 dB | ss_cold | 0.101 to 0.226 dB | model against transistors |
+| model_gain_low, worst over 2.40 to 2.48 GHz | at most 0.5 dB | 0.008 dB | ff_cold | 0.007 to 0.008 dB | model against transistors |
+| iip3 (stretch) | at least -12 dBm | -10.50 dBm | ff_cold | -10.50 to -5.69 dBm | model |
 
 The high-gain mode is loaded for linearity: Rl across the tank is 85 ohm, so that the quad's
 third-order products leave the IIP3 above -12 dBm at every corner while the gain keeps at least
@@ -233,25 +321,34 @@ nf_room, s11_room and power_room hold those bounds in every sign-off run.
 
 ### Linearity
 
-The record [compression.md](records/compression.md) (`make records` on commit a106fa7) holds the
-model's P1dB and IIP3 at the five corners beside the transistors' single-tone P1dB and their
-two-tone IIP3 at -60 dBm a tone, 10 MHz apart.
+The record [compression.md](records/compression.md) (`make records` on commit e3a4d05, a clean
+tree) holds, at the five corners and in both gain modes, the model's P1dB and IIP3 beside the
+transistors' settled single-tone P1dB and their two-tone IIP3, 10 MHz apart (high gain at -60 dBm a
+tone, low gain at -15 dBm a tone).
 
-| corner | input P1dB, transistors (dBm) | IIP3, transistors, two tones (dBm) | IIP3, model, two tones (dBm) |
-|---|---|---|---|
-| tt | -13.66 | -10.45 | -9.95 |
-| ss_hot | -15.60 | -8.75 | -7.88 |
-| ss_cold | -16.49 | -6.82 | -6.38 |
-| ff_hot | -11.09 | -9.24 | -8.79 |
-| ff_cold | -12.75 | -11.31 | -10.86 |
+| corner | high gain: input P1dB, transistors (dBm) | high gain: IIP3, transistors, two tones (dBm) | low gain: input P1dB, transistors (dBm) | low gain: IIP3, transistors, two tones (dBm) |
+|---|---|---|---|---|
+| tt | -13.01 | -10.06 | +5.42 | not small-signal (IM3 slope -1.0 / -0.3) |
+| ss_hot | -15.01 | -8.24 | +4.47 | not small-signal (IM3 slope 3.7 / 6.5) |
+| ss_cold | -15.92 | -6.36 | +3.38 | +13.65 (IM3 slope 2.9 / 3.0) |
+| ff_hot | not recorded | not recorded | above +10 (-0.91 dB at +10 dBm, the highest level) | not recorded |
+| ff_cold | -12.17 | -10.97 | +6.55 | not small-signal (IM3 slope 0.8 / 0.5) |
 
-The quad's small-signal cubic expands the gain at four corners and compresses it at ss_cold, and
-higher orders take over from about -40 dBm, so the IIP3 describes small signals only. The quad's
-IF nodes re-bias under a tone in about 75 ns, so a slowly modulated signal sees less
-intermodulation than two tones 10 MHz apart. The model is memoryless: its cubic is the one read
-10 to 15 ns after a tone starts, before the re-bias, and it reads the two-tone IIP3 0.44 to
-0.87 dB high. The input P1dB stays under the -10 dBm that a receiver's strongest wanted signal
-can reach, so strong signals need the gain step that is planned as later work.
+The record lists what it could not measure. At ff_hot the low gain compresses only 0.91 dB at
++10 dBm, the sweep's highest level, so the record marks the corner failed and prints neither mode
+there; the model bench of the CI run gives the high gain's single-tone P1dB there as -10.75 dBm.
+In low gain the third-order products of two tones at -15 dBm lie so low that at three corners their
+slope is not 3, so the IIP3 there is not the small-signal one; ss_cold, with slope 3.0, reads
++13.65 dBm. The low-gain P1dB is at least +3.4 dBm at every recorded corner, 11 dB over the
+-8 dBm row, and the CI run's settled -8 dBm tone compresses at most 0.076 dB (row p1db_low).
+
+The quad's small-signal cubic expands the high gain at four corners and compresses it at ss_cold,
+and higher orders take over from about -40 dBm, so the IIP3 describes small signals only. The
+quad's IF nodes re-bias under a tone in about 75 ns, so a slowly modulated signal sees less
+intermodulation than two tones 10 MHz apart. The model is memoryless: its cubic is the one read 10
+to 15 ns after a tone starts, before the re-bias, and it reads the high gain's two-tone IIP3 0.4 to
+0.9 dB high. The high gain's input P1dB stays under the -10 dBm that a receiver's strongest wanted
+signal can reach, so strong signals take the low-gain mode (see Gain step).
 
 ## Model
 
