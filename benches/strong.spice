@@ -42,10 +42,11 @@ wrdata strong_ac.dat v(out)
 * and its last two 40 ns windows differ by 0.0003 and 0.0004 dB. M1's gate, with a tenth of the
 * high gain's swing, ends within 0.1 mV of its level before the tone.
 * Gear at 6 ps reads the low gain 0.003 dB under .ac at -40 dBm (tt), and holds its step at
-* -8 dBm; at 17 ps it reads 0.025 dB under, and shortens its steps as the level rises. At 8 ps the
-* compression at ss_cold reads 0.076 dB against 0.072 dB at 6 ps, in 181 s of CPU against 213 s.
+* -8 dBm; at 17 ps it reads 0.025 dB under, and shortens its steps as the level rises. The
+* compression at ss_cold reads 0.072 dB at 6 ps, 0.076 dB at 8 ps and 0.080 dB at 10 ps, which
+* takes 149 s of CPU against 213 s at 6 ps, for CI time.
 save v(out) v(rfs) v(xdut.xcore.g1)
-tran 8p 420n 0 8p
+tran 10p 420n 0 10p
 wrdata strong_tran.dat v(out) v(rfs) v(xdut.xcore.g1)
 .endc
 .end

@@ -57,11 +57,11 @@ alter vgs dc = 0
 
 * replica over 10 to 20 ns; with tm high, V0 over 170 to 200 ns and V1 over 360 to 400 ns,
 * then in low gain V2 over 490 to 520 ns, checked against 460 to 490 ns
-* Gear damps the 2.44 GHz tank by 0.37 dB at 17 ps steps, by 0.01 dB at 6 ps. At 8 ps, at tt, the
-* detector constant reads 0.24958 against 0.24959 V/V^2 at 6 ps and the gain error 0.064 against
-* 0.031 dB, in 202 s of CPU, two thirds of 6 ps.
+* Gear damps the 2.44 GHz tank by 0.37 dB at 17 ps steps, by 0.01 dB at 6 ps. At tt the detector
+* constant reads 0.24959 V/V^2 at 6 ps, 0.24958 at 8 ps and 0.24964 at 10 ps, and the gain error
+* 0.031, 0.064 and 0.108 dB; 10 ps takes 161 s of CPU, about half of 6 ps, for CI time.
 save v(out) v(test) v(tm) i(vhold) i(vdd) v(gs) v(rfs)
-tran 8p 520n 0 8p
+tran 10p 520n 0 10p
 meas tran replica_a avg i(vhold) from=10n to=20n
 let i_replica_ua = -replica_a*1e6
 echo "i_replica_ua = $&i_replica_ua"

@@ -310,7 +310,11 @@ CI over its 30 minutes
    ran alone for 6.5 min. Now the wake deck runs at reltol 1e-3 (the same wake and gs times, gains
    0.09 dB lower, three fifths of the CPU), the testmode and strong transients at 8 ps with the
    low-gain reading 80 ns shorter, the model fault is caught by the model's own check on a
-   committed tt fit in seconds, and `make check` runs its parts side by side.
+   committed tt fit in seconds, and `make check` runs its parts side by side: 27 min on commit
+   e3a4d05. The same code took 31.5 min on commit 27177d9 (documents only changed), with every
+   bench 20 to 30 % slower on the machine that day (the model bench 4.3 CPU-min at ss_cold against
+   2.5), so the testmode and strong transients now run at 10 ps, about half the CPU of 6 ps, with
+   the detector constant within 0.0001 V/V^2 of it at tt.
 
 Records with the gain step
    ``make records`` on commit e3a4d05 (a clean clone, run alone after CI) wrote a compression
