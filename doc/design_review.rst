@@ -318,7 +318,7 @@ step is now built; the test path's repair (G4) is not.
        and Rl shares; doc/failures.rst lists them before and after, with the three attempts at the
        tank load. The gain step puts nothing in series with the high-gain path: the off switches
        sit in shunt on rfg, rfin and, through Cc, on the tank. With them drawn and extracted the NF
-       is 2.57 dB at ff_hot against 2.54 dB before (row nf_room, CI on commit e3a4d05).
+       is 2.57 dB at ff_hot against 2.54 dB before (row nf_room, CI on commit d6172da).
    * - G4
      - The detector referred to vss: K goes as the square root of beta, and NMOS beta's temperature
        exponent (2.42 against 1.70) adds about 0.4 dB of drift; its output would sit at 0.67 to
@@ -342,8 +342,9 @@ step is now built; the test path's repair (G4) is not.
        empty HOME, CI took 19 min 43 s on 8 cores; the whole macro's configuration took 1034 s, of
        which its planted faults took 506 s (908 s before the cut). With the gain step, CI on commit
        2fed56f took 51 min (rows 1702 s, faults 963 s); after the cuts in doc/failures.rst ("CI
-       over its 30 minutes") CI on commit e3a4d05 took 27 min (1609 s): the whole macro 1598 s, its
-       rows 1203 s and faults 394 s. The gs edges run in the wake deck after its second wake, the
+       over its 30 minutes") CI on commit e3a4d05 took 27 min (1609 s), and on commit d6172da, with
+       the testmode and strong transients at 10 ps, 25.4 min (1526 s): the whole macro 1515 s, its
+       rows 1205 s and faults 309 s. The gs edges run in the wake deck after its second wake, the
        -15 dBm reading in the testmode transient, the low-gain cases in the sp, noise and standby
        decks, and the P1dB row is one settled -8 dBm run (strong bench).
 
@@ -406,7 +407,7 @@ mode, and these risks.
        on low off their gates. The extra compression stays; the low-gain mode is for inputs above
        about -20 dBm.
      - The high-gain P1dB with the devices in place: the model bench prints the transistors'
-       single-tone P1dB at every corner (-10.75 to -15.92 dBm in the CI run of commit e3a4d05),
+       single-tone P1dB at every corner (-10.75 to -15.92 dBm in the CI run of commit d6172da),
        and doc/records/compression.md holds the settled figure at four corners (ff_hot is not
        recorded, signoff/pending records_gain_step); rows gain_room and stability on the extracted
        core.

@@ -314,7 +314,7 @@ CI over its 30 minutes
    e3a4d05. The same code took 31.5 min on commit 27177d9 (documents only changed), with every
    bench 20 to 30 % slower on the machine that day (the model bench 4.3 CPU-min at ss_cold against
    2.5), so the testmode and strong transients now run at 10 ps, about half the CPU of 6 ps, with
-   the detector constant within 0.0001 V/V^2 of it at tt.
+   the detector constant within 0.0001 V/V^2 of it at tt: 25.4 min on commit d6172da.
 
 Records with the gain step
    ``make records`` on commit e3a4d05 (a clean clone, run alone after CI) wrote a compression

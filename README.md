@@ -62,8 +62,8 @@ cut from vdd whatever the level of tm, and its mux path is open.
 The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core extracted
 (capacitance only, the gain step's devices drawn with it) and the wake, detector, mux and quad as
 schematics with junction areas, coils as lumped Q 15 models, run in `.ci/run` with an empty HOME on
-a fresh clone of commit e3a4d05 (27 min on 8 cores, of which the whole macro's configuration took
-1598 s: its rows 1203 s, its planted faults 394 s). Both configurations end SIGNOFF PASS. Later
+a fresh clone of commit d6172da (25.4 min on 8 cores, of which the whole macro's configuration took
+1515 s: its rows 1205 s, its planted faults 309 s). Both configurations end SIGNOFF PASS. Later
 commits changed only documents. signoff labels a row "met on the schematic" whenever any block of
 its bench is a schematic; its note lists those blocks, and saclna_core is not among them. The
 worst corner is named, and the mismatch rows take 10 fixed-seed samples at tt. Rows marked low
@@ -77,12 +77,12 @@ gain are taken with gs high; every other row with gs low.
 | power | <= 10 mW, tt | 3.07 mW | tt | | extracted core |
 | wake | <= 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | extracted core |
 | standby | <= 2 uA, ff_hot | 0.215 uA | ff_hot, gs and tm high | | extracted core |
-| testmode | <= 2.5 dB | 0.59 dB | ss_hot | 0.06 to 0.59 dB | extracted core |
+| testmode | <= 2.5 dB | 0.64 dB | ss_hot | 0.11 to 0.64 dB | extracted core |
 | function_typical | >= 11 dB, tt | 15.28 dB | tt | | extracted core |
 | function | >= 11 dB | 13.33 dB | ff_hot | 13.33 to 16.85 dB | extracted core |
 | stability (mu, 0.1 to 10 GHz) | >= 1 | 2.00 | ss_cold | 2.00 to 2.24 | extracted core |
 | gain_mismatch | >= 11 dB | 15.33 dB | tt, sample 8 | 15.33 to 16.00 dB | extracted core |
-| testmode_mismatch | <= 2.5 dB | 0.44 dB | tt, sample 6 | 0.02 to 0.44 dB | extracted core |
+| testmode_mismatch | <= 2.5 dB | 0.48 dB | tt, sample 6 | 0.01 to 0.48 dB | extracted core |
 | nf_typical (stretch) | <= 3.5 dB, tt | 2.07 dB | tt | | extracted core |
 | iref_headroom (own) | >= 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | extracted core |
 | stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 1.99 | ss_cold | 1.99 to 2.23 | extracted core |
@@ -94,7 +94,7 @@ gain are taken with gs high; every other row with gs low.
 | s11_low (own, low gain, 2.40 to 2.48 GHz) | <= -7 dB | -13.2 dB | ss_hot | -17.7 to -13.2 dB | extracted core |
 | nf_low (own, low gain) | <= 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | extracted core |
 | stability_low (own, low gain, mu) | >= 1 | 1.45 | ff_cold | 1.45 to 1.64 | extracted core |
-| p1db_low (own, low gain, compression at -8 dBm) | <= 1 dB | 0.076 dB | ss_cold | -0.043 to 0.076 dB | extracted core |
+| p1db_low (own, low gain, compression at -8 dBm) | <= 1 dB | 0.080 dB | ss_cold | -0.039 to 0.080 dB | extracted core |
 | gs_edge (own, -10 dBm, each way) | <= 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | extracted core |
 | testmode_low (own, low gain at -15 dBm) | <= 2.5 dB | 0.64 dB | ff_cold | 0.01 to 0.64 dB | extracted core |
 | standby_gs_mid (own, gs at half the supply) | <= 2 uA, ff_hot | 0.209 uA | ff_hot | | extracted core |
@@ -198,7 +198,7 @@ Beside them it prints the model's NF, S11, wake time and P1dB, and its low-gain 
 the transistors' figures of that corner, and every fitted parameter (`fit_*`).
 
 The model's ports, noise and wake runs follow the transistors to within 0.23 dB of gain in the CI
-run of commit e3a4d05 (0.07 dB before the gain step, `make records` on commit a106fa7), and its
+run of commit d6172da (0.07 dB before the gain step, `make records` on commit a106fa7), and its
 two-tone IIP3 lies above the transistors' at the five corners (doc/records/compression.md). Its wake-up is a single time constant fitted to the 1 dB
 wake time, so it rises from the edge where the transistors wait about 40 ns for the reference to
 charge the iref pin and then rise faster.
@@ -207,7 +207,7 @@ The low-gain fit makes the model's Y equal to the transistors' at 2.44 GHz and i
 equal at 50 ohm, so at 2.44 GHz the low gain and its NF are the transistors' by construction;
 model.gain_err_low_db is therefore the worst gain error over 2.40 to 2.48 GHz, where the fit is not
 forced. The figures below come from the model bench at the five corners in the CI run of commit
-e3a4d05 named under Results (the core extracted with the step's devices drawn). P1dB is the
+d6172da named under Results (the core extracted with the step's devices drawn). P1dB is the
 model's beside the transistors' from the bench's single-tone levels.
 
 | corner | gain_err_db | gain_err_low_db | low gain (transistors), dB | low S11, model / transistors, dB | low NF, model / transistors, dB | iip3_dbm | P1dB, model / transistors, dBm |

@@ -101,23 +101,23 @@ in both modes, and a gs edge moves it by about 1 mV.
 | S11, 2.40 to 2.48 GHz | at most -7 dB (s11_low) | -13.2 dB, ss_hot | sp bench |
 | NF at 2.44 GHz | at most 12 dB (nf_low) | 9.35 dB, ff_hot | noise bench |
 | mu, 0.1 to 10 GHz | at least 1 (stability_low) | 1.45, ff_cold | sp bench |
-| compression at -8 dBm, settled, against the .ac gain | at most 1 dB (p1db_low), so P1dB at least -8 dBm | 0.076 dB, ss_cold | strong bench |
+| compression at -8 dBm, settled, against the .ac gain | at most 1 dB (p1db_low), so P1dB at least -8 dBm | 0.080 dB, ss_cold | strong bench |
 | gs edge at -10 dBm, to within 1 dB of the new mode | at most 200 ns (gs_edge) | 2.0 ns, ss_cold | wake bench |
 | test mode's inferred low gain at -15 dBm | within 2.5 dB (testmode_low) | 0.64 dB, ff_cold | testmode bench |
 | standby with gs at half the supply | at most 2 uA at ff_hot (standby_gs_mid) | 0.209 uA | standby bench |
 
 Each corner, from the same CI run (`signoff run signoff/saclna.toml` on a fresh clone of commit
-e3a4d05, transistors with the core extracted); M1's gate swing is its 2.44 GHz amplitude over half
+d6172da, transistors with the core extracted); M1's gate swing is its 2.44 GHz amplitude over half
 the source's open-circuit voltage, and the gate's move is its DC 200 ns after the gs edge less at
 the edge:
 
 | corner | high gain (dB) | low gain (dB) | step (dB) | S11, low, worst in band (dB) | NF, low (dB) | mu, low | compression at -8 dBm, low (dB) | gs edge up / down (ns) | M1 gate moved, 200 ns after gs up / down (mV) | test mode, low-gain error (dB) | S12 high / low (dB) | M1 gate swing over Vs/2, high / low |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.67 | -0.40 | 16.07 | -15.8 | 8.17 | 1.52 | +0.028 | 1.6 / 1.6 | -0.3 / +1.5 | 0.01 | -33.1 / -6.4 | 2.96 / 0.12 |
-| ss_hot | 16.22 | +0.15 | 16.07 | -13.2 | 8.83 | 1.64 | +0.051 | 2.0 / 1.6 | -0.3 / +1.4 | 0.48 | -33.0 / -6.4 | 3.03 / 0.18 |
-| ss_cold | 17.28 | +0.39 | 16.89 | -13.3 | 7.19 | 1.56 | +0.076 | 2.0 / 1.6 | -0.3 / +1.9 | 0.43 | -33.8 / -6.0 | 2.89 / 0.15 |
-| ff_hot | 13.68 | -1.49 | 15.16 | -17.7 | 9.35 | 1.55 | -0.043 | 1.2 / 1.6 | -0.4 / +1.4 | 0.14 | -33.1 / -7.3 | 3.02 / 0.12 |
-| ff_cold | 14.99 | -1.05 | 16.05 | -17.6 | 7.62 | 1.45 | -0.004 | 1.2 / 1.6 | -0.0 / +1.2 | 0.64 | -33.5 / -6.8 | 2.86 / 0.09 |
+| tt | 15.67 | -0.40 | 16.07 | -15.8 | 8.17 | 1.52 | +0.032 | 1.6 / 1.6 | -0.3 / +1.5 | 0.01 | -33.1 / -6.4 | 2.96 / 0.12 |
+| ss_hot | 16.22 | +0.15 | 16.07 | -13.2 | 8.83 | 1.64 | +0.056 | 2.0 / 1.6 | -0.3 / +1.4 | 0.48 | -33.0 / -6.4 | 3.03 / 0.18 |
+| ss_cold | 17.28 | +0.39 | 16.89 | -13.3 | 7.19 | 1.56 | +0.080 | 2.0 / 1.6 | -0.3 / +1.9 | 0.43 | -33.8 / -6.0 | 2.89 / 0.15 |
+| ff_hot | 13.68 | -1.49 | 15.16 | -17.7 | 9.35 | 1.55 | -0.039 | 1.2 / 1.6 | -0.4 / +1.4 | 0.15 | -33.1 / -7.3 | 3.02 / 0.12 |
+| ff_cold | 14.99 | -1.05 | 16.05 | -17.6 | 7.62 | 1.45 | -0.000 | 1.2 / 1.6 | -0.0 / +1.2 | 0.64 | -33.5 / -6.8 | 2.86 / 0.09 |
 
 A receiver's gain control uses the step as one coarse step ahead of its own: switch to low gain
 when the wanted signal or a blocker at the LNA's input rises over about -25 dBm, where high gain is
@@ -276,7 +276,7 @@ within 0.1 %.
 ## Results
 
 These are the sign-off's figures, from `signoff run signoff/saclna.toml` in CI (`make check` with an
-empty HOME on a fresh clone of commit e3a4d05, which ended SIGNOFF PASS). The core is extracted in
+empty HOME on a fresh clone of commit d6172da, which ended SIGNOFF PASS). The core is extracted in
 every run, with the gain step's devices drawn in it, and the wake-up, detector and mux cells and
 the quad are schematics, so the sign-off labels the whole-macro rows as met on the schematic.
 Mismatch rows take 10 fixed-seed samples at tt. The model's rows compare the fitted model with the
@@ -290,11 +290,11 @@ transistors of the same corner. Rows marked low gain are taken with gs high, all
 | power | at most 10 mW at tt | 3.07 mW | tt | | transistors, extracted core |
 | wake | at most 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | transistors, extracted core |
 | standby | at most 2 uA at ff_hot | 0.215 uA | ff_hot, gs and tm high | | transistors, extracted core |
-| testmode | at most 2.5 dB | 0.59 dB | ss_hot | 0.06 to 0.59 dB | transistors, extracted core |
+| testmode | at most 2.5 dB | 0.64 dB | ss_hot | 0.11 to 0.64 dB | transistors, extracted core |
 | function | at least 11 dB | 13.33 dB | ff_hot | 13.33 to 16.85 dB | transistors, extracted core |
 | stability (mu, 0.1 to 10 GHz) | at least 1 | 2.00 | ss_cold | 2.00 to 2.24 | transistors, extracted core |
 | gain_mismatch | at least 11 dB | 15.33 dB | tt, sample 8 | 15.33 to 16.00 dB | transistors, extracted core |
-| testmode_mismatch | at most 2.5 dB | 0.44 dB | tt, sample 6 | 0.02 to 0.44 dB | transistors, extracted core |
+| testmode_mismatch | at most 2.5 dB | 0.48 dB | tt, sample 6 | 0.01 to 0.48 dB | transistors, extracted core |
 | nf_typical (stretch) | at most 3.5 dB at tt | 2.07 dB | tt | | transistors, extracted core |
 | iref_headroom | at least 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | transistors, extracted core |
 | stability_iref_pin | at least 1 | 1.99 | ss_cold | 1.99 to 2.23 | transistors, extracted core |
@@ -306,7 +306,7 @@ transistors of the same corner. Rows marked low gain are taken with gs high, all
 | s11_low, low gain, 2.40 to 2.48 GHz | at most -7 dB | -13.2 dB | ss_hot | -17.7 to -13.2 dB | transistors, extracted core |
 | nf_low, low gain | at most 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | transistors, extracted core |
 | stability_low, low gain (mu) | at least 1 | 1.45 | ff_cold | 1.45 to 1.64 | transistors, extracted core |
-| p1db_low, low gain's compression at -8 dBm | at most 1 dB | 0.076 dB | ss_cold | -0.043 to 0.076 dB | transistors, extracted core |
+| p1db_low, low gain's compression at -8 dBm | at most 1 dB | 0.080 dB | ss_cold | -0.039 to 0.080 dB | transistors, extracted core |
 | gs_edge, -10 dBm, each way | at most 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | transistors, extracted core |
 | testmode_low, low gain at -15 dBm | at most 2.5 dB | 0.64 dB | ff_cold | 0.01 to 0.64 dB | transistors, extracted core |
 | standby_gs_mid, gs at half the supply | at most 2 uA at ff_hot | 0.209 uA | ff_hot | | transistors, extracted core |
@@ -340,7 +340,7 @@ there; the model bench of the CI run gives the high gain's single-tone P1dB ther
 In low gain the third-order products of two tones at -15 dBm lie so low that at three corners their
 slope is not 3, so the IIP3 there is not the small-signal one; ss_cold, with slope 3.0, reads
 +13.65 dBm. The low-gain P1dB is at least +3.4 dBm at every recorded corner, 11 dB over the
--8 dBm row, and the CI run's settled -8 dBm tone compresses at most 0.076 dB (row p1db_low).
+-8 dBm row, and the CI run's settled -8 dBm tone compresses at most 0.080 dB (row p1db_low).
 
 The quad's small-signal cubic expands the high gain at four corners and compresses it at ss_cold,
 and higher orders take over from about -40 dBm, so the IIP3 describes small signals only. The
