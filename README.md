@@ -220,7 +220,8 @@ model's beside the transistors' from the bench's single-tone levels.
 
 On the scratch configuration of commit 624c3fb (the step's devices as schematic beside the core
 extracted at commit 6d2afc5) the bench took 2.4 to 2.5 CPU-min a corner, user and system time of
-the whole command with ngspice. The model fault is caught by `make model-check`, which runs the
+the whole command with ngspice, and on commit d1e0cfa, with the step drawn, 2.5 CPU-min at ss_cold
+(`signoff sim signoff/saclna.toml model --corner ss_cold --samples 0`, nothing else running). The model fault is caught by `make model-check`, which runs the
 committed tt fit (tests/cases/model_fit_tt.spice) through the model alone in seconds, since a
 fault's run refits the model at the five corners one after another.
 
