@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 gds: build/gds/saclna_core.gds
 
-build/gds/saclna_core.gds: layout/saclna_core.py
+build/gds/saclna_core.gds: layout/saclna_core.py layout/draw.py
 	$(PYTHON_EXE) layout/saclna_core.py --output $@
 
 # picture for the documents
