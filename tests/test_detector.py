@@ -139,20 +139,23 @@ LOW_STEP = 0.25 * LOW_TANK ** 2
 
 
 def write_run(folder, tank=0.1, step=2.5e-3, tone_start=testmode_post.TONE_START, tm_rise=20.5e-9,
-              low_tank=LOW_TANK, low_step=LOW_STEP, gs_rise=400.5e-9, low_source=None, low_tau=6e-9,
-              stop=521e-9):
+              low_tank=LOW_TANK, low_step=LOW_STEP, gs_rise=420.5e-9, low_source=None, low_tau=6e-9,
+              stop=551e-9, residual=0.0, supply_step=1e-3, supply_down=420.5e-9):
     """A run whose tank carries tank volts after tone_start and whose test pin steps by step, then
     with gs high the tank carries low_tank and the test pin stands low_step over its level before
-    the tone; low_source is the source's amplitude then (the deck's unless given)."""
+    the tone; low_source is the source's amplitude then (the deck's unless given). The supply
+    stands supply_step up from 300.5 ns to supply_down, and the test pin follows it at
+    1 - residual V/V."""
     time = sample_times(stop)
     on = time >= tone_start
-    low = time >= 400e-9
+    low = time >= 420e-9
     amplitude = np.where(low, low_tank, np.where(on, tank, 0.0))
     out = 1.15 + amplitude * np.sin(2 * np.pi * FREQUENCY * (time - tone_start))
     out += np.where(on, 0.02 * tank * np.sin(4 * np.pi * FREQUENCY * time), 0.0)
     settle = 1 - np.exp(-np.clip(time - tone_start, 0, None) / 10e-9)
-    settle_low = 1 - np.exp(-np.clip(time - 400e-9, 0, None) / low_tau)
-    test = 0.53 + step * settle + (low_step - step) * settle_low
+    settle_low = 1 - np.exp(-np.clip(time - 420e-9, 0, None) / low_tau)
+    vdd = 1.2 + np.where((time >= 300.5e-9) & (time < supply_down), supply_step, 0.0)
+    test = 0.53 + step * settle + (low_step - step) * settle_low + (1 - residual) * (vdd - 1.2)
     tm = np.where(time >= tm_rise, 1.2, 0.0)
     gs = np.where(time >= gs_rise, 1.2, 0.0)
     source_low = testmode_post.LOW_SOURCE_AMPLITUDE if low_source is None else low_source
@@ -160,8 +163,8 @@ def write_run(folder, tank=0.1, step=2.5e-3, tone_start=testmode_post.TONE_START
     source = source * np.sin(2 * np.pi * FREQUENCY * time)
     supply = np.where(time >= tm_rise + 5e-9, -2.7e-3, -2.5e-3)
     with open(Path(folder) / "testmode_tran.dat", "w") as file:
-        file.write(" time v(out) v(test) v(tm) i(vdd) v(gs) v(rfs)\n")
-        for row in zip(time, out, test, tm, supply, gs, source):
+        file.write(" time v(out) v(test) v(tm) i(vdd) v(gs) v(rfs) v(vdd)\n")
+        for row in zip(time, out, test, tm, supply, gs, source, vdd):
             file.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     (Path(folder) / "testmode_ac.dat").write_text((CASES / "testmode_ac.dat").read_text())
     (Path(folder) / "testmode_ac_low.dat").write_text((CASES / "testmode_ac_low.dat").read_text())
@@ -178,6 +181,24 @@ def test_post_known_run(tmp_path):
     assert figures["k_measured"] == pytest.approx(0.25, rel=5e-3)
     assert figures["gain_inferred_db"] == pytest.approx(20.0, abs=0.01)
     assert figures["gain_err_db"] == pytest.approx(0.0, abs=0.01)
+    # the test pin follows the supply exactly: the reading vdd - test does not move (V1 at 70 ns
+    # after the tone still lacks e^-7 of this run's 10 ns settling, 0.0014 dB)
+    assert figures["det_step_supply_mv"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["gain_supply_err_db"] == pytest.approx(0.0, abs=3e-3)
+
+
+@pytest.mark.parametrize("residual, error_db", [(0.25, 0.458), (-0.25, 0.414)])
+def test_post_supply_step_error_in_both_directions(tmp_path, residual, error_db):
+    # the reading moves residual x 1 mV with the supply: the 2.5 mV step reads 2.25 mV, which is
+    # 10 log10(2.5 / 2.25) = 0.458 dB low, or 2.75 mV, 0.414 dB high; the pin alone would read
+    # the supply's whole 1 mV
+    print(f"post: reading moves {residual} V/V with a 1 mV supply step")
+    write_run(tmp_path, residual=residual)
+    figures = testmode_post.measure(tmp_path, 0.25)
+    assert figures["det_step_supply_mv"] == pytest.approx(2.5 - residual, rel=1e-3)
+    assert figures["gain_supply_err_db"] == pytest.approx(error_db, abs=0.002)
+    assert figures["gain_err_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["gain_err_low_db"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_post_known_low_gain_run(tmp_path):
@@ -232,7 +253,10 @@ def test_post_reads_ac_gain():
     ({"tm_rise": 180e-9}, BenchDataError, "tm is not high"),
     ({"tm_rise": 5e-9}, BenchDataError, "replica"),
     ({"gs_rise": 380e-9}, BenchDataError, "gs is not low"),
-    ({"gs_rise": 530e-9}, BenchDataError, "gs is not high"),
+    ({"gs_rise": 560e-9}, BenchDataError, "gs is not high"),
+    ({"supply_step": 0.0}, BenchDataError, "supply"),
+    ({"supply_step": -1e-3}, BenchDataError, "supply"),
+    ({"supply_down": 560e-9}, BenchDataError, "supply"),
     ({"low_source": 2 * testmode_post.LOW_SOURCE_AMPLITUDE}, BenchDataError, "source tone"),
     ({"low_step": -LOW_STEP}, DetectorError, "must be positive"),
     ({"low_tau": 60e-9}, BenchDataError, "not settled"),
@@ -272,8 +296,8 @@ def test_post_short_run_fails(tmp_path):
 
 
 def test_post_run_without_low_gain_fails(tmp_path):
-    print("post: a run that stops at 500 ns, before V2")
-    write_run(tmp_path, stop=500e-9)
+    print("post: a run that stops at 530 ns, before V2 ends")
+    write_run(tmp_path, stop=530e-9)
     with pytest.raises(BenchDataError, match="does not cover"):
         testmode_post.measure(tmp_path, 0.25)
 
@@ -290,7 +314,17 @@ def test_post_run_without_gs_column_fails(tmp_path):
     print("post: a transient written without v(gs) and v(rfs)")
     write_run(tmp_path)
     path = tmp_path / "testmode_tran.dat"
-    rows = [line.split()[:5] for line in path.read_text().splitlines()]
+    rows = [line.split()[:5] + line.split()[7:] for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(BenchDataError, match="columns"):
+        testmode_post.measure(tmp_path, 0.25)
+
+
+def test_post_run_without_supply_column_fails(tmp_path):
+    print("post: a transient written without v(vdd), so no reading vdd - test")
+    write_run(tmp_path)
+    path = tmp_path / "testmode_tran.dat"
+    rows = [line.split()[:7] for line in path.read_text().splitlines()]
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
     with pytest.raises(BenchDataError, match="columns"):
         testmode_post.measure(tmp_path, 0.25)
