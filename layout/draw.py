@@ -133,6 +133,15 @@ class Drawing:
                 self.rect("Via1", c - 0.095, bar[0] + 0.05, c + 0.095, bar[0] + 0.24)
         return bar
 
+    def gate_contact(self, finger, y, pad=True):
+        """One contact on a single finger at height y: poly pad, contact, and a Metal1 pad of legal area
+        unless a wire drawn apart covers the contact."""
+        cx = finger.center().x
+        self.rect("GatPoly", cx - 0.15, y - 0.15, cx + 0.15, y + 0.15)
+        self.rect("Cont", cx - 0.08, y - 0.08, cx + 0.08, y + 0.08)
+        if pad:
+            self.rect("Metal1", cx - 0.13, y - 0.18, cx + 0.13, y + 0.18)
+
     def strip_via(self, strip, y1, y2, high="Metal2"):
         """A source or drain strip widened for Via1 and taken up to a higher metal."""
         cx = strip.center().x
