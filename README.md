@@ -116,6 +116,21 @@ match, extraction, and its own row core_gain (the core with the lumped coils and
 the gain step's switches, coupling cap, pad and gate resistors, is 57.43 by 78.14 um (4487 um2,
 3618 um2 before the step); doc/saclna_core_layout.png shows it.
 
+`signoff run signoff/saclna_mux.toml` signs off the drawn test mux alone: zero DRC errors, an LVS
+match, extraction, and its own row mux_ron, the worse path's on-resistance (at most 2 kohm): 0.371
+kohm at ff_hot to 0.702 kohm at ss_cold, extracted (commit 95ff925, 8.2 s of wall time with nothing
+else of the project running). Its bench (benches/mux.spice) drives the detector path from the
+detector itself in test mode with no tone, and reads each path by two DC points at the mux's pins:
+
+| corner | detector path, kohm | detector level, V | replica path at 0.8 V, kohm |
+|---|---|---|---|
+| tt | 0.327 | 0.529 | 0.519 |
+| ss_cold | 0.274 | 0.335 | 0.702 |
+| ff_hot | 0.309 | 0.726 | 0.371 |
+
+The replica path is the worse at every corner, most at ss_cold, where only its PMOS conducts at
+0.8 V. The mux is 8.30 by 14.78 um (122.7 um2); doc/saclna_mux_layout.png shows it.
+
 The gate resistance of M1, measured on the drawing (48 fingers of 4 um, L 0.13 um, every finger
 contacted at both ends), is 0.374 ohm of gate poly at 7.0 ohm/sq (process specification, section
 "Rsil") and 0.156 ohm of contacts (96 contacts at 15 ohm), 0.530 ohm in all. Strapped at one end it
@@ -247,9 +262,9 @@ step, which `make records` does not yet complete.
 make               # draw the core, measure its gate term, then every bench at tt
 make check         # the test command: build, then side by side pytest, detector constant, gate straps, model check, rules, signoff run
 make model-check   # the committed tt fit through the model, against the transistors' gain of that fit
-make gds           # build/gds/saclna_core.gds (never committed)
-make rules         # LU.b and the wide-line metal spacing on the drawn core, worst case of each
-make layout-png    # doc/saclna_core_layout.png
+make gds           # build/gds/saclna_core.gds and saclna_mux.gds (never committed)
+make rules         # LU.b and the wide-line metal spacing on each drawn cell, worst case of each
+make layout-png    # doc/saclna_core_layout.png and doc/saclna_mux_layout.png
 make crossings     # every bench at the four crossings, outside CI; writes doc/records/crossings.md
 make records       # the model fitted at every corner; writes doc/records/compression.md and packet_timing.md
 make plots         # the datasheet's curves in doc/plots/, from the benches' own outputs
@@ -282,12 +297,12 @@ requires a check that passes on the product to fail on the copy.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: saclna (top), saclna_core, saclna_wake, saclna_det, saclna_mux, mixer_quad (the next stage, used as the load), coil |
-| layout/ | the core's klayout.db script, its picture, and the own rule check |
-| benches/ | ngspice decks: sp, noise, wake (with the gs edges), standby, testmode, strong (low gain at -8 dBm), the core alone, the bench reference, and the detector constant |
-| saclna/ | measurements: gate resistance, S-parameters and mu, noise shares, wake envelope, detector inference, tone phasors, compression and two-tone runs, crossings and detector records, datasheet curves |
+| layout/ | the core's and the mux's klayout.db scripts, the drawing primitives they share, the pictures, and the own rule check |
+| benches/ | ngspice decks: sp, noise, wake (with the gs edges), standby, testmode, strong (low gain at -8 dBm), the core alone, the mux alone, the bench reference, and the detector constant |
+| saclna/ | measurements: gate resistance, S-parameters and mu, mux on-resistance, noise shares, wake envelope, detector inference, tone phasors, compression and two-tone runs, crossings and detector records, datasheet curves |
 | model/ | the Verilog-A model, its fit (the model bench) and the compression and packet-timing records |
 | plots/ | the configuration of the datasheet's detector sweep and the detector record's temperature ends, outside CI |
 | signoff/ | the sign-off configurations, the locked limits, the shared cells and benches, and the list of open items |
 | crossings/ | the configuration that runs every bench at the crossings, outside CI |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | datasheet, design review, design failures, records, curves and the layout picture |
+| doc/ | datasheet, design review, design failures, records, curves and the layout pictures |
