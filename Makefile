@@ -35,13 +35,18 @@ check: build
 	$(MAKE) --no-print-directory -j 6 --output-sync=target test detector-check gate-term-check model-check rules signoff-run
 	@$(MAKE) --no-print-directory pending
 
-signoff-run: build
-	@for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config; status=$$?; \
-	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+# one target a configuration, so that under make -j the drawn cells' short sign-offs run beside
+# the whole macro's; each prints its wall time
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-run-%)
+.PHONY: $(SIGNOFF_RUNS)
+
+signoff-run: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-run-%: build
+	@start=$$(date +%s); \
+	signoff run signoff/$*.toml; status=$$?; \
+	echo "wall time of signoff/$*.toml: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
