@@ -12,22 +12,26 @@ ROOT = Path(__file__).parent.parent
 COMMITTED = 0.25
 
 
-def fake_runs(runs, constants=None, steps=None, header=None, core="extracted by Magic", committed=COMMITTED):
+def fake_runs(runs, constants=None, steps=None, header=None, core="extracted by Magic", committed=COMMITTED,
+              supply=None):
     """Run folders for every corner of the record, each testmode post printing its K and step."""
     for number, (config, name) in enumerate(detector_record.CORNERS):
         corner = detector_record.corners_of(config)[name]
         constant = (constants or {}).get(name, COMMITTED)
         step = (steps or {}).get(name, 2.0)
+        supply_error = (supply or {}).get(name, 0.05)
         for bench in ("testmode", "sp"):
             folder = detector_record.run_folder(runs, bench, name)
             folder.mkdir(parents=True)
             (folder / "run.sp").write_text((header or detector_record.header(corner)) + "\n.end\n")
-            (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n* saclna_core, {core}\n")
+            (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n* saclna_core, {core}\n"
+                                                f"* saclna_mux, extracted by Magic\n")
             (folder / "run.log").write_text(f"i_replica_ua = {50 + number}\n")
         tank = math.sqrt(step * 1e-3 / constant) * 1e3
         (detector_record.run_folder(runs, "testmode", name) / "post.log").write_text(
-            f"gain_ac_db = 18\ntank_mv = {tank}\ndet_v0_v = 0.48\ndet_step_mv = {step}\n"
-            f"k_measured = {constant}\nk_committed = {committed}\ngain_err_db = 0.02\n")
+            f"gain_ac_db = 18\ntank_mv = {tank}\ndet_v0_v = 0.48\nreading_v0_v = 0.72\ndet_step_mv = {step}\n"
+            f"k_measured = {constant}\nk_committed = {committed}\ngain_err_db = 0.02\n"
+            f"gain_supply_err_db = {supply_error}\n")
     return runs
 
 
@@ -62,7 +66,7 @@ def test_smallest_step_either_order(at_root, tmp_path):
         runs = fake_runs(tmp_path / first, steps={first: 1.0, second: 1.5})
         text = detector_record.record(detector_record.measure(runs, COMMITTED), COMMITTED, "abc1234", runs)
         assert f"Smallest step at -30 dBm: 1.0000 mV ({first})" in text
-        assert "needs V1 - V0 to 23 uV there" in text
+        assert "needs V0 - V1 to 23 uV there" in text
 
 
 def test_wrong_corner_fails(at_root, tmp_path):
@@ -105,3 +109,31 @@ def test_main_fails_without_runs(at_root, tmp_path):
     output = tmp_path / "detector_constant.md"
     assert detector_record.main(["--runs", str(tmp_path), "--output", str(output)]) != 0
     assert not output.exists()
+
+
+def test_largest_supply_error_either_order(at_root, tmp_path):
+    # the larger of 0.08 and 0.02 dB is reported, with its corner, whichever holds it
+    print("picking the largest supply-step error in both orders")
+    for first, second in (("ff_hot", "ss_cold"), ("ss_cold", "ff_hot")):
+        runs = fake_runs(tmp_path / first, supply={first: 0.08, second: 0.02})
+        rows = detector_record.measure(runs, COMMITTED)
+        text = detector_record.record(rows, COMMITTED, "abc1234", runs)
+        assert f"1 mV of supply between the readings: 0.080 dB ({first})" in text
+
+
+def test_drawn_cell_as_schematic_fails(at_root, tmp_path):
+    print("reading runs that simulated a drawn cell as its schematic")
+    runs = fake_runs(tmp_path)
+    with pytest.raises(DetectorError, match="saclna_det is not the extracted"):
+        detector_record.measure(runs, COMMITTED, ("saclna_core", "saclna_det"))
+
+
+def test_drawn_cells_from_the_benches_file(at_root, tmp_path):
+    print("reading the drawn cells from the benches' file, and from a file with none")
+    assert "saclna_core" in detector_record.drawn_cells()
+    empty = tmp_path / "empty.benches"
+    empty.write_text('[[cell]]\nname = "saclna_core"\n')
+    with pytest.raises(DetectorError, match="no drawn cell"):
+        detector_record.drawn_cells(empty)
+    with pytest.raises(DetectorError, match="no such file"):
+        detector_record.drawn_cells(tmp_path / "missing.benches")
