@@ -453,3 +453,25 @@ Bent gate resistors failed LVS
 Via arrays of the out joint too large
    A Via3 and Via4 array of 8 rows joining the out plane to Cc's bottom plate broke V3.b1 and
    V4.b1 (wider space in arrays over 3 by 3). The joint is two rows along Cc's edge.
+
+Detector output followed the supply
+   The detector's output sits one PMOS Vsg below vdd, so the test pin alone followed the supply at
+   0.93 to 0.95 V/V, and 1 mV of supply between the two readings moved the inferred gain by 1.3 to
+   3.0 dB. Read as vdd - test, the residual was still 0.035 to 0.062 V/V (operating points at vdd
+   and vdd + 1 mV, five corners, schematic detector), from the sink's DIBL: its drain is raw,
+   which moves with vdd, and one 0.13 um device gave 100 to 114 uA/V. Lengthening a single sink to
+   0.5 or 1 um cut that to 17 to 55 uA/V at most corners but spread its current over 184 to
+   341 uA, since a long device's threshold no longer tracks the core's 0.13 um mirror finger, and
+   at ss_cold its lower raw pushed it toward triode (146 to 343 uA/V). The sink is now two of the
+   mirror finger's shape in series, 8 fingers each: 34 to 43 uA/V, 193 to 221 uA over corners,
+   and a residual of -0.011 to +0.013 V/V with the header's own share. The testmode bench steps
+   the supply 1 mV between V1 and V1s; row testmode_supply holds the change at 0.3 dB.
+
+Low gain unsettled after the supply step
+   With the supply stepped up from 320 to 410 ns and back at the gs edge, the low gain's two
+   windows (60 to 120 ns after the edge) differed by 0.025 dB against the bench's 0.02 dB, and
+   the reading at V1s, 60 ns after the step, was 0.5 % of the step from its final value: the
+   reading follows a supply step with a time constant of about 12 ns at tt, slower than the
+   detector's filter alone. V1 is now read at 270 to 300 ns, the supply steps at 300 ns, V1s is
+   read 90 ns after it (0.05 %), and the low-gain windows start 70 ns after the gs edge; the run
+   is 550 ns long against 520 ns.
