@@ -460,9 +460,10 @@ Detector output followed the supply
    3.0 dB. Read as vdd - test, the residual was still 0.035 to 0.062 V/V (operating points at vdd
    and vdd + 1 mV, five corners, schematic detector), from the sink's DIBL: its drain is raw,
    which moves with vdd, and one 0.13 um device gave 100 to 114 uA/V. Lengthening a single sink to
-   0.5 or 1 um cut that to 17 to 55 uA/V at most corners but spread its current over 184 to
-   341 uA, since a long device's threshold no longer tracks the core's 0.13 um mirror finger, and
-   at ss_cold its lower raw pushed it toward triode (146 to 343 uA/V). The sink is now two of the
+   0.5 or 1 um cut that to 17 to 58 uA/V at the four other corners but spread its current over
+   184 to 341 uA, since a long device's threshold no longer tracks the core's 0.13 um mirror
+   finger, and at ss_cold its larger current pulled raw down toward the sink's triode edge
+   (146 and 343 uA/V). The sink is now two of the
    mirror finger's shape in series, 8 fingers each: 34 to 43 uA/V, 193 to 221 uA over corners,
    and a residual of -0.011 to +0.013 V/V with the header's own share. The testmode bench steps
    the supply 1 mV between V1 and V1s; row testmode_supply holds the change at 0.3 dB.
