@@ -9,7 +9,7 @@ CORNER ?= tt
 
 all: build results
 
-build: build/rgate.spice
+build: build/rgate.spice build/gds/saclna_det.gds
 
 build/rgate.spice: build/gds/saclna_core.gds saclna/rgate.py
 	$(PYTHON) -m saclna.rgate --gds build/gds/saclna_core.gds --cell saclna_core --output $@

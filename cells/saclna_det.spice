@@ -36,7 +36,9 @@ Xsquare raw gate supply vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * squarer gate bias from raw, 50 kohm
 * A mirror of the load at DC. Its corner with Cc is 30 MHz, and it carries no current,
 * so its sheet does not enter K.
-Xfeed raw gate vss rppd w=0.5u l=96u
+* Drawn as four segments of 23.455 um with three bends, 96 um as the model counts a bend,
+* written here as the PCell takes it.
+Xfeed raw gate vss rppd w=0.5u l=23.455u b=3
 
 * coupling from the tank, 100 fF
 * Ten times the squarer's gate (10 fF): 91% of the tank reaches the gate, the divider

@@ -1,4 +1,4 @@
-"""Picture of the drawn LNA core."""
+"""Picture of a drawn cell."""
 
 import argparse
 import os
@@ -8,7 +8,11 @@ import klayout.lay as lay
 
 # drawn layers shown: diffusion, poly, metals, wells, MIM, poly resistors
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (31, 0), (36, 0), (128, 0)}
-CAPTION = "saclna_core, drawn by layout/saclna_core.py, pictured by layout/plot.py"
+
+
+def caption(cell):
+    """The picture's caption, naming the cell and the script that draws it."""
+    return f"{cell}, drawn by layout/{cell}.py, pictured by layout/plot.py"
 
 
 def main():
@@ -17,6 +21,7 @@ def main():
     parser.add_argument("--output", default="doc/saclna_core_layout.png")
     parser.add_argument("--width", type=int, default=900)
     parser.add_argument("--height", type=int, default=1000)
+    parser.add_argument("--caption", help="caption under the cell (default: its name and drawing script)")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -37,7 +42,7 @@ def main():
     box = view.active_cellview().cell.dbbox()
     note = lay.Annotation()
     note.p1 = note.p2 = db.DPoint(box.left, box.bottom - 2.0)
-    note.fmt = CAPTION
+    note.fmt = args.caption or caption(view.active_cellview().cell.name)
     note.style = lay.Annotation.StyleLine
     view.insert_annotation(note)
     view.zoom_box(box.enlarged(3.0, 5.0))
