@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise wake standby testmode strong
 CORNER ?= tt
 
-.PHONY: all build results check test gate-term-check model-check signoff-run pending clean
+.PHONY: all build results check test gate-term-check det-match-check model-check signoff-run pending clean
 
 all: build results
 
@@ -22,6 +22,11 @@ model-check:
 gate-term-check: build/gds/saclna_core.gds
 	$(PYTHON) -m saclna.rgate --gds build/gds/saclna_core.gds --cell saclna_core --require-both-ends
 
+# the detector's squarer and load must be drawn as a matched pair: one orientation, one W and L,
+# one row interleaved or common-centroid, dummy fingers at both ends
+det-match-check: build/gds/saclna_det.gds
+	$(PYTHON) -m saclna.match --gds build/gds/saclna_det.gds --cell saclna_det
+
 results: build
 	signoff sim signoff/saclna.toml $(BENCHES) --corner $(CORNER)
 
@@ -32,7 +37,7 @@ test: build
 # core while the sign-off runs its benches on the rest; each target's output is printed whole when
 # it ends, and any failure fails the check
 check: build
-	$(MAKE) --no-print-directory -j 6 --output-sync=target test detector-check gate-term-check model-check rules signoff-run
+	$(MAKE) --no-print-directory -j 6 --output-sync=target test detector-check gate-term-check det-match-check model-check rules signoff-run
 	@$(MAKE) --no-print-directory pending
 
 signoff-run: build

@@ -105,7 +105,8 @@ class Drawn:
         return contact_resistance(self.contacts)
 
 
-def _layout(gds, cell):
+def open_cell(gds, cell):
+    """The layout read from gds and its cell named cell; GeometryError when either is missing or unreadable."""
     import klayout.db as db
     path = Path(gds)
     if not path.is_file():
@@ -139,7 +140,7 @@ def _labels(layout, top):
 def read_drawn(gds=DRAWN_GDS, cell=DRAWN_CELL, source_label=SOURCE_LABEL):
     """Find M1 in a drawn cell: NMOS fingers whose diffusion is on the source port, and their gate ends."""
     import klayout.db as db
-    layout, top = _layout(gds, cell)
+    layout, top = open_cell(gds, cell)
     dbu = layout.dbu
 
     def um(point):
