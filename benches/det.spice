@@ -16,9 +16,9 @@ Xref iref vref 0 bench_reference sink=50u
 
 * A copy of the core's mirror input and its cascode bias, device for device as in saclna_core:
 * iref is the gate of the one-finger M3, whose drain M3C holds near M1's (0.30 V at tt). A
-* diode-connected M3 in its place sits at its own Vgs, 0.54 V: through DIBL that put iref 20 mV
-* low and read K 0.72 dB high at tt (schematic). The sink's gates follow iref, so the copy must
-* hold M3's drain where the core does.
+* diode-connected M3 in its place sits at its own Vgs, 0.54 V: through DIBL that put iref 17 mV
+* low and read K 0.62 dB high at tt (0.332 against 0.288 V/V^2, schematic). The sink's gates
+* follow iref, so the copy must hold M3's drain where the core does.
 .subckt mirror_input iref vdd vss
 Xm3c iref vcas m3d vss sg13_lv_nmos w=4u l=0.13u ng=1
 Xm3 m3d iref vss vss sg13_lv_nmos w=4u l=0.13u ng=1

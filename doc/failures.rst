@@ -172,6 +172,14 @@ Detector constant moved with the supply header
    through DIBL, and the constant fell from 0.350 to 0.252 V/V^2. The constant was measured again;
    the test-mode error stays within 0.62 dB at the five corners.
 
+Detector's own bench read the constant high
+   The drawn detector's bench first fed iref into a diode-connected copy of the core's mirror
+   finger (4 um, L 0.13 um) from the 50 uA bench reference. Its drain then sat at its own Vgs,
+   0.54 V at tt, where the core holds M3's drain under M3C at 0.30 V, so through DIBL iref sat
+   17 mV low, the sink ran light and K read 0.332 V/V^2 against 0.288 V/V^2 with the core's mirror
+   input, 0.62 dB high at tt (schematic). The bench now carries a copy of the core's mirror input
+   and its cascode bias, device for device, and a test holds the copy equal to the core's devices.
+
 Measurements
 ------------
 
