@@ -13,9 +13,10 @@ bench and no place-and-route flow.
 
 The input device's layout follows MOSFET noise theory: its finger count, double-sided gate strapping
 and close substrate ties come from the budget of channel, gate-poly and bulk noise ("Noise sources in
-MOSFET transistors", sections 1.1 and 1.3). The core is drawn by a klayout.db script, and the gate
-resistance is measured on the drawing: fingers, their width and length, and which finger ends reach
-the gate net. That resistance is inserted in series with the gate in the noise and S11 benches.
+MOSFET transistors", sections 1.1 and 1.3). The core and the detector are each drawn by a
+klayout.db script, and the gate resistance is measured on the drawing: fingers, their width and
+length, and which finger ends reach the gate net. That resistance is inserted in series with the
+gate in the noise and S11 benches.
 
 ## Block diagram
 
@@ -115,6 +116,19 @@ match, extraction, and its own row core_gain (the core with the lumped coils and
 11 dB), 13.81 dB at ff_hot to 17.53 dB at ss_cold, extracted (the CI run above). The core, with
 the gain step's switches, coupling cap, pad and gate resistors, is 57.43 by 78.14 um (4487 um2,
 3618 um2 before the step); doc/saclna_core_layout.png shows it.
+
+`signoff run signoff/saclna_det.toml` signs off the drawn detector alone: zero DRC errors, an LVS
+match, extraction, its planted fault det_no_dummies caught, and its own row det_k_cell. That row is
+the detector constant of the cell alone in test mode (a 60 mV tone at 2.44 GHz on out over vdd,
+iref from a copy of the core's mirror input fed 50 uA, the mux and the tester on det), given as the
+error in inferred gain that it makes against the committed constant, |10 log10(K_cell /
+K_committed)|, at most 1 dB. On commit 394e012 (27 s wall, outside CI) it reads 0.529 dB at tt,
+0.758 dB at ss_cold and 0.537 dB at ff_hot, extracted (K_cell 0.2827, 0.2980 and 0.2832 V/V²);
+the schematic reads 0.077 dB more at each corner. The committed constant was measured before the
+sink was stacked. The detector is 74.75 by 27.23 um (2035 um2), most of it its two 1 pF caps;
+doc/saclna_det_layout.png shows it. The squarer and its diode load are one finger each on one
+diffusion between two dummy fingers, and `make det-match-check` reads that from the drawing. The
+whole macro's benches still simulate the detector as a schematic.
 
 The gate resistance of M1, measured on the drawing (48 fingers of 4 um, L 0.13 um, every finger
 contacted at both ends), is 0.374 ohm of gate poly at 7.0 ohm/sq (process specification, section
@@ -245,11 +259,12 @@ step, which `make records` does not yet complete.
 
 ```
 make               # draw the core, measure its gate term, then every bench at tt
-make check         # the test command: build, then side by side pytest, detector constant, gate straps, model check, rules, signoff run
+make check         # the test command: build, then side by side pytest, detector constant, gate straps, pair matching, model check, rules, signoff run
 make model-check   # the committed tt fit through the model, against the transistors' gain of that fit
-make gds           # build/gds/saclna_core.gds (never committed)
-make rules         # LU.b and the wide-line metal spacing on the drawn core, worst case of each
-make layout-png    # doc/saclna_core_layout.png
+make gds           # build/gds/saclna_core.gds and saclna_det.gds (never committed)
+make rules         # LU.b and the wide-line metal spacing on the drawn cells, worst case of each
+make det-match-check  # the detector's squarer and load drawn as a matched pair, read from its GDS
+make layout-png    # doc/saclna_core_layout.png and doc/saclna_det_layout.png
 make crossings     # every bench at the four crossings, outside CI; writes doc/records/crossings.md
 make records       # the model fitted at every corner; writes doc/records/compression.md and packet_timing.md
 make plots         # the datasheet's curves in doc/plots/, from the benches' own outputs
@@ -273,6 +288,7 @@ requires a check that passes on the product to fail on the copy.
 |---|---|---|
 | lg_ls_swapped | gate and source coil values exchanged in the top netlist | row s11 |
 | m1_one_end_strap | M1's gate fingers strapped at one end in the layout script; DRC and LVS still pass | `make gate-term-check` (contacted at one end) |
+| det_no_dummies | the detector's squarer and load drawn without their dummy fingers; DRC and LVS still pass (signoff/saclna_det.toml) | `make det-match-check` (no dummy finger) |
 | detector_load_resized | detector load resized without measuring the detector constant again | `make detector-check` (constant stale) |
 | model_tank_q | the model's tank resistance written as Q/(omega L) in place of Q omega L | `make model-check` (the committed tt fit through the model misses the transistors' gain by 106 dB) |
 | gs_phase_swapped | the gain select's NAND and inverter outputs exchanged, so the switches take the wrong phase of gs and gs low selects low gain | row gain (sp bench) |
@@ -282,12 +298,12 @@ requires a check that passes on the product to fail on the copy.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: saclna (top), saclna_core, saclna_wake, saclna_det, saclna_mux, mixer_quad (the next stage, used as the load), coil |
-| layout/ | the core's klayout.db script, its picture, and the own rule check |
-| benches/ | ngspice decks: sp, noise, wake (with the gs edges), standby, testmode, strong (low gain at -8 dBm), the core alone, the bench reference, and the detector constant |
-| saclna/ | measurements: gate resistance, S-parameters and mu, noise shares, wake envelope, detector inference, tone phasors, compression and two-tone runs, crossings and detector records, datasheet curves |
+| layout/ | the core's and the detector's klayout.db scripts, their shared drawing primitives, their pictures, and the own rule check |
+| benches/ | ngspice decks: sp, noise, wake (with the gs edges), standby, testmode, strong (low gain at -8 dBm), the core alone, the detector alone, the bench reference, and the detector constant |
+| saclna/ | measurements: gate resistance, the detector's pair matching, S-parameters and mu, noise shares, wake envelope, detector inference, tone phasors, compression and two-tone runs, crossings and detector records, datasheet curves |
 | model/ | the Verilog-A model, its fit (the model bench) and the compression and packet-timing records |
 | plots/ | the configuration of the datasheet's detector sweep and the detector record's temperature ends, outside CI |
 | signoff/ | the sign-off configurations, the locked limits, the shared cells and benches, and the list of open items |
 | crossings/ | the configuration that runs every bench at the crossings, outside CI |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | datasheet, design review, design failures, records, curves and the layout picture |
+| doc/ | datasheet, design review, design failures, records, curves and the layout pictures |
