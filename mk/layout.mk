@@ -1,22 +1,20 @@
-# Layout of the drawn cells: the LNA core and the test mux
+# Layout of the drawn cells: the LNA core, the detector and the test mux
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: gds layout-png
 
-gds: build/gds/saclna_core.gds build/gds/saclna_mux.gds
+gds: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/saclna_core.gds: layout/saclna_core.py layout/draw.py
-	$(PYTHON_EXE) layout/saclna_core.py --output $@
-
-build/gds/saclna_mux.gds: layout/saclna_mux.py layout/draw.py
-	$(PYTHON_EXE) layout/saclna_mux.py --output $@
+# each cell by its own script on the shared primitives
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(PYTHON_EXE) layout/$*.py --output $@
 
 # pictures for the documents
-layout-png: doc/saclna_core_layout.png doc/saclna_mux_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/saclna_core_layout.png: build/gds/saclna_core.gds layout/plot.py
+doc/saclna_core_layout.png doc/saclna_mux_layout.png: doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py --gds $< --output $@
 
-doc/saclna_mux_layout.png: build/gds/saclna_mux.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py --gds $< --output $@
+doc/saclna_det_layout.png: build/gds/saclna_det.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py --gds $< --output $@ --width 1400 --height 660

@@ -3,6 +3,7 @@
 .PHONY: rules
 
 # LU.b and the wide-line metal spacing on each drawn cell
-rules: build/gds/saclna_core.gds build/gds/saclna_mux.gds
-	$(PYTHON) layout/rules.py build/gds/saclna_core.gds --cell saclna_core
-	$(PYTHON) layout/rules.py build/gds/saclna_mux.gds --cell saclna_mux
+rules: $(DRAWN:%=build/gds/%.gds)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) layout/rules.py build/gds/$$cell.gds --cell $$cell || exit 1; \
+	done
