@@ -10,7 +10,9 @@
 * input loop: gate coil, measured gate resistance of M1, core input
 Xlg rfin ng coil l={lg}
 Rg ng rfg {rg_m1}
-* wire loads, 2 fF per 10 um of planned route: 50 um from the gate coil pad
+* wire loads between the cells are estimates, since the top level is not drawn (the core, the
+* detector and the mux are, and are simulated extracted): 2 fF per 10 um of planned route.
+* 50 um from the gate coil pad
 XCw_rfg rfg vss cparasitic c=10f
 
 * LNA core between its source coil and the tank coil
@@ -34,7 +36,7 @@ XCw_low low vss cparasitic c=10f
 * test mode: detector and mux onto the test pin
 Xdet out det iref en tm vdd vss saclna_det
 Xmux det rep test en tm vdd vss saclna_mux
-* 50 um each between the core, detector and mux
+* 50 um each between the core, detector and mux (estimated)
 XCw_det det vss cparasitic c=10f
 XCw_rep rep vss cparasitic c=10f
 XCw_iref iref vss cparasitic c=10f
