@@ -133,8 +133,9 @@ Second review
      - Hides a testmode miss
      - Every CI run measures the constant afresh at tt, 27 C and fails when the committed value
        differs by more than 0.05 dB of inferred gain.
-     - ``make detector-check``, run by ``make check``. The planted fault detector_load_resized
-       resizes the detector load without a new constant, and the check must refuse it.
+     - ``make detector-check``, run by ``make check``. The planted fault detector_cap_resized
+       resizes the detector's coupling cap, in the schematic and the drawing, without a new
+       constant, and the check must refuse it.
 
 Review of the first landing
 ---------------------------
@@ -256,9 +257,12 @@ ff_hot and one crossing (16 ngspice runs, seed 1, mismatch seeds 101 to 110).
        1.25 mV at ff_hot. A supply shift of 0.3 mV between the readings with the tone off and on
        gives 0.9 dB of gain error on a tester.
      - Risks testmode on a tester, not in simulation
-     - The tester procedure must hold the supply within 0.1 mV between the two readings and
-       average each.
-     - The datasheet's tester procedure and its supply-drift budget.
+     - The tester reads vdd - test, and the detector's sink is two mirror-finger devices in series,
+       so the reading follows the supply at -0.011 to +0.013 V/V (was 0.035 to 0.062 V/V read that
+       way, 0.93 to 0.95 V/V on the pin alone).
+     - Row testmode_supply: the testmode bench steps the supply 1 mV between V1 and V1s; 0.003 to
+       0.098 dB against 0.3 dB (doc/records/detector_constant.md, commit ddc72ad, with the core,
+       detector and mux extracted).
 
 Review of the plan for strong signals
 -------------------------------------
@@ -267,7 +271,7 @@ The plan's later parts (the high-gain mode re-balanced for IIP3, a gain step on 
 path made to reject the supply and drawn, the wake cell drawn) were reviewed by hand with the
 specification, the plan and the landed netlists; nothing was simulated in that review. G1, G2 and
 G4 bear on the gain step and on the test path, G3 and G5 on the re-balance and on CI time. The gain
-step is now built; the test path's repair (G4) is not.
+step and the test path's repair (G4) are now built.
 
 .. list-table::
    :header-rows: 1
@@ -326,8 +330,15 @@ step is now built; the test path's repair (G4) is not.
      - Risks testmode margin and the mux
      - Either keep the PMOS detector with a differential reading against vdd and a sink whose
        residual coupling is at most about 0.05 V/V, or refer it to vss and re-size the mux.
-     - Not built: the detector still follows the supply (N5; signoff/pending, test_path_supply),
-       and the datasheet's tester procedure budgets the supply drift between the readings.
+     - Built the first way: the PMOS detector is kept and read as vdd - test, and its sink is
+       stacked (two of the core's 4 um, 0.13 um mirror finger in series, eight fingers each), which
+       tracks the core's finger and keeps its current at 193 to 221 uA; a single sink lengthened to
+       0.5 or 1 um spread it over 184 to 341 uA (doc/failures.rst, "Detector output followed the
+       supply"). The residual coupling is -0.011 to +0.013 V/V. Row testmode_supply holds 1 mV of
+       supply between the readings at 0.3 dB at every corner (at most 0.098 dB, ff_hot), and
+       K's spread over the sign-off corners is -0.63 to +0.62 dB (doc/records/detector_constant.md,
+       commit ddc72ad). The mux was not re-sized: its worse path reads 0.70 kohm at most (row
+       mux_ron, signoff/saclna_mux.toml).
    * - G5
      - CI time: a gs-edge transient the size of the wake deck, a settled P1dB sweep, low-gain test
        mode, the supply step and three more drawn cells add 12 to 20 CPU-min a corner against about

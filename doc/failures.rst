@@ -482,5 +482,20 @@ Low gain unsettled after the supply step
    the reading at V1s, 60 ns after the step, was 0.5 % of the step from its final value: the
    reading follows a supply step with a time constant of about 12 ns at tt, slower than the
    detector's filter alone. V1 is now read at 270 to 300 ns, the supply steps at 300 ns, V1s is
-   read 90 ns after it (0.05 %), and the low-gain windows start 70 ns after the gs edge; the run
-   is 550 ns long against 520 ns.
+   read 90 ns after it (0.05 %), and the supply comes back at 420 ns. With gs rising at that same
+   moment the low gain still moved 0.012 dB at tt between its windows, and 0.020 dB with a smaller
+   coupling cap (a planted fault's run), against the 0.0004 dB of the bench without the supply
+   step: gs now rises 30 ns after the supply is back, and V2 is read 100 to 130 ns after gs. The
+   run is 580 ns long against 520 ns.
+
+Detector fault no longer reached the benches
+   The planted fault that resized the detector's load in the schematic alone passed the constant's
+   freshness check once the detector was drawn: the whole macro's benches simulate the extracted
+   detector, so the schematic's change never reached them (CI on commit 9ef4163, faults 4 of 5).
+   The load's finger cannot be resized alone in the drawing, since the load and the squarer share
+   one diffusion with their dummies. Cutting the stacked sink from 8 to 6 fingers a device, in the
+   schematic and the drawing alike, passed DRC and LVS, but its lower current slowed the detector
+   so that the testmode bench's low-gain settling check failed first (0.026 dB against 0.02 dB)
+   and the check never printed the stale constant; 10 fingers did not fit the drawing. The fault
+   now cuts the coupling cap from 8.2 to 6.2 um a side in both, which DRC and LVS pass and which
+   leaves the detector's settling alone.

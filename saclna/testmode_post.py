@@ -33,10 +33,10 @@ WITH_SUPPLY_STEP = (390e-9, 420e-9)
 # through the bench's ideal source is nil)
 SUPPLY_TOLERANCE = 10e-6
 
-# low gain: gs high, the tone at -15 dBm and the supply back from 420 ns, V2 once settled
+# low gain: the supply back from 420 ns, gs high and the tone at -15 dBm from 450 ns, V2 once settled
 LOW_SOURCE_AMPLITUDE = 112.47e-3
-LOW_SETTLING = (490e-9, 520e-9)
-WITH_LOW = (520e-9, 550e-9)
+LOW_SETTLING = (520e-9, 550e-9)
+WITH_LOW = (550e-9, 580e-9)
 # The inferred low gain of the window before V2 may differ from V2's by this much; the
 # detector's filter settles an amplitude step to 0.1 % in 60 ns, which is 0.004 dB of gain, and
 # the tank's swing moves little at the step (-30 dBm in high gain to -15 dBm in low gain).

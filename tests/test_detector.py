@@ -139,8 +139,8 @@ LOW_STEP = 0.25 * LOW_TANK ** 2
 
 
 def write_run(folder, tank=0.1, step=2.5e-3, tone_start=testmode_post.TONE_START, tm_rise=20.5e-9,
-              low_tank=LOW_TANK, low_step=LOW_STEP, gs_rise=420.5e-9, low_source=None, low_tau=6e-9,
-              stop=551e-9, residual=0.0, supply_step=1e-3, supply_down=420.5e-9):
+              low_tank=LOW_TANK, low_step=LOW_STEP, gs_rise=450.5e-9, low_source=None, low_tau=6e-9,
+              stop=581e-9, residual=0.0, supply_step=1e-3, supply_down=420.5e-9):
     """A run whose tank carries tank volts after tone_start and whose test pin steps by step, then
     with gs high the tank carries low_tank and the test pin stands low_step over its level before
     the tone; low_source is the source's amplitude then (the deck's unless given). The supply
@@ -148,12 +148,12 @@ def write_run(folder, tank=0.1, step=2.5e-3, tone_start=testmode_post.TONE_START
     1 - residual V/V."""
     time = sample_times(stop)
     on = time >= tone_start
-    low = time >= 420e-9
+    low = time >= 450e-9
     amplitude = np.where(low, low_tank, np.where(on, tank, 0.0))
     out = 1.15 + amplitude * np.sin(2 * np.pi * FREQUENCY * (time - tone_start))
     out += np.where(on, 0.02 * tank * np.sin(4 * np.pi * FREQUENCY * time), 0.0)
     settle = 1 - np.exp(-np.clip(time - tone_start, 0, None) / 10e-9)
-    settle_low = 1 - np.exp(-np.clip(time - 420e-9, 0, None) / low_tau)
+    settle_low = 1 - np.exp(-np.clip(time - 450e-9, 0, None) / low_tau)
     vdd = 1.2 + np.where((time >= 300.5e-9) & (time < supply_down), supply_step, 0.0)
     test = 0.53 + step * settle + (low_step - step) * settle_low + (1 - residual) * (vdd - 1.2)
     tm = np.where(time >= tm_rise, 1.2, 0.0)
@@ -252,11 +252,11 @@ def test_post_reads_ac_gain():
     ({"tone_start": 150e-9}, BenchDataError, "tone of"),
     ({"tm_rise": 180e-9}, BenchDataError, "tm is not high"),
     ({"tm_rise": 5e-9}, BenchDataError, "replica"),
-    ({"gs_rise": 380e-9}, BenchDataError, "gs is not low"),
-    ({"gs_rise": 560e-9}, BenchDataError, "gs is not high"),
+    ({"gs_rise": 400e-9}, BenchDataError, "gs is not low"),
+    ({"gs_rise": 590e-9}, BenchDataError, "gs is not high"),
     ({"supply_step": 0.0}, BenchDataError, "supply"),
     ({"supply_step": -1e-3}, BenchDataError, "supply"),
-    ({"supply_down": 560e-9}, BenchDataError, "supply"),
+    ({"supply_down": 590e-9}, BenchDataError, "supply"),
     ({"low_source": 2 * testmode_post.LOW_SOURCE_AMPLITUDE}, BenchDataError, "source tone"),
     ({"low_step": -LOW_STEP}, DetectorError, "must be positive"),
     ({"low_tau": 60e-9}, BenchDataError, "not settled"),
@@ -296,8 +296,8 @@ def test_post_short_run_fails(tmp_path):
 
 
 def test_post_run_without_low_gain_fails(tmp_path):
-    print("post: a run that stops at 530 ns, before V2 ends")
-    write_run(tmp_path, stop=530e-9)
+    print("post: a run that stops at 560 ns, before V2 ends")
+    write_run(tmp_path, stop=560e-9)
     with pytest.raises(BenchDataError, match="does not cover"):
         testmode_post.measure(tmp_path, 0.25)
 

@@ -53,54 +53,58 @@ pin.
 | tm | test mode: with en high, 1 puts the detector voltage on `test` and powers the detector, 0 puts the replica current there |
 | gs | gain select, CMOS level: with en high, 0 is high gain and 1 low gain; with en low it does nothing and draws nothing at any level. Drive it: a floating pin with en high sits where the gate's leakage puts it |
 | iref | reference current, 50 uA into the pin from an on-chip PMOS mirror off vdd. The pin is the mirror's diode and sits at 0.47 to 0.65 V, at least 0.43 V below vdd. It must carry at most 2 pF, because the reference charges it from 0 V at every wake |
-| test | test pin: detector voltage (tester 10 Mohm, 10 pF), or replica current into a tester held at 0.8 V |
+| test | test pin: detector voltage, read from vdd (tester 10 Mohm, 10 pF on the pin), or replica current into a tester held at 0.8 V |
 
 The reference is off in standby, and the core pulls the pin to vss then. In standby the detector is
 cut from vdd whatever the level of tm, and its mux path is open.
 
 ## Results
 
-The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core extracted
-(capacitance only, the gain step's devices drawn with it) and the wake, detector, mux and quad as
-schematics with junction areas, coils as lumped Q 15 models, run in `.ci/run` with an empty HOME on
-a fresh clone of commit d6172da (25.4 min on 8 cores, of which the whole macro's configuration took
-1515 s: its rows 1205 s, its planted faults 309 s). Both configurations end SIGNOFF PASS. Later
-commits changed only documents. signoff labels a row "met on the schematic" whenever any block of
-its bench is a schematic; its note lists those blocks, and saclna_core is not among them. The
-worst corner is named, and the mismatch rows take 10 fixed-seed samples at tt. Rows marked low
+The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core, detector
+and mux extracted (capacitance only, the gain step's devices drawn with the core) and the wake cell
+and quad as schematics with junction areas, coils as lumped Q 15 models, run in `.ci/run` with an
+empty HOME on a fresh clone of commit 9ef4163 (26.0 min on 8 cores, of which the whole macro's
+configuration took 1553 s: its rows 1168 s, its planted faults 384 s; the drawn cells' own
+configurations ran beside it in 28 to 61 s). Its rows all passed; the planted fault of the
+detector's constant, which then resized the load in the schematic alone, no longer reached the
+benches that simulate the drawn detector and was not caught (doc/failures.rst), and is now drawn
+and schematic alike (detector_cap_resized). signoff labels a row "met on the schematic" whenever
+any block of its bench is a schematic; its note lists those blocks (the wake cell and the quad).
+The worst corner is named, and the mismatch rows take 10 fixed-seed samples at tt. Rows marked low
 gain are taken with gs high; every other row with gs low.
 
 | row | limit | worst | at | all corners | from |
 |---|---|---|---|---|---|
-| gain | >= 11 dB | 13.68 dB | ff_hot | 13.68 to 17.28 dB | extracted core |
-| nf | <= 4.5 dB | 2.57 dB | ff_hot | 1.57 to 2.57 dB | extracted core |
-| s11 (2.40 to 2.48 GHz) | <= -7 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | extracted core |
-| power | <= 10 mW, tt | 3.07 mW | tt | | extracted core |
-| wake | <= 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | extracted core |
-| standby | <= 2 uA, ff_hot | 0.215 uA | ff_hot, gs and tm high | | extracted core |
-| testmode | <= 2.5 dB | 0.64 dB | ss_hot | 0.11 to 0.64 dB | extracted core |
-| function_typical | >= 11 dB, tt | 15.28 dB | tt | | extracted core |
-| function | >= 11 dB | 13.33 dB | ff_hot | 13.33 to 16.85 dB | extracted core |
-| stability (mu, 0.1 to 10 GHz) | >= 1 | 2.00 | ss_cold | 2.00 to 2.24 | extracted core |
-| gain_mismatch | >= 11 dB | 15.33 dB | tt, sample 8 | 15.33 to 16.00 dB | extracted core |
-| testmode_mismatch | <= 2.5 dB | 0.48 dB | tt, sample 6 | 0.01 to 0.48 dB | extracted core |
-| nf_typical (stretch) | <= 3.5 dB, tt | 2.07 dB | tt | | extracted core |
-| iref_headroom (own) | >= 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | extracted core |
-| stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 1.99 | ss_cold | 1.99 to 2.23 | extracted core |
-| gain_room (own) | >= 13.5 dB | 13.68 dB | ff_hot | 13.68 to 17.28 dB | extracted core |
-| nf_room (own) | <= 3.0 dB | 2.57 dB | ff_hot | 1.57 to 2.57 dB | extracted core |
-| s11_room (own) | <= -10 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | extracted core |
-| power_room (own) | <= 6 mW, tt | 3.07 mW | tt | | extracted core |
-| gain_step (own) | 12 to 20 dB | 16.89 dB | ss_cold | 15.16 to 16.89 dB | extracted core |
-| s11_low (own, low gain, 2.40 to 2.48 GHz) | <= -7 dB | -13.2 dB | ss_hot | -17.7 to -13.2 dB | extracted core |
-| nf_low (own, low gain) | <= 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | extracted core |
-| stability_low (own, low gain, mu) | >= 1 | 1.45 | ff_cold | 1.45 to 1.64 | extracted core |
-| p1db_low (own, low gain, compression at -8 dBm) | <= 1 dB | 0.080 dB | ss_cold | -0.039 to 0.080 dB | extracted core |
-| gs_edge (own, -10 dBm, each way) | <= 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | extracted core |
-| testmode_low (own, low gain at -15 dBm) | <= 2.5 dB | 0.64 dB | ff_cold | 0.01 to 0.64 dB | extracted core |
-| standby_gs_mid (own, gs at half the supply) | <= 2 uA, ff_hot | 0.209 uA | ff_hot | | extracted core |
-| model_gain | <= 0.5 dB | 0.226 dB | ss_cold | 0.101 to 0.226 dB | model against the extracted core |
-| model_gain_low (own, worst over 2.40 to 2.48 GHz) | <= 0.5 dB | 0.008 dB | ff_cold | 0.007 to 0.008 dB | model against the extracted core |
+| gain | >= 11 dB | 13.67 dB | ff_hot | 13.67 to 17.28 dB | extracted core, detector and mux |
+| nf | <= 4.5 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | extracted core, detector and mux |
+| s11 (2.40 to 2.48 GHz) | <= -7 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | extracted core, detector and mux |
+| power | <= 10 mW, tt | 3.07 mW | tt | | extracted core, detector and mux |
+| wake | <= 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | extracted core, detector and mux |
+| standby | <= 2 uA, ff_hot | 0.199 uA | ff_hot, gs and tm high | | extracted core, detector and mux |
+| testmode | <= 2.5 dB | 0.74 dB | ss_hot | 0.04 to 0.74 dB | extracted core, detector and mux |
+| function_typical | >= 11 dB, tt | 15.27 dB | tt | | extracted core, detector and mux |
+| function | >= 11 dB | 13.32 dB | ff_hot | 13.32 to 16.84 dB | extracted core, detector and mux |
+| stability (mu, 0.1 to 10 GHz) | >= 1 | 1.98 | ss_cold | 1.98 to 2.23 | extracted core, detector and mux |
+| gain_mismatch | >= 11 dB | 15.32 dB | tt, sample 8 | 15.32 to 16.03 dB | extracted core, detector and mux |
+| testmode_mismatch | <= 2.5 dB | 0.45 dB | tt, sample 8 | 0.04 to 0.45 dB | extracted core, detector and mux |
+| nf_typical (stretch) | <= 3.5 dB, tt | 2.07 dB | tt | | extracted core, detector and mux |
+| iref_headroom (own) | >= 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | extracted core, detector and mux |
+| stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 1.98 | ss_cold | 1.98 to 2.23 | extracted core, detector and mux |
+| gain_room (own) | >= 13.5 dB | 13.67 dB | ff_hot | 13.67 to 17.28 dB | extracted core, detector and mux |
+| nf_room (own) | <= 3.0 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | extracted core, detector and mux |
+| s11_room (own) | <= -10 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | extracted core, detector and mux |
+| power_room (own) | <= 6 mW, tt | 3.07 mW | tt | | extracted core, detector and mux |
+| gain_step (own) | 12 to 20 dB | 16.89 dB | ss_cold | 15.17 to 16.89 dB | extracted core, detector and mux |
+| s11_low (own, low gain, 2.40 to 2.48 GHz) | <= -7 dB | -13.2 dB | ss_hot | -17.6 to -13.2 dB | extracted core, detector and mux |
+| nf_low (own, low gain) | <= 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | extracted core, detector and mux |
+| stability_low (own, low gain, mu) | >= 1 | 1.45 | ff_cold | 1.45 to 1.63 | extracted core, detector and mux |
+| p1db_low (own, low gain, compression at -8 dBm) | <= 1 dB | 0.080 dB | ss_cold | -0.039 to 0.080 dB | extracted core, detector and mux |
+| gs_edge (own, -10 dBm, each way) | <= 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | extracted core, detector and mux |
+| testmode_low (own, low gain at -15 dBm) | <= 2.5 dB | 0.65 dB | ff_cold | 0.02 to 0.65 dB | extracted core, detector and mux |
+| testmode_supply (own, 1 mV of supply between V1 and V1s, read as vdd - test) | <= 0.3 dB | 0.098 dB | ff_hot | 0.003 to 0.098 dB | extracted core, detector and mux |
+| standby_gs_mid (own, gs at half the supply) | <= 2 uA, ff_hot | 0.193 uA | ff_hot | | extracted core, detector and mux |
+| model_gain | <= 0.5 dB | 0.230 dB | ss_cold | 0.104 to 0.230 dB | model against the extracted core, detector and mux |
+| model_gain_low (own, worst over 2.40 to 2.48 GHz) | <= 0.5 dB | 0.008 dB | ff_cold | 0.007 to 0.008 dB | model against the extracted core, detector and mux |
 | iip3 (stretch) | >= -12 dBm | -10.50 dBm | ff_cold | -10.50 to -5.69 dBm | model |
 
 The high-gain mode is loaded for linearity. Rl across the tank is 85 ohm, where the quad's
@@ -120,7 +124,7 @@ the gain step's switches, coupling cap, pad and gate resistors, is 57.43 by 78.1
 `signoff run signoff/saclna_mux.toml` signs off the drawn test mux alone: zero DRC errors, an LVS
 match, extraction, and its own row mux_ron, the worse path's on-resistance (at most 2 kohm): 0.371
 kohm at ff_hot to 0.702 kohm at ss_cold, extracted (commit 95ff925, 8.2 s of wall time with nothing
-else of the project running). Its bench (benches/mux.spice) drives the detector path from the
+else of the project running; the same in the CI run on commit 9ef4163). Its bench (benches/mux.spice) drives the detector path from the
 detector itself in test mode with no tone, and reads each path by two DC points at the mux's pins:
 
 | corner | detector path, kohm | detector level, V | replica path at 0.8 V, kohm |
@@ -137,13 +141,16 @@ match, extraction, its planted fault det_no_dummies caught, and its own row det_
 the detector constant of the cell alone in test mode (a 60 mV tone at 2.44 GHz on out over vdd,
 iref from a copy of the core's mirror input fed 50 uA, the mux and the tester on det), given as the
 error in inferred gain that it makes against the committed constant, |10 log10(K_cell /
-K_committed)|, at most 1 dB. On commit 394e012 (27 s wall, outside CI) it reads 0.529 dB at tt,
-0.758 dB at ss_cold and 0.537 dB at ff_hot, extracted (K_cell 0.2827, 0.2980 and 0.2832 V/V²);
-the schematic reads 0.077 dB more at each corner. The committed constant was measured before the
-sink was stacked. The detector is 74.75 by 27.23 um (2035 um2), most of it its two 1 pF caps;
-doc/saclna_det_layout.png shows it. The squarer and its diode load are one finger each on one
-diffusion between two dummy fingers, and `make det-match-check` reads that from the drawing. The
-whole macro's benches still simulate the detector as a schematic.
+K_committed)|, at most 1 dB. In the CI run on commit 9ef4163 it reads 0.048 dB at tt, 0.277 dB at
+ss_cold and 0.056 dB at ff_hot against K = 0.27957 V/V², extracted (K_cell 0.2827, 0.2980 and
+0.2832 V/V²; 61 s of wall time beside the whole macro's run); on commit 394e012 the schematic read
+0.077 dB more K than the drawing at each corner, about 3 fF on the squarer's gate. The detector is
+74.75 by 27.23 um (2035 um2), most of it its two 1 pF caps; doc/saclna_det_layout.png shows it.
+The squarer and its diode load are one finger each on one diffusion between two dummy fingers, and
+`make det-match-check` reads that from the drawing. They share their drain strip, so their
+currents run in opposite directions; matching that as well would take two fingers each. Every
+whole-macro bench simulates the detector and the mux extracted (their layout keys in
+signoff/saclna.benches).
 
 The gate resistance of M1, measured on the drawing (48 fingers of 4 um, L 0.13 um, every finger
 contacted at both ends), is 0.374 ohm of gate poly at 7.0 ohm/sq (process specification, section
@@ -304,7 +311,7 @@ requires a check that passes on the product to fail on the copy.
 | lg_ls_swapped | gate and source coil values exchanged in the top netlist | row s11 |
 | m1_one_end_strap | M1's gate fingers strapped at one end in the layout script; DRC and LVS still pass | `make gate-term-check` (contacted at one end) |
 | det_no_dummies | the detector's squarer and load drawn without their dummy fingers; DRC and LVS still pass (signoff/saclna_det.toml) | `make det-match-check` (no dummy finger) |
-| detector_load_resized | detector load resized without measuring the detector constant again | `make detector-check` (constant stale) |
+| detector_cap_resized | the detector's coupling cap cut from 8.2 to 6.2 um a side, in the schematic and the drawing (DRC and LVS pass), without measuring the detector constant again | `make detector-check` (constant stale) |
 | model_tank_q | the model's tank resistance written as Q/(omega L) in place of Q omega L | `make model-check` (the committed tt fit through the model misses the transistors' gain by 106 dB) |
 | gs_phase_swapped | the gain select's NAND and inverter outputs exchanged, so the switches take the wrong phase of gs and gs low selects low gain | row gain (sp bench) |
 

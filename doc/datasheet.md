@@ -12,9 +12,10 @@ passive path carries rfin into the tank. For production test, a squaring detecto
 replica of the bias current can be put on one DC test pin. The gate, source and tank coils (11.5, 0.56 and 24 nH) belong to the macro's netlist as lumped
 models with a Q of 15, and the drawn core does not contain them.
 
-Every figure below names the run that made it. In all of these runs the core is the drawn layout,
-extracted (capacitance only), while the wake-up, detector and mux cells and the mixer quad are
-schematics with junction areas. Runs made with `plots/saclna_plots.toml` use its corners tt_cold and
+Every figure below names the run that made it. In the runs on commit 9ef4163 and later the core,
+the detector and the mux are the drawn layouts, extracted (capacitance only), while the wake-up cell
+and the mixer quad are schematics with junction areas; runs on earlier commits, named as such,
+had the core alone drawn. Runs made with `plots/saclna_plots.toml` use its corners tt_cold and
 tt_hot, which are tt at 1.2 V and -40 or 85 C.
 
 ## Pins
@@ -28,7 +29,7 @@ tt_hot, which are tt at 1.2 V and -40 or 85 C.
 | tm | CMOS input | test mode select. With en high, high puts the detector voltage on `test` and low puts the replica current there |
 | gs | CMOS input | gain select. With en high, low is high gain and high is low gain; with en low it does nothing and draws no current at any level. Drive it to a rail while en is high |
 | iref | bias input | 50 uA into the pin from an on-chip PMOS mirror off vdd (see below) |
-| test | DC output | detector voltage into a voltmeter, or replica current into a tester held at 0.8 V |
+| test | DC output | detector voltage, read from vdd by a differential voltmeter, or replica current into a tester held at 0.8 V |
 
 ## Modes
 
@@ -141,55 +142,57 @@ below about -0.4 V at rfin forward-biases their junctions.
 
 ## Tester procedure
 
-The test mode infers the gain from the detector's DC step at the test pin. The gain is defined as in
-the gain row, twice the tank voltage over the source's open-circuit voltage, with the mixer quad as
-the load.
+The test mode infers the gain from the detector's DC step, read as the voltage from the test pin
+to vdd. The gain is defined as in the gain row, twice the tank voltage over the source's
+open-circuit voltage, with the mixer quad as the load.
 
 ### Pin states
 
 | pin | state |
 |---|---|
-| vdd | a fixed value from 1.08 to 1.32 V, held within 0.1 mV between the two detector readings |
+| vdd | a fixed value from 1.08 to 1.32 V; 1 mV of drift between the two detector readings moves the inferred gain by at most 0.10 dB (below) |
 | en | high |
 | tm | high for V0 and V1, low for the replica check |
 | iref | 50 uA |
 | rfin | 50 ohm source, tone off for V0, a -30 dBm tone at 2.44 GHz for V1 |
 | mixer quad | at its LO DC bias (0.8 V on the LO gates, 0.3 V common mode) |
-| test | voltmeter for V0 and V1 (the benches model a 10 Mohm, 10 pF tester), held at 0.8 V for the replica check |
+| test | differential voltmeter from vdd to test for V0 and V1 (the benches model a 10 Mohm, 10 pF tester on test), held at 0.8 V for the replica check |
 
 ### Gain from the detector
 
 1. With en high and the reference on, wait at least 400 ns for the wake-up.
-2. Raise tm and wait at least 150 ns, then read V0 at `test` with the tone off.
+2. Raise tm and wait at least 150 ns, then read V0 = vdd - test with the tone off.
 3. Turn on the tone at -30 dBm and 2.44 GHz, an open-circuit amplitude Vs of 20 mV from 50 ohm.
-   Wait at least 160 ns, then read V1.
+   Wait at least 70 ns, then read V1 = vdd - test.
 4. Compute the gain as
 
-   G = 20 log10(2 sqrt((V1 - V0) / K) / Vs)
+   G = 20 log10(2 sqrt((V0 - V1) / K) / Vs)
 
-   with K = 0.25026 V/V² and Vs = 0.02 V.
+   with K = 0.27957 V/V² and Vs = 0.02 V.
 
-The waits are those of the testmode bench, which reads V0 over 150 to 180 ns after tm rises and V1
-over 160 to 200 ns after the tone starts. A voltmeter that integrates longer only helps.
+The tone lifts the test pin toward vdd, so V1 is the smaller reading. The waits are those of the
+testmode bench, which reads V0 over 150 to 180 ns after tm rises and V1 over 70 to 100 ns after
+the tone starts. A voltmeter that integrates longer only helps.
 
-K is the step over the square of the tank's peak amplitude, taken once at tt and 27 C
-(`make detector-constant`, which runs `signoff sim signoff/saclna.toml testmode --corner tt --samples 0`).
-The record [detector_constant.md](records/detector_constant.md) holds K at the five sign-off corners and at tt at both
-temperature ends, each from `signoff sim CONFIG testmode --corner C --samples 0`. One constant
-makes an error of 10 log10(K / 0.25026) dB in the inferred gain:
+K is the step over the square of the tank's peak amplitude, taken once at tt and 27 C with the
+core, the detector and the mux extracted (`make detector-constant`, which runs
+`signoff sim signoff/saclna.toml testmode --corner tt --samples 0`). The record
+[detector_constant.md](records/detector_constant.md) (commit ddc72ad) holds K at the five sign-off
+corners and at tt at both temperature ends, each from `signoff sim CONFIG testmode --corner C
+--samples 0`. One constant makes an error of 10 log10(K / 0.27957) dB in the inferred gain:
 
-| corner | V1 - V0 at -30 dBm (mV) | K (V/V²) | error of the inferred gain from K alone (dB) | testmode gain error (dB) |
-|---|---|---|---|---|
-| tt, 27 C | 0.987 | 0.2495 | -0.01 | 0.03 |
-| tt_cold, -40 C | 1.245 | 0.2780 | +0.46 | 0.42 |
-| tt_hot, 85 C | 0.772 | 0.2278 | -0.41 | 0.41 |
-| ss_hot | 1.005 | 0.2224 | -0.51 | 0.55 |
-| ss_cold | 1.583 | 0.2762 | +0.43 | 0.35 |
-| ff_hot | 0.592 | 0.2384 | -0.21 | 0.20 |
-| ff_cold | 0.971 | 0.2878 | +0.61 | 0.61 |
+| corner | V0 - V1 at -30 dBm (mV) | K (V/V²) | error of the inferred gain from K alone (dB) | testmode gain error (dB) | 1 mV supply step (dB) |
+|---|---|---|---|---|---|
+| tt, 27 C | 1.011 | 0.2796 | +0.00 | 0.09 | 0.069 |
+| tt_cold, -40 C | 1.243 | 0.3045 | +0.37 | 0.26 | 0.048 |
+| tt_hot, 85 C | 0.806 | 0.2595 | -0.32 | 0.39 | 0.087 |
+| ss_hot | 0.988 | 0.2419 | -0.63 | 0.74 | 0.003 |
+| ss_cold | 1.508 | 0.2925 | +0.20 | 0.04 | 0.027 |
+| ff_hot | 0.643 | 0.2792 | -0.01 | 0.06 | 0.098 |
+| ff_cold | 1.002 | 0.3226 | +0.62 | 0.55 | 0.062 |
 
-Over temperature at tt, K moves by -9.0 % to +11.1 %, which is -0.41 to +0.46 dB of inferred gain.
-Over the five sign-off corners the error reaches -0.51 dB (ss_hot) and +0.61 dB (ff_cold). The
+Over temperature at tt, K moves by -7.2 % to +8.9 %, which is -0.32 to +0.37 dB of inferred gain.
+Over the five sign-off corners the error reaches -0.63 dB (ss_hot) and +0.62 dB (ff_cold). The
 testmode gain error is the magnitude of the inferred gain less the .ac gain at that corner, and the
 specification's limit is 2.5 dB.
 
@@ -199,33 +202,33 @@ The low gain is read as the high gain is, with the same constant K, at -15 dBm, 
 swing is near that of high gain at -30 dBm:
 
 1. After V1 in high gain, raise gs with the tone still on, and set the tone to -15 dBm (an
-   open-circuit amplitude Vs of 112.47 mV from 50 ohm). Wait at least 90 ns, then read V2.
-2. Compute the low gain as G_low = 20 log10(2 sqrt((V2 - V0) / K) / Vs) with Vs = 0.11247 V, and
+   open-circuit amplitude Vs of 112.47 mV from 50 ohm). Wait at least 100 ns, then read
+   V2 = vdd - test.
+2. Compute the low gain as G_low = 20 log10(2 sqrt((V0 - V2) / K) / Vs) with Vs = 0.11247 V, and
    the step as G - G_low.
 
-The testmode bench reads V2 over 90 to 120 ns after gs rises and the tone steps, and checks it
-against the 30 ns before. Its inferred low gain lies within 0.64 dB of the low gain at .ac at
-every corner (row testmode_low, limit 2.5 dB); the supply must be held between V0 and V2 as
-between V0 and V1.
+The testmode bench reads V2 over 100 to 130 ns after gs rises and the tone steps, and checks it
+against the 30 ns before. In the record's runs its inferred low gain lies within 0.65 dB of the low
+gain at .ac at every sign-off corner (row testmode_low, limit 2.5 dB).
 
 ### Voltmeter resolution
 
-The inferred gain moves by 10 log10 of the ratio of two steps, so a 0.1 dB resolution needs V1 - V0
-to 2.3 % of itself. The smallest step at -30 dBm is 0.592 mV (ff_hot), so V1 - V0 must be known to
-14 uV. The voltmeter's offset cancels in the difference, but its resolution and noise enter both
-readings. Each reading therefore needs a resolution of about 7 uV at 0.29 to 0.67 V, the range of
+The inferred gain moves by 10 log10 of the ratio of two steps, so a 0.1 dB resolution needs V0 - V1
+to 2.3 % of itself. The smallest step at -30 dBm is 0.643 mV (ff_hot), so V0 - V1 must be known to
+15 uV. The voltmeter's offset cancels in the difference, but its resolution and noise enter both
+readings. Each reading therefore needs a resolution of about 7 uV at 0.62 to 0.78 V, the range of
 V0 over the corners.
 
 ### Supply between the readings
 
-The detector's output follows the supply, so the supply must be held within 0.1 mV between the two
-readings. At tt the output moves 0.93 V per volt of supply: V0 is 0.46992 V at 1.19 V and 0.48856 V at
-1.21 V (`signoff sim signoff/saclna.toml testmode --corner tt --samples 0 --at vdd=1.19,1.21`). A
-drift of 0.1 mV thus moves V1 - V0 by about 93 uV, which is 0.63 dB of inferred gain at the smallest
-step and 0.39 dB at tt. For the full 0.1 dB resolution at every corner, the supply drift and the
-voltmeter together must stay within the 14 uV above, which holds the supply to about 7 uV between
-the readings, or you can read vdd with each reading and correct V0 by 0.93 times its change (a tt
-figure).
+The detector's output sits one PMOS Vsg below vdd, so the test pin alone follows the supply at
+0.93 to 0.95 V/V; read from vdd, it follows it at -0.011 to +0.013 V/V (operating points at vdd and
+vdd + 1 mV, five corners, schematic detector). The testmode bench raises the supply by 1 mV between
+V1 and a second reading V1s, 90 ns later, and row testmode_supply holds the change of the inferred
+gain at 0.3 dB; in the record's runs it is 0.003 dB (ss_hot) to 0.098 dB (ff_hot). A supply drift
+of up to 1 mV between V0 and V1 thus costs at most 0.10 dB of inferred gain, and the change scales
+with the drift. Both readings must be taken against the vdd pin itself: a voltmeter referred to
+ground sees the supply's whole drift, 1.3 to 3.0 dB for 1 mV.
 
 ### Replica-current check
 
@@ -276,41 +279,42 @@ within 0.1 %.
 ## Results
 
 These are the sign-off's figures, from `signoff run signoff/saclna.toml` in CI (`make check` with an
-empty HOME on a fresh clone of commit d6172da, which ended SIGNOFF PASS). The core is extracted in
-every run, with the gain step's devices drawn in it, and the wake-up, detector and mux cells and
-the quad are schematics, so the sign-off labels the whole-macro rows as met on the schematic.
+empty HOME on a fresh clone of commit 9ef4163, whose rows all passed). The core, with the gain
+step's devices, the detector and the mux are extracted in every run, and the wake-up cell and the
+quad are schematics, so the sign-off labels the whole-macro rows as met on the schematic.
 Mismatch rows take 10 fixed-seed samples at tt. The model's rows compare the fitted model with the
 transistors of the same corner. Rows marked low gain are taken with gs high, all others with gs low.
 
 | row | limit | worst | at | all corners | from |
 |---|---|---|---|---|---|
-| gain | at least 11 dB | 13.68 dB | ff_hot | 13.68 to 17.28 dB | transistors, extracted core |
-| nf | at most 4.5 dB | 2.57 dB | ff_hot | 1.57 to 2.57 dB | transistors, extracted core |
-| s11, 2.40 to 2.48 GHz | at most -7 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | transistors, extracted core |
-| power | at most 10 mW at tt | 3.07 mW | tt | | transistors, extracted core |
-| wake | at most 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | transistors, extracted core |
-| standby | at most 2 uA at ff_hot | 0.215 uA | ff_hot, gs and tm high | | transistors, extracted core |
-| testmode | at most 2.5 dB | 0.64 dB | ss_hot | 0.11 to 0.64 dB | transistors, extracted core |
-| function | at least 11 dB | 13.33 dB | ff_hot | 13.33 to 16.85 dB | transistors, extracted core |
-| stability (mu, 0.1 to 10 GHz) | at least 1 | 2.00 | ss_cold | 2.00 to 2.24 | transistors, extracted core |
-| gain_mismatch | at least 11 dB | 15.33 dB | tt, sample 8 | 15.33 to 16.00 dB | transistors, extracted core |
-| testmode_mismatch | at most 2.5 dB | 0.48 dB | tt, sample 6 | 0.01 to 0.48 dB | transistors, extracted core |
-| nf_typical (stretch) | at most 3.5 dB at tt | 2.07 dB | tt | | transistors, extracted core |
-| iref_headroom | at least 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | transistors, extracted core |
-| stability_iref_pin | at least 1 | 1.99 | ss_cold | 1.99 to 2.23 | transistors, extracted core |
-| gain_room | at least 13.5 dB | 13.68 dB | ff_hot | 13.68 to 17.28 dB | transistors, extracted core |
-| nf_room | at most 3.0 dB | 2.57 dB | ff_hot | 1.57 to 2.57 dB | transistors, extracted core |
-| s11_room | at most -10 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | transistors, extracted core |
-| power_room | at most 6 mW at tt | 3.07 mW | tt | | transistors, extracted core |
-| gain_step, high less low gain | 12 to 20 dB | 16.89 dB | ss_cold | 15.16 to 16.89 dB | transistors, extracted core |
-| s11_low, low gain, 2.40 to 2.48 GHz | at most -7 dB | -13.2 dB | ss_hot | -17.7 to -13.2 dB | transistors, extracted core |
-| nf_low, low gain | at most 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | transistors, extracted core |
-| stability_low, low gain (mu) | at least 1 | 1.45 | ff_cold | 1.45 to 1.64 | transistors, extracted core |
-| p1db_low, low gain's compression at -8 dBm | at most 1 dB | 0.080 dB | ss_cold | -0.039 to 0.080 dB | transistors, extracted core |
-| gs_edge, -10 dBm, each way | at most 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | transistors, extracted core |
-| testmode_low, low gain at -15 dBm | at most 2.5 dB | 0.64 dB | ff_cold | 0.01 to 0.64 dB | transistors, extracted core |
-| standby_gs_mid, gs at half the supply | at most 2 uA at ff_hot | 0.209 uA | ff_hot | | transistors, extracted core |
-| model_gain | at most 0.5 dB | 0.226 dB | ss_cold | 0.101 to 0.226 dB | model against transistors |
+| gain | at least 11 dB | 13.67 dB | ff_hot | 13.67 to 17.28 dB | transistors, extracted core, detector and mux |
+| nf | at most 4.5 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | transistors, extracted core, detector and mux |
+| s11, 2.40 to 2.48 GHz | at most -7 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | transistors, extracted core, detector and mux |
+| power | at most 10 mW at tt | 3.07 mW | tt | | transistors, extracted core, detector and mux |
+| wake | at most 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | transistors, extracted core, detector and mux |
+| standby | at most 2 uA at ff_hot | 0.199 uA | ff_hot, gs and tm high | | transistors, extracted core, detector and mux |
+| testmode | at most 2.5 dB | 0.74 dB | ss_hot | 0.04 to 0.74 dB | transistors, extracted core, detector and mux |
+| function | at least 11 dB | 13.32 dB | ff_hot | 13.32 to 16.84 dB | transistors, extracted core, detector and mux |
+| stability (mu, 0.1 to 10 GHz) | at least 1 | 1.98 | ss_cold | 1.98 to 2.23 | transistors, extracted core, detector and mux |
+| gain_mismatch | at least 11 dB | 15.32 dB | tt, sample 8 | 15.32 to 16.03 dB | transistors, extracted core, detector and mux |
+| testmode_mismatch | at most 2.5 dB | 0.45 dB | tt, sample 8 | 0.04 to 0.45 dB | transistors, extracted core, detector and mux |
+| nf_typical (stretch) | at most 3.5 dB at tt | 2.07 dB | tt | | transistors, extracted core, detector and mux |
+| iref_headroom | at least 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | transistors, extracted core, detector and mux |
+| stability_iref_pin | at least 1 | 1.98 | ss_cold | 1.98 to 2.23 | transistors, extracted core, detector and mux |
+| gain_room | at least 13.5 dB | 13.67 dB | ff_hot | 13.67 to 17.28 dB | transistors, extracted core, detector and mux |
+| nf_room | at most 3.0 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | transistors, extracted core, detector and mux |
+| s11_room | at most -10 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | transistors, extracted core, detector and mux |
+| power_room | at most 6 mW at tt | 3.07 mW | tt | | transistors, extracted core, detector and mux |
+| gain_step, high less low gain | 12 to 20 dB | 16.89 dB | ss_cold | 15.17 to 16.89 dB | transistors, extracted core, detector and mux |
+| s11_low, low gain, 2.40 to 2.48 GHz | at most -7 dB | -13.2 dB | ss_hot | -17.6 to -13.2 dB | transistors, extracted core, detector and mux |
+| nf_low, low gain | at most 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | transistors, extracted core, detector and mux |
+| stability_low, low gain (mu) | at least 1 | 1.45 | ff_cold | 1.45 to 1.63 | transistors, extracted core, detector and mux |
+| p1db_low, low gain's compression at -8 dBm | at most 1 dB | 0.080 dB | ss_cold | -0.039 to 0.080 dB | transistors, extracted core, detector and mux |
+| gs_edge, -10 dBm, each way | at most 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | transistors, extracted core, detector and mux |
+| testmode_low, low gain at -15 dBm | at most 2.5 dB | 0.65 dB | ff_cold | 0.02 to 0.65 dB | transistors, extracted core, detector and mux |
+| testmode_supply, 1 mV of supply between the readings, read as vdd - test | at most 0.3 dB | 0.098 dB | ff_hot | 0.003 to 0.098 dB | transistors, extracted core, detector and mux |
+| standby_gs_mid, gs at half the supply | at most 2 uA at ff_hot | 0.193 uA | ff_hot | | transistors, extracted core, detector and mux |
+| model_gain | at most 0.5 dB | 0.230 dB | ss_cold | 0.104 to 0.230 dB | model against transistors |
 | model_gain_low, worst over 2.40 to 2.48 GHz | at most 0.5 dB | 0.008 dB | ff_cold | 0.007 to 0.008 dB | model against transistors |
 | iip3 (stretch) | at least -12 dBm | -10.50 dBm | ff_cold | -10.50 to -5.69 dBm | model |
 
