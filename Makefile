@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise wake standby testmode strong
 # the cells drawn by scripts in layout/
-DRAWN := saclna_core saclna_det saclna_mux
+DRAWN := saclna_core saclna_det saclna_mux saclna_wake
 CORNER ?= tt
 
 .PHONY: all build results check test gate-term-check det-match-check model-check signoff-run pending clean

@@ -13,7 +13,9 @@ Xna ena enb vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1
 * RC delay of en
 * 200 kohm (770 squares) into 0.75 pF, RC 150 ns: the trip point near vdd/2 gives 94 ns at tt,
 * 83 ns with ss and bcs passives where the core's charge takes about 70 ns, 120 ns at ss_cold
-Xrd ena dly vss rppd w=0.5u l=385u
+* Drawn as eighteen segments of 20.7 um with seventeen bends under Xcd, 385 um as the model
+* counts a bend (0.727 um), written here as the PCell takes it.
+Xrd ena dly vss rppd w=0.5u l=20.7u b=17
 Xcd dly vss cap_cmim w=22.4u l=22.4u
 * discharge at en low: tens of uA at ss_cold empty 0.75 pF in under 20 ns, so a wake after
 * 200 ns of standby gets the whole delay again
@@ -42,6 +44,7 @@ Xnb fcb fc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * A NAND of gs and en, then an inverter: with en low the NAND's NMOS stack is open and its en PMOS
 * holds lowb high, so gs at any level, even floating at mid-rail, draws no current in standby.
 * (An inverter on gs ahead of a NOR with enb drew 33 uA at ff_hot, 1.32 V, with gs at mid-rail.)
+* Minimum size: the NAND drives only the gates of low's 4 um and 2 um inverter.
 Xpg1 lowb gs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xpg2 lowb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xng1 lowb gs gx vss sg13_lv_nmos w=1u l=0.13u ng=1

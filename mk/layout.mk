@@ -1,4 +1,4 @@
-# Layout of the drawn cells: the LNA core, the detector and the test mux
+# Layout of the drawn cells: the LNA core, the detector, the test mux and the wake-up control
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -13,7 +13,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 # pictures for the documents
 layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/saclna_core_layout.png doc/saclna_mux_layout.png: doc/%_layout.png: build/gds/%.gds layout/plot.py
+doc/saclna_core_layout.png doc/saclna_mux_layout.png doc/saclna_wake_layout.png: doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py --gds $< --output $@
 
 doc/saclna_det_layout.png: build/gds/saclna_det.gds layout/plot.py
