@@ -462,6 +462,21 @@ Via arrays of the out joint too large
    A Via3 and Via4 array of 8 rows joining the out plane to Cc's bottom plate broke V3.b1 and
    V4.b1 (wider space in arrays over 3 by 3). The joint is two rows along Cc's edge.
 
+Delay resistor off the grid
+   The wake cell's delay resistor was first drawn in segments of 20.702 um, for 385 um exactly as
+   the model counts a bend. The PCell then put the resistor's PolyRes, pSD, SalBlock and EXTBlock
+   off the 5 nm drawing grid, which DRC refuses. The segments are 20.7 um: 384.96 um to the model,
+   0.01 % short.
+
+pSD notches between the wake cell's PMOS
+   Each PMOS PCell draws pSD 0.18 um past its Activ, so with 0.5 um between the wake cell's PMOS
+   their pSD stood 0.14 um apart (pSD.b, 0.31 um). One pSD rectangle covers the PMOS row.
+
+Delay cap's plate on a net of its own
+   The stack from the wake cell's tie row to the delay cap's bottom plate stood 0.1 um past the end
+   of the tie row's Metal1 (M1.b), and LVS found the plate on a net of its own. The tie row runs on
+   under the stack.
+
 Detector output followed the supply
    The detector's output sits one PMOS Vsg below vdd, so the test pin alone followed the supply at
    0.93 to 0.95 V/V, and 1 mV of supply between the two readings moved the inferred gain by 1.3 to

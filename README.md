@@ -145,6 +145,30 @@ doc/saclna_det_layout.png shows it. The squarer and its diode load are one finge
 diffusion between two dummy fingers, and `make det-match-check` reads that from the drawing. The
 whole macro's benches still simulate the detector as a schematic.
 
+`signoff run signoff/saclna_wake.toml` signs off the drawn wake-up control alone: zero DRC errors,
+an LVS match, extraction, and its own row fc_pulse, the fast-charge pulse from en's rising edge to
+fc's fall at half the supply, 70 to 200 ns. Its bench (benches/wake_cell.spice) wakes the cell twice,
+the second time after 200 ns of standby, with the core's gates on its outputs as bench-side devices
+of the core's sizes and the top level's estimated wires. On commit f3bc68a (19.9 s wall, outside CI,
+with the machine shared; the schematic by `signoff sim ... --schematic` on the same commit) the
+pulse reads:
+
+| corner | pulse, extracted, ns | pulse, schematic, ns | fc rises after en, extracted, ns | fcb rises after fc falls, extracted, ns |
+|---|---|---|---|---|
+| tt | 94.89 | 93.74 | 0.40 | 0.15 |
+| ss_cold | 121.65 | 120.09 | 0.61 | 0.26 |
+| ff_hot | 76.28 | 75.32 | 0.27 | 0.10 |
+
+The second wake's pulse repeats the first's within 1 ps, so the delay is discharged in standby. The
+drawn delay node's wiring lengthens the pulse by 1.2 to 1.3 %. The window's lower bound is the
+slowest iref-limited charge of the core's bias (about 70 ns at ss with bcs passives, -40 C and
+1.08 V), which the shortest pulse must cover; its upper bound keeps the wake row under 400 ns at
+the crossings, where the delay stretches by up to about twice (design review, R6). The cell is
+25.18 by 25.11 um (632 um2): the 0.75 pF delay cap covers the two rows of gates and most of the
+delay resistor, which is folded in eighteen segments of 20.7 um with seventeen bends, 385 um as the
+model counts a bend; doc/saclna_wake_layout.png shows it. The whole macro's benches still simulate
+the wake cell as a schematic.
+
 The gate resistance of M1, measured on the drawing (48 fingers of 4 um, L 0.13 um, every finger
 contacted at both ends), is 0.374 ohm of gate poly at 7.0 ohm/sq (process specification, section
 "Rsil") and 0.156 ohm of contacts (96 contacts at 15 ohm), 0.530 ohm in all. Strapped at one end it
@@ -276,10 +300,10 @@ step, which `make records` does not yet complete.
 make               # draw the core, measure its gate term, then every bench at tt
 make check         # the test command: build, then side by side pytest, detector constant, gate straps, pair matching, model check, rules, signoff run
 make model-check   # the committed tt fit through the model, against the transistors' gain of that fit
-make gds           # build/gds/saclna_core.gds, saclna_det.gds and saclna_mux.gds (never committed)
+make gds           # build/gds/saclna_core.gds, saclna_det.gds, saclna_mux.gds and saclna_wake.gds (never committed)
 make rules         # LU.b and the wide-line metal spacing on each drawn cell, worst case of each
 make det-match-check  # the detector's squarer and load drawn as a matched pair, read from its GDS
-make layout-png    # doc/saclna_core_layout.png, saclna_det_layout.png and saclna_mux_layout.png
+make layout-png    # doc/saclna_core_layout.png, saclna_det_layout.png, saclna_mux_layout.png and saclna_wake_layout.png
 make crossings     # every bench at the four crossings, outside CI; writes doc/records/crossings.md
 make records       # the model fitted at every corner; writes doc/records/compression.md and packet_timing.md
 make plots         # the datasheet's curves in doc/plots/, from the benches' own outputs
@@ -313,9 +337,9 @@ requires a check that passes on the product to fail on the copy.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: saclna (top), saclna_core, saclna_wake, saclna_det, saclna_mux, mixer_quad (the next stage, used as the load), coil |
-| layout/ | the klayout.db scripts of the core, the detector and the mux, the drawing primitives they share, their pictures, and the own rule check |
-| benches/ | ngspice decks: sp, noise, wake (with the gs edges), standby, testmode, strong (low gain at -8 dBm), the core alone, the detector alone, the mux alone, the bench reference, and the detector constant |
-| saclna/ | measurements: gate resistance, the detector's pair matching, S-parameters and mu, mux on-resistance, noise shares, wake envelope, detector inference, tone phasors, compression and two-tone runs, crossings and detector records, datasheet curves |
+| layout/ | the klayout.db scripts of the core, the detector, the mux and the wake cell, the drawing primitives they share, their pictures, and the own rule check |
+| benches/ | ngspice decks: sp, noise, wake (with the gs edges), standby, testmode, strong (low gain at -8 dBm), the core alone, the detector alone, the mux alone, the wake cell alone, the bench reference, and the detector constant |
+| saclna/ | measurements: gate resistance, the detector's pair matching, S-parameters and mu, mux on-resistance, noise shares, wake envelope, the wake cell's fast-charge pulse, detector inference, tone phasors, compression and two-tone runs, crossings and detector records, datasheet curves |
 | model/ | the Verilog-A model, its fit (the model bench) and the compression and packet-timing records |
 | plots/ | the configuration of the datasheet's detector sweep and the detector record's temperature ends, outside CI |
 | signoff/ | the sign-off configurations, the locked limits, the shared cells and benches, and the list of open items |
