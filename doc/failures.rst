@@ -514,3 +514,10 @@ Detector fault no longer reached the benches
    and the check never printed the stale constant; 10 fingers did not fit the drawing. The fault
    now cuts the coupling cap from 8.2 to 6.2 um a side in both, which DRC and LVS pass and which
    leaves the detector's settling alone.
+
+Gain-select fault in the schematic alone
+   With the wake cell drawn and its layout key in the benches' file, the planted fault that swaps
+   the gain select's NAND and inverter outputs in the schematic alone would no longer reach the
+   benches, which simulate the extracted cell. The fault now also labels the port low on the
+   NAND's output in the drawing and leaves the inverter's output unlabelled, which matches the
+   swapped schematic, so DRC and LVS pass and the row gain must catch it.

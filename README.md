@@ -173,8 +173,9 @@ slowest iref-limited charge of the core's bias (about 70 ns at ss with bcs passi
 the crossings, where the delay stretches by up to about twice (design review, R6). The cell is
 25.18 by 25.11 um (632 um2): the 0.75 pF delay cap covers the two rows of gates and most of the
 delay resistor, which is folded in eighteen segments of 20.7 um with seventeen bends, 385 um as the
-model counts a bend; doc/saclna_wake_layout.png shows it. The whole macro's benches still simulate
-the wake cell as a schematic.
+model counts a bend; doc/saclna_wake_layout.png shows it. Every whole-macro bench simulates the wake
+cell extracted (its layout key in signoff/saclna.benches), so all four of the macro's own cells are
+drawn and extracted there; only the quad, the next stage, stays a schematic.
 
 The gate resistance of M1, measured on the drawing (48 fingers of 4 um, L 0.13 um, every finger
 contacted at both ends), is 0.374 ohm of gate poly at 7.0 ohm/sq (process specification, section
@@ -298,10 +299,8 @@ PCells (`$PYTHON_EXE`), Python 3.11 with the packages in `requirements.txt`, and
 command `signoff`. The project needs `signoff` as a tool: it runs DRC, LVS and extraction on the
 drawn core, runs the benches at every corner, and judges each figure against the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. A row of the sign-off's that
-stands in `signoff/pending` makes the run end SIGNOFF OPEN. The items there now are the project's
-own, beyond the specification's rows: the detector made to reject the supply, the detector, mux and
-wake cells drawn, the Touchstone views, and the compression and packet-timing records of the gain
-step, which `make records` does not yet complete.
+stands in `signoff/pending` makes the run end SIGNOFF OPEN. The items there are the project's own,
+beyond the specification's rows; `make pending` prints them.
 
 ```
 make               # draw the core, measure its gate term, then every bench at tt
@@ -337,7 +336,7 @@ requires a check that passes on the product to fail on the copy.
 | det_no_dummies | the detector's squarer and load drawn without their dummy fingers; DRC and LVS still pass (signoff/saclna_det.toml) | `make det-match-check` (no dummy finger) |
 | detector_cap_resized | the detector's coupling cap cut from 8.2 to 6.2 um a side, in the schematic and the drawing (DRC and LVS pass), without measuring the detector constant again | `make detector-check` (constant stale) |
 | model_tank_q | the model's tank resistance written as Q/(omega L) in place of Q omega L | `make model-check` (the committed tt fit through the model misses the transistors' gain by 106 dB) |
-| gs_phase_swapped | the gain select's NAND and inverter outputs exchanged, so the switches take the wrong phase of gs and gs low selects low gain | row gain (sp bench) |
+| gs_phase_swapped | the gain select's NAND and inverter outputs exchanged, so the switches take the wrong phase of gs and gs low selects low gain; in the drawing, the port low labelled on the NAND's output (DRC and LVS pass) | row gain (sp bench) |
 
 ## Layout of the tree
 
