@@ -112,12 +112,13 @@ def record(corners, rows, values, verdict, items, notes, commit):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def commit_name():
-    """HEAD's short hash, marked when the tree has changes other than the records themselves."""
+def commit_name(excluded="doc/records"):
+    """HEAD's short hash, marked when the tree has changes other than under excluded (the records
+    themselves)."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                ":(exclude)doc/records"], capture_output=True, text=True, check=True)
+                                f":(exclude){excluded}"], capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as problem:
         raise RecordError(f"cannot read the commit: {problem}") from None
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
