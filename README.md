@@ -267,6 +267,31 @@ P1dB and two-tone IIP3, in high gain and in low gain, where the transistors' P1d
 settled sweep) and doc/records/packet_timing.md (120 wakes over 16 ms on the model: wake
 time spread and mean supply current against duty cycle).
 
+## Touchstone views
+
+doc/touchstone/ holds the macro's own two-port, port 1 rfin and port 2 out with nothing on out, as
+Touchstone v1 files at the five sign-off corners and in both gain modes (saclna_tt_high.s2p to
+saclna_ff_cold_low.s2p): S-parameters referred to 50 ohm at both ports from 0.1 to 10 GHz, and
+after them the noise parameters from 2.40 to 2.48 GHz (NFmin, Gamma_opt as magnitude and angle,
+Rn over 50 ohm). The core, the detector and the mux are extracted in them, and the wake cell is
+a schematic; each file's header names its corner, mode, cells, run and commit. A user terminates
+port 2 in the mixer's own input impedance: the tank is no 50 ohm port, so S21 alone is not the gain
+in use.
+
+`make touchstone` writes them outside CI (python3 -m saclna.touchstone). At each corner it runs the
+touchstone bench of touchstone/saclna_touchstone.toml (benches/touchstone.spice: Z from 1 A into
+each port in turn, the source network taken off port 1, in both modes from one run), the quad's
+input alone as a one-port (benches/touchstone_quad.spice, written as mixer_quad_CORNER.s1p), and
+the sp bench of signoff/saclna.toml, whose figures go into sp_reference.csv. The noise parameters
+are fitted by least squares to F = Fmin + (Rn/Gs)|Ys - Yopt|^2 from `.noise` at eight source
+impedances (Gamma 0, 0.3 and 0.6 around the chart) with out open, and a fit that misses any point
+by more than 0.01 dB fails; the form is exact for a linear two-port, and the committed fits miss by
+under 1e-7 dB. tests/test_touchstone.py terminates each committed two-port in the quad's one-port,
+drives it from 50 ohm, and holds the gain and S11 at 2.44 GHz and the worst S11 over 2.40 to
+2.48 GHz to the sp bench's within 0.05 dB in both modes; on the files of commit 797f494 they agree
+within 0.0001 dB. `make touchstone` took 112 CPU-s (104 s of wall time, one run at a time), about
+25 CPU-s a corner (ss_cold: the touchstone bench 15.1 s, the quad 1.8 s, the sp bench 7.9 s).
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's Python module for the kit's
@@ -291,6 +316,7 @@ make crossings     # every bench at the four crossings, outside CI; writes doc/r
 make records       # the model fitted at every corner; writes doc/records/compression.md and packet_timing.md
 make plots         # the datasheet's curves in doc/plots/, from the benches' own outputs
 make detector-record  # the detector constant at every corner and both temperature ends
+make touchstone    # the Touchstone views at the five corners, outside CI; writes doc/touchstone/
 ```
 
 The datasheet, doc/datasheet.md, is the user's guide to the macro: pins, modes and their
@@ -321,11 +347,12 @@ requires a check that passes on the product to fail on the copy.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: saclna (top), saclna_core, saclna_wake, saclna_det, saclna_mux, mixer_quad (the next stage, used as the load), coil |
 | layout/ | the klayout.db scripts of the core, the detector and the mux, the drawing primitives they share, their pictures, and the own rule check |
-| benches/ | ngspice decks: sp, noise, wake (with the gs edges), standby, testmode, strong (low gain at -8 dBm), the core alone, the detector alone, the mux alone, the bench reference, and the detector constant |
-| saclna/ | measurements: gate resistance, the detector's pair matching, S-parameters and mu, mux on-resistance, noise shares, wake envelope, detector inference, tone phasors, compression and two-tone runs, crossings and detector records, datasheet curves |
+| benches/ | ngspice decks: sp, noise, wake (with the gs edges), standby, testmode, strong (low gain at -8 dBm), the core alone, the detector alone, the mux alone, the bench reference, the detector constant, and the Touchstone views' two-port and quad |
+| saclna/ | measurements: gate resistance, the detector's pair matching, S-parameters and mu, mux on-resistance, noise shares, noise parameters, wake envelope, detector inference, tone phasors, compression and two-tone runs, crossings and detector records, datasheet curves, Touchstone views |
 | model/ | the Verilog-A model, its fit (the model bench) and the compression and packet-timing records |
 | plots/ | the configuration of the datasheet's detector sweep and the detector record's temperature ends, outside CI |
 | signoff/ | the sign-off configurations, the locked limits, the shared cells and benches, and the list of open items |
 | crossings/ | the configuration that runs every bench at the crossings, outside CI |
+| touchstone/ | the configuration of the Touchstone views' benches, outside CI |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | datasheet, design review, design failures, records, curves and the layout pictures |
+| doc/ | datasheet, design review, design failures, records, curves, the Touchstone views and the layout pictures |

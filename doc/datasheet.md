@@ -354,6 +354,62 @@ to 15 ns after a tone starts, before the re-bias, and it reads the high gain's t
 0.9 dB high. The high gain's input P1dB stays under the -10 dBm that a receiver's strongest wanted
 signal can reach, so strong signals take the low-gain mode (see Gain step).
 
+## Touchstone views
+
+[doc/touchstone/](touchstone/) holds the macro's own two-port as Touchstone v1 files, one for each
+sign-off corner and gain mode: saclna_CORNER_high.s2p (gs low) and saclna_CORNER_low.s2p (gs high),
+for tt, ss_hot, ss_cold, ff_hot and ff_cold. Port 1 is rfin and port 2 is out, with nothing on out:
+your mixer takes the place of the quad that the sign-off benches put there. The S-parameters are
+referred to 50 ohm at both ports, from 0.1 to 10 GHz in 50 MHz steps and from 2.30 to 2.60 GHz in
+10 MHz steps. After them each file holds the noise parameters from 2.40 to 2.48 GHz in 20 MHz
+steps: NFmin in dB, Gamma_opt as magnitude and angle referred to 50 ohm, and Rn over 50 ohm. Each
+file's header names the corner (process, supply, temperature, passives), the mode, the cells (the
+core, the detector and the mux extracted, capacitance only; the wake cell a schematic; the coils
+lumped, Q 15), the run and the commit. They are made outside CI by `make touchstone` on the commit
+that they name (797f494 for the files here), the reference held at 50 uA by a PMOS mirror and the
+test pin at 0.8 V.
+
+To use them:
+
+1. Terminate port 2 in the input impedance of your mixer, taken at its LO bias. The tank is no
+   50 ohm port (S22 -11 to -15 dB in high gain), so S21 with 50 ohm on out (7.6 to 9.0 dB) is far
+   from the gain in use. The gain 2|V(out)|/Vs from a 50 ohm source is
+   |S21 (1 + GL) / (1 - S22 GL)|, and rfin sees S11 + S12 S21 GL / (1 - S22 GL), with GL the
+   mixer's reflection referred to 50 ohm.
+2. The noise parameters are the two-port's alone, taken with out open: the noise of a noiseless
+   load does not change them, so add your mixer's noise as that of a following stage. The noise
+   figure from a source of reflection GS is F = Fmin + 4 (Rn/50) |GS - Gopt|^2 /
+   ((1 - |GS|^2) |1 + Gopt|^2).
+3. mixer_quad_CORNER.s1p holds the input of the quad that the sign-off benches use, as a one-port
+   at each corner, and sp_reference.csv the sp bench's gain and S11 of the same commit. The two-port
+   terminated in that one-port gives the sp bench's gain and S11 at 2.44 GHz, and its worst S11 over
+   2.40 to 2.48 GHz, within 0.0001 dB at every corner and in both modes (tests/test_touchstone.py
+   holds them within 0.05 dB).
+
+At 2.44 GHz, from the files (`make touchstone` on commit 797f494, core, detector and mux
+extracted). The gain is the one with the quad's one-port on out, as the gain row takes it.
+
+| corner | mode | S11 (dB) | S21 (dB) | S12 (dB) | S22 (dB) | NFmin (dB) | Gamma_opt | Rn / 50 ohm | gain with the quad (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | high | -18.4 | 8.27 | -32.9 | -12.9 | 1.74 | 0.35 at 13 deg | 0.389 | 15.67 |
+| ss_hot | high | -17.7 | 8.22 | -32.8 | -11.4 | 2.04 | 0.34 at 14 deg | 0.465 | 16.22 |
+| ss_cold | high | -19.2 | 9.01 | -33.8 | -11.6 | 1.30 | 0.36 at 10 deg | 0.291 | 17.28 |
+| ff_hot | high | -16.5 | 7.57 | -32.4 | -14.5 | 2.15 | 0.34 at 17 deg | 0.483 | 13.67 |
+| ff_cold | high | -19.2 | 8.25 | -33.2 | -14.8 | 1.40 | 0.35 at 12 deg | 0.302 | 14.99 |
+| tt | low | -16.5 | -4.98 | -6.2 | -13.7 | 7.60 | 0.33 at 85 deg | 1.849 | -0.40 |
+| ss_hot | low | -20.3 | -4.75 | -6.3 | -15.6 | 8.45 | 0.26 at 87 deg | 2.096 | 0.15 |
+| ss_cold | low | -19.1 | -4.56 | -6.0 | -14.9 | 6.77 | 0.30 at 90 deg | 1.355 | 0.39 |
+| ff_hot | low | -15.4 | -5.51 | -6.8 | -13.5 | 8.62 | 0.32 at 79 deg | 2.545 | -1.49 |
+| ff_cold | low | -14.3 | -5.41 | -6.5 | -12.9 | 6.94 | 0.36 at 80 deg | 1.678 | -1.06 |
+
+In high gain Gamma_opt lies about 0.35 from the chart's centre, so a 50 ohm source costs 0.25 to
+0.32 dB over NFmin. The noise parameters come from `.noise` at eight source impedances (Gamma 0,
+0.3 and 0.6 around the chart, the source resistor at 290 K), fitted by least squares to
+F = Fmin + (Rn/Gs)|Ys - Yopt|^2; the fit misses no point by more than 2e-8 dB. From 50 ohm the
+two-port reads 2.034 dB at tt; the noise bench, with the quad on out, reads 2.064 dB, and 2.034 dB
+once the quad's own devices are taken out of its output noise (`signoff sim signoff/saclna.toml
+noise --corner tt --samples 0` on commit 797f494).
+
 ## Model
 
 `model/saclna.va` is a behavioural model of the macro for your system simulations, with the macro's
