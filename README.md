@@ -313,8 +313,8 @@ impedances (Gamma 0, 0.3 and 0.6 around the chart) with out open, and a fit that
 by more than 0.01 dB fails; the form is exact for a linear two-port, and the committed fits miss by
 under 1e-7 dB. tests/test_touchstone.py terminates each committed two-port in the quad's one-port,
 drives it from 50 ohm, and holds the gain and S11 at 2.44 GHz and the worst S11 over 2.40 to
-2.48 GHz to the sp bench's within 0.05 dB in both modes; on the files of commit 797f494 they agree
-within 0.0001 dB. `make touchstone` took 112 CPU-s (104 s of wall time, one run at a time), about
+2.48 GHz to the sp bench's within 0.05 dB in both modes; on the files of commit 0e9a390 (all four of
+the macro's own cells extracted) they agree within 0.0001 dB. `make touchstone` took 112 CPU-s on commit 797f494 (104 s of wall time, one run at a time), about
 25 CPU-s a corner (ss_cold: the touchstone bench 15.1 s, the quad 1.8 s, the sp bench 7.9 s).
 
 ## Using it

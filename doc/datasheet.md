@@ -364,10 +364,10 @@ referred to 50 ohm at both ports, from 0.1 to 10 GHz in 50 MHz steps and from 2.
 10 MHz steps. After them each file holds the noise parameters from 2.40 to 2.48 GHz in 20 MHz
 steps: NFmin in dB, Gamma_opt as magnitude and angle referred to 50 ohm, and Rn over 50 ohm. Each
 file's header names the corner (process, supply, temperature, passives), the mode, the cells (the
-core, the detector and the mux extracted, capacitance only; the wake cell a schematic; the coils
-lumped, Q 15), the run and the commit. They are made outside CI by `make touchstone` on the commit
-that they name (797f494 for the files here), the reference held at 50 uA by a PMOS mirror and the
-test pin at 0.8 V.
+core, the wake cell, the detector and the mux extracted, capacitance only; the coils lumped, Q 15),
+the run and the commit. They are made outside CI by `make touchstone` on the commit that they name
+(0e9a390 for the files here), the reference held at 50 uA by a PMOS mirror and the test pin at
+0.8 V.
 
 To use them:
 
@@ -386,18 +386,18 @@ To use them:
    2.40 to 2.48 GHz, within 0.0001 dB at every corner and in both modes (tests/test_touchstone.py
    holds them within 0.05 dB).
 
-At 2.44 GHz, from the files (`make touchstone` on commit 797f494, core, detector and mux
-extracted). The gain is the one with the quad's one-port on out, as the gain row takes it.
+At 2.44 GHz, from the files (`make touchstone` on commit 0e9a390, the core, the wake cell, the
+detector and the mux extracted). The gain is the one with the quad's one-port on out, as the gain row takes it.
 
 | corner | mode | S11 (dB) | S21 (dB) | S12 (dB) | S22 (dB) | NFmin (dB) | Gamma_opt | Rn / 50 ohm | gain with the quad (dB) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | high | -18.4 | 8.27 | -32.9 | -12.9 | 1.74 | 0.35 at 13 deg | 0.389 | 15.67 |
 | ss_hot | high | -17.7 | 8.22 | -32.8 | -11.4 | 2.04 | 0.34 at 14 deg | 0.465 | 16.22 |
-| ss_cold | high | -19.2 | 9.01 | -33.8 | -11.6 | 1.30 | 0.36 at 10 deg | 0.291 | 17.28 |
+| ss_cold | high | -19.2 | 9.02 | -33.8 | -11.6 | 1.30 | 0.36 at 10 deg | 0.291 | 17.28 |
 | ff_hot | high | -16.5 | 7.57 | -32.4 | -14.5 | 2.15 | 0.34 at 17 deg | 0.483 | 13.67 |
 | ff_cold | high | -19.2 | 8.25 | -33.2 | -14.8 | 1.40 | 0.35 at 12 deg | 0.302 | 14.99 |
 | tt | low | -16.5 | -4.98 | -6.2 | -13.7 | 7.60 | 0.33 at 85 deg | 1.849 | -0.40 |
-| ss_hot | low | -20.3 | -4.75 | -6.3 | -15.6 | 8.45 | 0.26 at 87 deg | 2.096 | 0.15 |
+| ss_hot | low | -20.3 | -4.74 | -6.3 | -15.6 | 8.45 | 0.26 at 87 deg | 2.096 | 0.15 |
 | ss_cold | low | -19.1 | -4.56 | -6.0 | -14.9 | 6.77 | 0.30 at 90 deg | 1.355 | 0.39 |
 | ff_hot | low | -15.4 | -5.51 | -6.8 | -13.5 | 8.62 | 0.32 at 79 deg | 2.545 | -1.49 |
 | ff_cold | low | -14.3 | -5.41 | -6.5 | -12.9 | 6.94 | 0.36 at 80 deg | 1.678 | -1.06 |
@@ -408,7 +408,7 @@ In high gain Gamma_opt lies about 0.35 from the chart's centre, so a 50 ohm sour
 F = Fmin + (Rn/Gs)|Ys - Yopt|^2; the fit misses no point by more than 2e-8 dB. From 50 ohm the
 two-port reads 2.034 dB at tt; the noise bench, with the quad on out, reads 2.064 dB, and 2.034 dB
 once the quad's own devices are taken out of its output noise (`signoff sim signoff/saclna.toml
-noise --corner tt --samples 0` on commit 797f494).
+noise --corner tt --samples 0` on commit 797f494, with the wake cell a schematic).
 
 ## Model
 
