@@ -12,10 +12,11 @@ passive path carries rfin into the tank. For production test, a squaring detecto
 replica of the bias current can be put on one DC test pin. The gate, source and tank coils (11.5, 0.56 and 24 nH) belong to the macro's netlist as lumped
 models with a Q of 15, and the drawn core does not contain them.
 
-Every figure below names the run that made it. In the runs on commit 9ef4163 and later the core,
-the detector and the mux are the drawn layouts, extracted (capacitance only), while the wake-up cell
-and the mixer quad are schematics with junction areas; runs on earlier commits, named as such,
-had the core alone drawn. Runs made with `plots/saclna_plots.toml` use its corners tt_cold and
+Every figure below names the run that made it. In the runs on commit 084de38 and later all four of
+the macro's own cells (the core, the wake-up cell, the detector and the mux) are the drawn layouts,
+extracted (capacitance only), while the mixer quad, the next stage, is a schematic with junction
+areas; runs on earlier commits, named as such, had fewer cells drawn (the core alone before commit
+9ef4163, then the core, the detector and the mux). Runs made with `plots/saclna_plots.toml` use its corners tt_cold and
 tt_hot, which are tt at 1.2 V and -40 or 85 C.
 
 ## Pins
