@@ -251,7 +251,8 @@ side.
 ## Curves
 
 `make plots` draws these curves from the benches' own output files, at tt unless the curve says
-otherwise.
+otherwise. The pictures here were drawn on commit ac9c65f from runs made on commit 595ed00 (the
+commits between changed documents only), with all four of the macro's own cells extracted.
 
 ![Gain and S11 from 2.3 to 2.6 GHz](plots/gain_s11.png)
 
