@@ -1,8 +1,9 @@
 """Crossings record."""
 
-import pytest
-
+import tomllib
 from pathlib import Path
+
+import pytest
 
 from saclna import crossings
 
@@ -66,3 +67,63 @@ def test_broken_run_fails(tmp_path, capsys, damage, message):
     status, text = written(tmp_path, run)
     assert status == 1 and text == ""
     assert message in capsys.readouterr().err
+
+
+# the configuration that make crossings runs
+
+ROOT = Path(__file__).parent.parent
+# every row that the sign-off holds at every corner, in high gain and in low gain
+BOTH_MODES = ("gain", "s11", "stability", "nf", "wake", "function", "testmode", "testmode_supply", "iref_headroom",
+              "stability_iref_pin", "gain_step", "s11_low", "nf_low", "stability_low", "p1db_low", "gs_edge",
+              "testmode_low")
+
+
+def signoff_rows(path):
+    """Rows of a sign-off configuration and of the files it includes, by name."""
+    config = tomllib.loads(Path(path).read_text())
+    rows = {row["name"]: row for row in config.get("spec", [])}
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows.update(signoff_rows(ROOT / name))
+    return rows
+
+
+def test_configuration_holds_both_gain_modes():
+    print("reading the crossings' rows against the sign-off's")
+    _, rows = crossings.read_config(ROOT / crossings.CONFIG)
+    names = [row["name"] for row in rows]
+    assert len(names) == len(set(names))
+    assert set(BOTH_MODES) <= set(names)
+    assert "standby" in names and "standby_gs_mid" in names
+
+    # each with the sign-off's figure and bounds
+    signoff = signoff_rows(ROOT / "signoff" / "saclna.toml")
+    for row in rows:
+        theirs = signoff[row["name"]]
+        for key in ("figure", "min", "max", "unit"):
+            assert row.get(key) == theirs.get(key), f"{row['name']}: {key} differs from the sign-off's"
+
+    # and no row that the sign-off holds at every corner left out, but the high gain's rooms
+    every_corner = [name for name, row in signoff.items()
+                    if not {"corners", "samples", "stretch"} & set(row) and not row["figure"].startswith("model.")
+                    and not name.endswith("_room")]
+    assert sorted(every_corner) == sorted(BOTH_MODES)
+
+
+def test_low_gain_step_misses_either_bound(tmp_path):
+    # the step of 12 to 20 dB misses its min at slow and its max at fast
+    print("recording a gain step under its min at one crossing and over its max at the other")
+    config = tmp_path / "config.toml"
+    config.write_text((CASES / "config.toml").read_text()
+                      + '\n[[spec]]\nname = "gain_step"\nfigure = "sp.gain_step_db"\nmin = 12\nmax = 20\nunit = "dB"\n')
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "report.json").write_text((CASES / "run" / "report.json").read_text())
+    (run / "spec" / "values.csv").write_text((CASES / "run" / "spec" / "values.csv").read_text()
+                                             + "gain_step,slow,11.5,dB,schematic\ngain_step,fast,20.5,dB,schematic\n")
+    output = tmp_path / "crossings.md"
+    assert crossings.main(["--config", str(config), "--run", str(run), "--output", str(output)]) == 0
+    text = output.read_text()
+    assert "| gain_step | at least 12 and at most 20 dB | **11.5** (missed) | **20.5** (missed) | not run |" in text
+    assert "- gain_step at slow: 11.5, limit at least 12 and at most 20 dB" in text
+    assert "- gain_step at fast: 20.5, limit at least 12 and at most 20 dB" in text
