@@ -112,15 +112,28 @@ def record(corners, rows, values, verdict, items, notes, commit):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def commit_name():
-    """HEAD's short hash, marked when the tree has changes other than the records themselves."""
+# What the records write, and nothing reads: a tree that differs from its commit only there is clean.
+# make plots redraws doc/plots and make layout-png the layout pictures, so a record made after
+# them in one make would otherwise name its commit "with uncommitted changes".
+GENERATED = ("doc/records", "doc/plots", "doc/*_layout.png")
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def commit_name(root=ROOT):
+    """HEAD's short hash, marked with the tracked files that differ from it, other than GENERATED."""
+    pathspec = ["--", "."] + [f":(exclude,glob){path}" for path in GENERATED]
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                ":(exclude)doc/records"], capture_output=True, text=True, check=True)
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", *pathspec], cwd=root,
+                               capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as problem:
         raise RecordError(f"cannot read the commit: {problem}") from None
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    changed = [line[3:] for line in dirty.stdout.splitlines() if line.strip()]
+    if not changed:
+        return head.stdout.strip()
+    shown = ", ".join(changed[:5]) + (f" and {len(changed) - 5} more" if len(changed) > 5 else "")
+    return f"{head.stdout.strip()} with uncommitted changes ({shown})"
 
 
 def main(argv=None):

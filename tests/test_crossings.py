@@ -1,5 +1,6 @@
 """Crossings record."""
 
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -127,3 +128,48 @@ def test_low_gain_step_misses_either_bound(tmp_path):
     assert "| gain_step | at least 12 and at most 20 dB | **11.5** (missed) | **20.5** (missed) | not run |" in text
     assert "- gain_step at slow: 11.5, limit at least 12 and at most 20 dB" in text
     assert "- gain_step at fast: 20.5, limit at least 12 and at most 20 dB" in text
+
+
+# the commit that a record names
+
+def git(root, *words):
+    subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@t", *words], cwd=root, check=True,
+                   capture_output=True)
+
+
+@pytest.fixture
+def tree(tmp_path):
+    """A repository with a cell, a record, a curve and a layout picture committed."""
+    for name in ("cells/a.spice", "doc/records/r.md", "doc/plots/p.png", "doc/c_layout.png", "doc/datasheet.md"):
+        path = tmp_path / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("first\n")
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "first")
+    return tmp_path
+
+
+def test_commit_of_a_clean_tree(tree):
+    print("naming the commit of a clean tree, and of one whose generated files were written again")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    assert crossings.commit_name(tree) == head
+    for name in ("doc/records/r.md", "doc/plots/p.png", "doc/c_layout.png"):
+        (tree / name).write_text("again\n")
+    (tree / "build").mkdir()
+    (tree / "build" / "run.log").write_text("untracked\n")
+    assert crossings.commit_name(tree) == head
+
+
+@pytest.mark.parametrize("name", ["cells/a.spice", "doc/datasheet.md"])
+def test_commit_of_an_edited_tree(tree, name):
+    print(f"naming the commit of a tree with {name} edited")
+    (tree / name).write_text("edited\n")
+    assert crossings.commit_name(tree).endswith(f" with uncommitted changes ({name})")
+
+
+def test_commit_outside_a_repository_fails(tmp_path):
+    print("naming the commit of a folder that is no repository")
+    with pytest.raises(crossings.RecordError, match="cannot read the commit"):
+        crossings.commit_name(tmp_path)
