@@ -24,6 +24,15 @@ WITHIN_1DB = 10 ** (-1 / 20)
 DECK_BODY = """
 Ven en 0 pwl({points})
 
+* the 50 ohm source at rfin, with no tone: in high gain nothing else holds rfin at DC (the input
+* loop ends in the series C, the low-gain pad and shunt are switched off), and the operating point
+* fails on a singular matrix at rfin without it
+Rs rfin 0 50
+* out held at vdd, its DC level: the run carries no tone, so nothing flows there. Left to the tank,
+* V(out) - V(vdd) is round-off, and the low-gain tank's term low * dctank * ddt(V), whose
+* derivative is an unknown of its own even while low is 0, drove the step to 1e-20 s at 20 ps
+Vout out vdd 0
+
 * tight tolerances make the time step follow the bias state after each edge
 .options reltol=1e-5 abstol=1e-15 vntol=1e-9
 
@@ -100,14 +109,14 @@ def segment_currents(time, current, slots):
     return rows
 
 
-def record(card, osdi, folder, vdd, temp_c):
-    """Run the schedule on the fitted model; return the slots, wake times and segment currents."""
-    slots = schedule()
+def record(card, osdi, folder, vdd, temp_c, slots=None):
+    """Run the schedule (or slots) on the fitted model; return the slots, wake times and segment currents."""
+    slots = schedule() if slots is None else slots
     stop = slots[-1][1] + 2e-6
     body = fit.MODEL_MACRO + DECK_BODY.format(points=pwl_points(slots, vdd), osdi=osdi, stop=f"{stop:.6e}")
     text = "\n".join(["* saclna model: packet timing", f".param vdd={vdd}", f".temp {temp_c}", card, body, ".end", ""])
     print(f"packet timing: {len(slots)} wakes over {stop * 1e3:.2f} ms on the model", flush=True)
-    decks.run(text, folder, "packet_timing")
+    decks.run(text, folder, "packet_timing", osdi=[])
     data = wrdata.columns(Path(folder) / "packet_timing.dat", "time", ["v(en)", "i(vdd)"])
     current = -data["i(vdd)"]
     parameters = parse_card(card)

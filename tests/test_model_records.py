@@ -1,11 +1,12 @@
 """Compression and packet-timing records."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import compression_record, packet_timing
+from model import compression_record, fit, packet_timing
 from saclna.wrdata import BenchDataError
 
 
@@ -135,3 +136,24 @@ def test_garbled_card_fails(card):
     print("a card that is no .model line, or lacks or garbles a parameter, fails")
     with pytest.raises(BenchDataError):
         packet_timing.parse_card(card)
+
+
+def test_model_wakes_from_its_operating_point(tmp_path):
+    # the committed tt fit (tau 42.69 ns) wakes in tau ln(1 / (1 - 10^(-1/20))) = 94.7 ns after a long
+    # gap; two 1 us slots in the 23 us from the first to 2 us after the last are a duty of 2/23, and
+    # the state's first-order rise and fall draw the active current for 1 us a slot, plus standby
+    print("two wakes of the committed tt fit through the packet-timing deck")
+    card = next(line for line in (Path(__file__).parent / "cases" / "model_fit_tt.spice").read_text().splitlines()
+                if line.startswith(".model"))
+    parameters = packet_timing.parse_card(card)
+    osdi = fit.compile_model(tmp_path)
+    slots = [(1e-6, 2e-6, 0.05), (21e-6, 22e-6, 0.05)]
+    _, waits, rows = packet_timing.record(card, osdi, tmp_path, 1.2, 27.0, slots)
+    first_order = parameters["tau"] * math.log(1 / (1 - packet_timing.WITHIN_1DB))
+    assert first_order == pytest.approx(94.72e-9, abs=0.01e-9)
+    # within the enable's 1 ns edge, which the wake is timed from the middle of
+    assert waits == pytest.approx([first_order] * 2, abs=0.5e-9)
+    row, = rows
+    assert row["duty"] == pytest.approx(2 / 23, rel=1e-6)
+    expected = 2 / 23 * (parameters["iactive"] - parameters["istandby"]) + parameters["istandby"]
+    assert row["current_a"] == pytest.approx(expected, rel=0.005)
