@@ -31,7 +31,7 @@ Rtm tms tm 200
 Vgs gss 0 0
 Rgs gss gs 200
 
-* tester: reads a voltage (10 Mohm, 10 pF), and holds the pin at 0.8 V through its own
+* tester: reads vdd - test (10 Mohm, 10 pF on test), and holds the pin at 0.8 V through its own
 * relay while tm is low, as in the testmode bench
 Rtester test 0 10meg
 Ctester test 0 10p
@@ -45,8 +45,8 @@ set wr_singlescale
 set wr_vecnames
 
 * the tank is damped by gear at longer steps, so 6 ps as in the testmode bench
-save v(level) v(test) v(tm)
+save v(level) v(test) v(tm) v(vdd)
 tran 6p 1.4u 0 6p
-wrdata detector_sweep.dat v(level) v(test) v(tm)
+wrdata detector_sweep.dat v(level) v(test) v(tm) v(vdd)
 .endc
 .end

@@ -3,8 +3,9 @@
 .PHONY: detector-record
 
 RECORD_RUNS := build/detector_record
-RECORD_INPUTS := build/rgate.spice benches/reference.spice benches/detector_k.spice signoff/saclna.benches \
-	$(wildcard cells/*.spice)
+# the drawn cells are simulated extracted, so a drawing's change runs the record again
+RECORD_INPUTS := build/rgate.spice $(DRAWN:%=build/gds/%.gds) benches/reference.spice benches/detector_k.spice \
+	signoff/saclna.benches $(wildcard cells/*.spice)
 RECORD_SIGNOFF_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 RECORD_PLOTS_CORNERS := tt_cold tt_hot
 

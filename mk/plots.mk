@@ -4,7 +4,9 @@
 
 PLOTS_RUNS := build/plots
 PLOTS_CONFIG := plots/saclna_plots.toml
-PLOTS_INPUTS := build/rgate.spice benches/reference.spice signoff/saclna.benches $(wildcard cells/*.spice)
+# the drawn cells are simulated extracted, so a drawing's change runs the curves again
+PLOTS_INPUTS := build/rgate.spice $(DRAWN:%=build/gds/%.gds) benches/reference.spice signoff/saclna.benches \
+	$(wildcard cells/*.spice)
 PLOTS := $(addprefix doc/plots/,gain_s11.png noise_figure.png wake.png detector_step.png)
 
 plots: $(PLOTS)

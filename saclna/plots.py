@@ -17,8 +17,8 @@ from saclna.wrdata import BenchDataError
 
 SOURCE_OHMS = 50.0
 
-# detector sweep: V0 over the last 30 ns before the first level, V1 over the last 40 ns of each,
-# as the testmode bench reads them
+# detector sweep: the tester's reading vdd - test, V0 over the last 30 ns before the first level,
+# V1 over the last 40 ns of each, as the testmode bench reads them
 BASELINE_WINDOW = 30e-9
 LEVEL_WINDOW = 40e-9
 # a level held shorter than this is a ramp between levels
@@ -33,8 +33,12 @@ BAND_HZ = (2.40e9, 2.48e9)
 HEADER = re.compile(r"^\* run at (\w+), ([-\d.]+) V, ([-\d.]+) C")
 
 
+# the drawn cells, by the names a title gives them, in the order it gives them
+DRAWN = (("saclna_core", "core"), ("saclna_det", "detector"), ("saclna_mux", "mux"))
+
+
 def condition(folder):
-    """Process, supply and temperature of a run folder, and whether its core was extracted."""
+    """Process, supply and temperature of a run folder, and which drawn cells it simulated extracted."""
     folder = Path(folder)
     deck = folder / "run.sp"
     cells = folder / "cells.spice"
@@ -44,15 +48,24 @@ def condition(folder):
     if not match:
         raise BenchDataError(f"{deck}: first line does not name the corner")
     process, vdd, temperature = match.group(1), float(match.group(2)), float(match.group(3))
-    extracted = "* saclna_core, extracted" in cells.read_text()
+    text = cells.read_text()
+    extracted = tuple(name for cell, name in DRAWN if f"* {cell}, extracted" in text)
     return {"process": process, "vdd": vdd, "temp": temperature, "extracted": extracted}
+
+
+def cells_text(extracted):
+    """Which drawn cells a run simulated extracted, for a title."""
+    if not extracted:
+        return "schematics"
+    names = list(extracted)
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f"extracted {listed}"
 
 
 def condition_text(folder):
     """Corner words for a plot's title."""
     run = condition(folder)
-    core = "extracted core" if run["extracted"] else "schematic core"
-    return f"{run['process']}, {run['vdd']:g} V, {run['temp']:g} C, {core}"
+    return f"{run['process']}, {run['vdd']:g} V, {run['temp']:g} C, {cells_text(run['extracted'])}"
 
 
 def band_curves(folder):
@@ -100,17 +113,19 @@ def plateaus(time, level):
 
 
 def detector_steps(folder):
-    """Available power in dBm and test pin step V1 - V0 in V at each level of the detector sweep."""
+    """Available power in dBm and the step V0 - V1 in V of the tester's reading vdd - test at each
+    level of the detector sweep: the tone lifts test toward vdd, so the reading falls by the step."""
     path = Path(folder) / "detector_sweep.dat"
-    data = wrdata.columns(path, "time", ["v(level)", "v(test)", "v(tm)"])
+    data = wrdata.columns(path, "time", ["v(level)", "v(test)", "v(tm)", "v(vdd)"])
     time = data["time"]
+    reading = data["v(vdd)"] - data["v(test)"]
     held = plateaus(time, data["v(level)"])
     if len(held) < 3 or held[0][2] != 0:
         raise BenchDataError(f"{path}: expected a stretch without tone and then two levels at least")
 
-    # average the test pin with tm high
+    # average the reading with tm high
     def read(start, stop):
-        value = mean_over(time, data["v(test)"], start, stop)
+        value = mean_over(time, reading, start, stop)
         if np.min(data["v(tm)"][(time >= start) & (time <= stop)]) < TM_HIGH:
             raise BenchDataError(f"{path}: tm is not high from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
         return value
@@ -120,12 +135,12 @@ def detector_steps(folder):
     if np.any(np.diff(values) <= 0):
         raise BenchDataError(f"{path}: levels do not rise from zero")
 
-    # baseline, then each level against it
+    # baseline V0, then each level's V1 against it
     baseline = read(held[0][1] - BASELINE_WINDOW, held[0][1])
     power = np.array([available_dbm(value) for value in values[1:]])
-    step = np.array([read(stop - LEVEL_WINDOW, stop) - baseline for _, stop, _ in held[1:]])
+    step = np.array([baseline - read(stop - LEVEL_WINDOW, stop) for _, stop, _ in held[1:]])
     if np.any(step <= 0):
-        raise BenchDataError(f"{path}: the test pin does not rise with the tone")
+        raise BenchDataError(f"{path}: the reading vdd - test does not fall with the tone")
     return power, step
 
 
@@ -191,7 +206,7 @@ def plot_wake(folder, output):
 
 
 def plot_detector(folders, output):
-    # one process, supply and core, several temperatures
+    # one process, supply and set of extracted cells, several temperatures
     runs = sorted(((condition(folder), folder) for folder in folders), key=lambda run: run[0]["temp"])
     first = runs[0][0]
     shared = ("process", "vdd", "extracted")
@@ -204,10 +219,10 @@ def plot_detector(folders, output):
     for run, folder in runs:
         power, step = detector_steps(folder)
         axis.semilogy(power, step * 1e3, marker="o", label=f"{run['temp']:g} C")
-    core = "extracted core" if first["extracted"] else "schematic core"
     axis.set_xlabel("available input power (dBm)")
-    axis.set_ylabel("V1 - V0 at the test pin (mV)")
-    axis.set_title(f"Detector step at 2.44 GHz, {first['process']}, {first['vdd']:g} V, {core}", fontsize=10)
+    axis.set_ylabel("V0 - V1 of the reading vdd - test (mV)")
+    axis.set_title(f"Detector step at 2.44 GHz, {first['process']}, {first['vdd']:g} V, "
+                   f"{cells_text(first['extracted'])}", fontsize=10)
     axis.grid(True, which="both", color="0.85")
     axis.legend()
     save(figure, output)

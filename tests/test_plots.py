@@ -27,23 +27,29 @@ def write_columns(path, names, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
-def sweep_case(folder, levels=(20e-3, 63.246e-3), steps=(1e-3, 10e-3), baseline=0.48):
+def sweep_case(folder, levels=(20e-3, 63.246e-3), steps=(1e-3, 10e-3), baseline=0.48, supply_rise=0.0):
     """A detector sweep: tm high from 21 ns, each level held 200 ns from 200 ns, the pin settling
-    with a 10 ns time constant to baseline plus its step."""
+    with a 10 ns time constant toward vdd by its step from baseline; with supply_rise, vdd and the
+    pin both stand that much higher during the last level."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(HEADER)
     (folder / "cells.spice").write_text(EXTRACTED)
     time = np.arange(0, 200e-9 + 200e-9 * len(levels), 0.5e-9)
     level = np.zeros_like(time)
     test = np.full_like(time, baseline)
+    vdd = np.full_like(time, 1.2)
     for number, (value, step) in enumerate(zip(levels, steps)):
         start = 200e-9 + 200e-9 * number
         on = time > start
         level[on] = value
         before = steps[number - 1] if number else 0.0
         test[on] = baseline + step + (before - step) * np.exp(-(time[on] - start) / 10e-9)
+    last = time > 200e-9 * len(levels)
+    vdd[last] += supply_rise
+    test[last] += supply_rise
     tm = np.where(time > 21e-9, 1.2, 0.0)
-    write_columns(folder / "detector_sweep.dat", ["time", "v(level)", "v(test)", "v(tm)"], [time, level, test, tm])
+    write_columns(folder / "detector_sweep.dat", ["time", "v(level)", "v(test)", "v(tm)", "v(vdd)"],
+                  [time, level, test, tm, vdd])
     return folder
 
 
@@ -56,9 +62,17 @@ def test_detector_steps_known_answer(tmp_path):
     assert step == pytest.approx([1e-3, 10e-3], abs=1e-7)
 
 
+def test_detector_steps_read_from_vdd(tmp_path):
+    # the pin following 2 mV of supply at the last level leaves the reading vdd - test, and so the
+    # step, as it was; the pin alone would read 12 mV there
+    print("reading a sweep whose supply rises 2 mV at its last level")
+    _, step = plots.detector_steps(sweep_case(tmp_path / "sweep", supply_rise=2e-3))
+    assert step == pytest.approx([1e-3, 10e-3], abs=1e-7)
+
+
 def test_detector_falling_pin_fails(tmp_path):
-    print("reading a sweep whose test pin falls with the tone")
-    with pytest.raises(BenchDataError, match="does not rise"):
+    print("reading a sweep whose test pin falls with the tone, so that the reading rises")
+    with pytest.raises(BenchDataError, match="does not fall"):
         plots.detector_steps(sweep_case(tmp_path / "sweep", steps=(-1e-3, -10e-3)))
 
 
@@ -181,3 +195,15 @@ def test_plot_of_missing_run_fails(tmp_path):
     output = tmp_path / "noise_figure.png"
     assert plots.main(["noise", "--run", str(tmp_path), "--output", str(output)]) != 0
     assert not output.exists()
+
+
+@pytest.mark.parametrize("cells, words", [
+    ("* saclna_core, extracted by Magic\n* saclna_det, extracted by Magic\n* saclna_mux, extracted by Magic\n",
+     "tt, 1.2 V, 27 C, extracted core, detector and mux"),
+    ("* saclna_core, extracted by Magic\n* saclna_det, schematic\n", "tt, 1.2 V, 27 C, extracted core"),
+    ("* saclna_core, schematic\n", "tt, 1.2 V, 27 C, schematics")])
+def test_title_names_the_extracted_cells(tmp_path, cells, words):
+    print("a title names the drawn cells that its run simulated extracted")
+    (tmp_path / "run.sp").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text("* The cells of bench x\n" + cells)
+    assert plots.condition_text(tmp_path) == words

@@ -271,8 +271,9 @@ Gain envelope of a -40 dBm tone at 2.44 GHz, one point a cycle, with enable belo
 
 ![Detector step against input power](plots/detector_step.png)
 
-Detector step V1 - V0 at the test pin against the available input power at 2.44 GHz, at tt and 1.2 V
-for -40, 27 and 85 C (`signoff sim plots/saclna_plots.toml detector_sweep --corner C --samples 0`).
+Detector step V0 - V1 of the tester's reading vdd - test against the available input power at
+2.44 GHz, at tt and 1.2 V for -40, 27 and 85 C (`signoff sim plots/saclna_plots.toml detector_sweep
+--corner C --samples 0`), with the core, detector and mux extracted.
 The tone rises in 5 dB steps, each held 200 ns. At -30 dBm the sweep agrees with the testmode bench
 within 0.1 %.
 
