@@ -317,6 +317,25 @@ drives it from 50 ohm, and holds the gain and S11 at 2.44 GHz and the worst S11 
 the macro's own cells extracted) they agree within 0.0001 dB. `make touchstone` took 112 CPU-s on commit 797f494 (104 s of wall time, one run at a time), about
 25 CPU-s a corner (ss_cold: the touchstone bench 15.1 s, the quad 1.8 s, the sp bench 7.9 s).
 
+## Release runs
+
+`signoff run CONFIG --release` (the release bars, nothing open) was run once on each configuration,
+outside CI, from a clean tree:
+
+| configuration | commit | result | wall time |
+|---|---|---|---|
+| signoff/saclna.toml | 13f5406 | SIGNOFF PASS: 29 of 29 rows, 5 of 5 planted faults | 33.5 min, beside one worker's two simulations |
+| signoff/saclna_core.toml | 084de38 | SIGNOFF PASS | under 1 min |
+| signoff/saclna_det.toml | 084de38 | SIGNOFF PASS, its planted fault caught | under 1 min |
+| signoff/saclna_mux.toml | 084de38 | SIGNOFF PASS | under 1 min |
+| signoff/saclna_wake.toml | 084de38 | SIGNOFF PASS | under 1 min |
+
+The drawn cells and their benches did not change after commit 084de38, and nothing that the whole
+macro's configuration runs changed after commit 13f5406: later commits changed the records'
+generators, the detector sweep of the curves (outside CI), their tests and the documents, and the
+CI run named under Results covers them. No row stands out of reach, so no locked row carries
+out_of_reach.
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's Python module for the kit's
