@@ -341,10 +341,11 @@ def single_tone(folder, header, netlist, levels_dbm, reading="settled", low_gain
     return np.array([run.gain for run in runs])
 
 
-def two_tone(folder, header, netlist, levels_dbm, low_gain=False):
-    """TwoToneLevel of the macro at each level of two tones (dBm available each), one transient each."""
+def two_tone(folder, header, netlist, levels_dbm, low_gain=False, options=None):
+    """TwoToneLevel of the macro at each level of two tones (dBm available each), one transient each,
+    at the deck's options or at options."""
     macro = MACRO_LOW_GAIN if low_gain else MACRO
-    return measure_two_tone(folder, macro_includes(header, netlist), macro, levels_dbm, kit_osdi())
+    return measure_two_tone(folder, macro_includes(header, netlist), macro, levels_dbm, kit_osdi(), options)
 
 
 def compression_figures(levels_dbm, gains):

@@ -42,20 +42,27 @@ def corner(iip3_model, iip3_transistors, slope=2.95, p1db_model=-15.2, low=None)
     figures = {"p1db_dbm": p1db_model, "p1db_tran_dbm": -15.3, "iip3_dbm": -13.4,
                "gain_err_db": 0.05, "iip3_two_tone_dbm": iip3_model, "iip3_tran_two_tone_dbm": iip3_transistors,
                "slope_tran_lower": slope, "slope_tran_upper": slope, "slope_lower": 3.0, "slope_upper": 3.0,
-               "p1db_low_dbm": 5.6, "p1db_low_tran_dbm": 5.4, "iip3_low_two_tone_dbm": 14.0,
+               "p1db_low": compression_record.P1dB(5.6, 6.0, 1.3),
+               "p1db_low_tran": compression_record.P1dB(5.4, 6.0, 1.4), "iip3_low_two_tone_dbm": 14.0,
                "iip3_low_tran_two_tone_dbm": 14.3, "slope_low_tran_lower": 3.01, "slope_low_tran_upper": 2.99}
     figures.update(low or {})
     return figures
 
 
+def failure_lines(text):
+    return [line for line in text.splitlines() if line.startswith("- ")]
+
+
 def test_record_lists_each_miss_and_failure():
     print("a model 1.5 dB off, a bent slope, a P1dB 2 dB off and a failed corner are all listed")
-    results = [("tt", corner(-13.4, -13.9), None), ("ss_hot", corner(-12.0, -13.5), None),
-               ("ss_cold", corner(-13.0, -13.2, slope=2.5), None), ("ff_hot", corner(-13.0, -13.2, p1db_model=-13.2), None),
-               ("ff_cold", None, "the model bench did not run here")]
+    results = [("tt", corner(-13.4, -13.9), {}), ("ss_hot", corner(-12.0, -13.5), {}),
+               ("ss_cold", corner(-13.0, -13.2, slope=2.5), {}),
+               ("ff_hot", corner(-13.0, -13.2, p1db_model=-13.2), {}),
+               ("ff_cold", None, {"corner": "the model bench did not run here"})]
     text = compression_record.markdown(results, "make records", "abc1234")
     assert "| tt | -15.20 | -15.30 | -13.40 | -13.40 | -13.90 | 2.95 / 2.95 | +0.50 |" in text
     assert "| tt | 5.60 | 5.40 | 14.00 | 14.30 | 3.01 / 2.99 | -0.30 |" in text
+    assert "| ff_cold | failed | | | | | | |" in text
     assert "| ff_cold | failed | | | | | |" in text
     assert "ss_hot: the model's two-tone IIP3 is +1.50 dB" in text
     assert "tt: the model" not in text
@@ -65,19 +72,114 @@ def test_record_lists_each_miss_and_failure():
     assert "Failures: none." not in text
 
 
+def test_bent_slope_quotes_no_intercept():
+    # IM3 rising 2.5 and 3.4 dB/dB: no small-signal IIP3 is quoted, nor the model compared with it
+    print("a corner whose IM3 slopes are not 3 quotes no transistor IIP3")
+    figures = corner(-10.0, -13.2, slope=2.5, low={"slope_low_tran_upper": 3.4, "iip3_low_two_tone_dbm": 18.0})
+    text = compression_record.markdown([("ss_cold", figures, {})], "make records", "abc1234")
+    assert "| ss_cold | -15.20 | -15.30 | -13.40 | -10.00 | not small-signal (IM3 slope 2.50 / 2.50) " \
+           "| 2.50 / 2.50 | not compared |" in text
+    assert "| 18.00 | not small-signal (IM3 slope 3.01 / 3.40) | 3.01 / 3.40 | not compared |" in text
+    assert "two-tone IIP3 is" not in text
+    assert len(failure_lines(text)) == 3
+
+
 @pytest.mark.parametrize("low, miss", [
     ({"iip3_low_two_tone_dbm": 15.5}, "tt, low gain: the model's two-tone IIP3 is +1.20 dB"),
     ({"iip3_low_two_tone_dbm": 13.1}, "tt, low gain: the model's two-tone IIP3 is -1.20 dB"),
-    ({"p1db_low_dbm": 6.9}, "tt, low gain: the model's P1dB is +1.50 dB"),
-    ({"p1db_low_dbm": 3.9}, "tt, low gain: the model's P1dB is -1.50 dB"),
+    ({"p1db_low": compression_record.P1dB(6.9, 8.0, 1.2)}, "tt, low gain: the model's P1dB is +1.50 dB"),
+    ({"p1db_low": compression_record.P1dB(3.9, 4.0, 1.1)}, "tt, low gain: the model's P1dB is -1.50 dB"),
     ({"slope_low_tran_upper": 3.4}, "tt, low gain: transistor IM3 slope 3.40"),
     ({"slope_low_tran_lower": 2.6}, "tt, low gain: transistor IM3 slope 2.60")])
 def test_record_lists_each_low_gain_miss(low, miss):
     print("the model's low gain above or below the transistors by more than 1 dB, or a bent slope, is listed")
-    text = compression_record.markdown([("tt", corner(-13.4, -13.9, low=low), None)], "make records", "abc1234")
+    text = compression_record.markdown([("tt", corner(-13.4, -13.9, low=low), {})], "make records", "abc1234")
     assert miss in text
     assert "Failures: none." not in text
-    assert sum(line.startswith("- ") for line in text.splitlines()) == 1
+    assert len(failure_lines(text)) == 1
+
+
+def test_one_mode_failing_leaves_the_other():
+    print("a corner whose low-gain runs failed keeps its high gain, and the other way round")
+    results = [("tt", corner(-13.4, -13.9), {"low": "ngspice failed"}),
+               ("ff_hot", corner(-13.4, -13.9), {"high": "no source tone"})]
+    text = compression_record.markdown(results, "make records", "abc1234")
+    assert "| tt | -15.20 | -15.30 | -13.40 | -13.40 | -13.90 | 2.95 / 2.95 | +0.50 |" in text
+    assert "| tt | failed | | | | | |" in text
+    assert "| ff_hot | failed | | | | | | |" in text
+    assert "| ff_hot | 5.60 | 5.40 | 14.00 | 14.30 | 3.01 / 2.99 | -0.30 |" in text
+    assert failure_lines(text) == ["- tt, low gain: ngspice failed", "- ff_hot, high gain: no source tone"]
+
+
+# the low gain's settled sweep and its P1dB
+
+def power_law_gain(compression_at_0dbm):
+    """A memoryless compression whose gain magnitude falls linearly in input power, G = 1 - c P / 1 mW:
+    between any two levels the record's interpolation is exact, and P1dB is where 1 - c P = 10^(-1/20)."""
+    def measure(level):
+        return complex(1 - compression_at_0dbm * 10 ** (level / 10), 0.0)
+    return measure
+
+
+def test_sweep_stops_past_1db_known_answer():
+    # c = 0.02 puts P1dB at +7.36 dBm (against the gain at -20 dBm); the sweep stops at +8 dBm
+    print("a sweep of a known compression stops at the first level past 1 dB and reads its P1dB")
+    asked = []
+
+    def measure(level):
+        asked.append(level)
+        return power_law_gain(0.02)(level)
+
+    levels, gains = compression_record.compression_sweep(measure)
+    assert asked == [-20.0, 0.0, 2.0, 4.0, 6.0, 8.0]
+    p1db = compression_record.p1db_of(levels, gains)
+    reference = 1 - 0.02 * 10 ** (-2)
+    expected = 10 * math.log10((1 - reference * 10 ** (-1 / 20)) / 0.02)
+    assert p1db.dbm == pytest.approx(expected, abs=1e-9)
+    assert p1db.dbm == pytest.approx(7.361, abs=1e-3)
+    assert p1db.text() == f"{expected:.2f}"
+
+
+def test_sweep_never_past_1db_gives_a_bound():
+    # c = 0.002 compresses 0.45 dB at +14 dBm, the top: P1dB is recorded only as above it
+    print("a sweep that never falls 1 dB runs every level and gives a bound at its top")
+    levels, gains = compression_record.compression_sweep(power_law_gain(0.002))
+    assert levels == [-20.0] + list(compression_record.LOW_GAIN_DBM)
+    p1db = compression_record.p1db_of(levels, gains)
+    assert p1db.dbm is None and p1db.top_dbm == 14.0
+    assert p1db.top_db == pytest.approx(-20 * math.log10((1 - 0.002 * 10 ** 1.4) / (1 - 0.002 * 0.01)), abs=1e-9)
+    assert p1db.text() == "above +14 (0.45 dB at +14 dBm, the sweep's top)"
+
+
+def test_sweep_with_a_zero_gain_fails():
+    print("a sweep whose run gives no gain fails")
+    with pytest.raises(BenchDataError, match="zero"):
+        compression_record.compression_sweep(lambda level: 0j)
+
+
+@pytest.mark.parametrize("model, transistors, miss, note", [
+    # a bound on one side: the other more than 1 dB under it is a miss, else it is noted
+    ((12.5, 14.0, 1.2), (None, 14.0, 0.6), "the model's P1dB, +12.50 dBm, is more than 1 dB under", None),
+    ((13.5, 14.0, 1.1), (None, 14.0, 0.6), None, "the model's +13.50 dBm is not compared"),
+    ((None, 14.0, 0.6), (12.5, 14.0, 1.2), "the model's P1dB lies above +14 dBm, more than 1 dB over", None),
+    ((None, 14.0, 0.6), (13.5, 14.0, 1.1), None, "the transistors' +13.50 dBm is not compared"),
+    ((None, 14.0, 0.7), (None, 14.0, 0.6), None, "both P1dB lie above +14 dBm")])
+def test_p1db_bound_either_side(model, transistors, miss, note):
+    print("a P1dB bound of the model or of the transistors, against a value or a bound")
+    figures = corner(-13.4, -13.9, low={"p1db_low": compression_record.P1dB(*model),
+                                         "p1db_low_tran": compression_record.P1dB(*transistors)})
+    text = compression_record.markdown([("ff_hot", figures, {})], "make records", "abc1234")
+    if miss:
+        assert miss in text and "Failures: none." not in text
+    else:
+        assert "Failures: none." in text
+    if note:
+        bounds = text.split("Bounds:")[1].split("Failures")[0]
+        assert bounds.startswith("\n\n- ff_hot, low gain: ") and note in bounds
+    else:
+        assert "Bounds:" not in text
+    bound = model if model[0] is None else transistors
+    assert f"above +14 ({bound[2]:.2f} dB at +14 dBm, the sweep's top)" in text
 
 
 def test_bench_without_low_gain_figures_fails(tmp_path):
@@ -89,9 +191,35 @@ def test_bench_without_low_gain_figures_fails(tmp_path):
         compression_record.corner_record(tmp_path / "tt", tmp_path / "work")
 
 
+def bench_folder(folder, card=".model saclna_fit saclna gm=0.02", header=".temp 85\n.param vdd=1.32\n"):
+    """A model bench's run folder with every figure printed."""
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{name} = 1.0\n" for name in compression_record.FIGURES))
+    if card is not None:
+        (folder / "saclna_fit.spice").write_text(card + "\n")
+    if header is not None:
+        (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text("* cells\n")
+    return folder
+
+
+@pytest.mark.parametrize("damage, message", [
+    ({"card": None}, "saclna_fit.spice: missing"),
+    ({"card": "* no card"}, "not the fitted .model line"),
+    ({"header": None}, "header.spice: missing"),
+    ({"header": ".temp 85\n"}, "no .temp or vdd"),
+    ({"header": ".temp hot\n.param vdd=1.32\n"}, "not a number")])
+def test_bench_with_a_missing_or_garbled_input_fails(tmp_path, damage, message):
+    print("a model bench's folder without its card or header, or with either garbled, fails the corner")
+    with pytest.raises(BenchDataError, match=message):
+        compression_record.corner_record(bench_folder(tmp_path / "ff_hot", **damage), tmp_path / "work")
+    corner, figures, problems = compression_record.attempt("ff_hot", tmp_path, tmp_path / "work")
+    assert figures is None and message.split(":")[-1].strip() in problems["corner"]
+
+
 def test_record_without_failures_says_so():
     print("a record where everything agrees says it has no failures")
-    text = compression_record.markdown([("tt", corner(-13.4, -13.9), None)], "make records", "abc1234")
+    text = compression_record.markdown([("tt", corner(-13.4, -13.9), {})], "make records", "abc1234")
     assert "Failures: none." in text
 
 
