@@ -328,14 +328,38 @@ Records with the gain step
    ``make records`` on commit e3a4d05 (a clean clone, run alone after CI) wrote a compression
    record with failures. At ff_hot the low gain compresses 0.91 dB at +10 dBm, the sweep's highest
    level, and the generator fails the corner, so neither mode is recorded there. The low gain's
-   two tones at -15 dBm a tone give IM3 slopes of -1.0 to 6.5 at tt, ss_hot and ff_cold: their
-   products lie near the transient's numerical floor, and only ss_cold reads a slope of 3. The
+   two tones at -15 dBm a tone give IM3 slopes of -1.0 to 6.5 at tt, ss_hot and ff_cold, which
+   were taken for the transient's numerical floor, and only ss_cold reads a slope of 3. The
    packet-timing record's model run, at reltol 1e-5, failed its operating point ("timestep too
    small" on vdd's branch) with the model's low-gain equations, so that record is still the one of
-   commit a106fa7. Not fixed: the sweep needs higher levels for ff_hot, the two tones a tighter
-   tolerance or higher levels, and the packet-timing deck an operating point that converges; the
-   item stands in signoff/pending (records_gain_step). An earlier run of the same command beside a
-   CI run, at nice 19, timed out in the model bench at every corner and was discarded.
+   commit a106fa7. An earlier run of the same command beside a CI run, at nice 19, timed out in
+   the model bench at every corner and was discarded.
+
+   The causes, found on the model bench at ff_hot and at tt on commit 7f6862f (core, detector and
+   mux extracted) and the record's runs on its transistors and fits. On this design the low gain's
+   settled tones at ff_hot compress 0.55 dB at +6 dBm and 1.12 dB at +8 dBm (P1dB +7.67 dBm), and
+   +16 dBm no longer settles (0.013 dB between its last two windows). The sweep now climbs from
+   0 dBm in 2 dB steps until the gain has fallen 1 dB, to +14 dBm at most, and a corner that does
+   not fall 1 dB there is recorded as a bound; a failed mode no longer takes the other's figures
+   with it. The -15 dBm products were not the solver's: at reltol 1e-7 they read as at 1e-6 to
+   0.001 dB. The low gain's IM3 passes a null near -10 dBm at tt, where its fifth order cancels
+   its third; its slope is 1.4 from -20 to -15 dBm and 3.8 from -5 to 0 dBm, and 3 only at small
+   signal (2.89 from -35 to -30 dBm at tt, 2.95 at ff_hot). The two tones now sit at -35 and
+   -30 dBm at reltol 1e-8, where the products, 133 dB under 1 V on out, read the same at 1e-9,
+   and an IIP3 is quoted only where both slopes lie within 2.7 to 3.3: +8.77 dBm at tt, +8.39 dBm
+   at ff_hot. The packet-timing deck left rfin and out to the model: with gs low nothing holds rfin
+   at DC (a singular matrix), and V(out) - V(vdd) is round-off, whose derivative the low-gain
+   tank's low * dctank * ddt(V) makes an unknown of its own even while low is 0; its truncation
+   error took the step to 1e-20 s at 20 ps. The deck now holds rfin by the source's 50 ohm and out
+   at vdd, which carry nothing without a tone, and reads the wake times and currents of a model
+   compiled without that term, in 7 s. Rewrites of the term that compute the same (its capacitance
+   on a copy of the tank's voltage, its charge scaled, the product rule) let the packet timing run
+   but left the model's two-tone runs at reltol 1e-9 unconverged, so the model is unchanged.
+
+   What the trial records show, and stays open: the model's low-gain cubic conductance, fitted to
+   one tone at +4 dBm, puts its two-tone IIP3 5.0 dB (tt) and 10.3 dB (ff_hot) above the
+   transistors' small-signal one, and its P1dB 2.9 dB above theirs at ff_hot, where the
+   transistors compress faster above +4 dBm than a cubic does.
 
 First records all failed
    The first ``make records`` recorded every corner as failed. The record generators ran ngspice

@@ -342,9 +342,11 @@ tone, low gain at -15 dBm a tone).
 The record lists what it could not measure. At ff_hot the low gain compresses only 0.91 dB at
 +10 dBm, the sweep's highest level, so the record marks the corner failed and prints neither mode
 there; the model bench of the CI run gives the high gain's single-tone P1dB there as -10.75 dBm.
-In low gain the third-order products of two tones at -15 dBm lie so low that at three corners their
-slope is not 3, so the IIP3 there is not the small-signal one; ss_cold, with slope 3.0, reads
-+13.65 dBm. The low-gain P1dB is at least +3.4 dBm at every recorded corner, 11 dB over the
+In low gain the third-order products of two tones at -15 dBm lie near a null of the IM3, where
+its fifth order cancels its third, so at three corners their slope is not 3 and the IIP3 there is
+not the small-signal one; ss_cold, with slope 3.0, reads +13.65 dBm. In two-tone runs on the
+transistors of commit 7f6862f at tt (core, detector and mux extracted) the null lies near -10 dBm,
+and the slope is 2.9 only from -35 to -30 dBm, where the IIP3 is +8.8 dBm. The low-gain P1dB is at least +3.4 dBm at every recorded corner, 11 dB over the
 -8 dBm row, and the CI run's settled -8 dBm tone compresses at most 0.080 dB (row p1db_low).
 
 The quad's small-signal cubic expands the high gain at four corners and compresses it at ss_cold,
