@@ -545,3 +545,10 @@ Gain-select fault in the schematic alone
    benches, which simulate the extracted cell. The fault now also labels the port low on the
    NAND's output in the drawing and leaves the inverter's output unlabelled, which matches the
    swapped schematic, so DRC and LVS pass and the row gain must catch it.
+
+Crossings' wake bench timed out under load
+   ``make crossings`` on commit 7580bfc ran beside ``make plots`` (three detector sweeps and the
+   tt benches) and a worker's record runs, and the wake bench at ss_hot_high_bcs had not finished
+   after its 20 minutes, so the rows wake, function and gs_edge were not measured at any crossing
+   and the record's verdict is FAIL; every other row, the low-gain ones and testmode_supply
+   among them, passed at all four crossings. The record must be made again alone.
