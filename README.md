@@ -181,12 +181,16 @@ The gate resistance of M1, measured on the drawing (48 fingers of 4 um, L 0.13 u
 contacted at both ends), is 0.374 ohm of gate poly at 7.0 ohm/sq (process specification, section
 "Rsil") and 0.156 ohm of contacts (96 contacts at 15 ohm), 0.530 ohm in all. Strapped at one end it
 reads 1.496 ohm of poly. In the noise bench the gate term costs 0.03 dB at tt. The detector constant
-is 0.2503 V/V² at tt and 27 C (benches/detector_k.spice).
+is 0.27957 V/V² at tt and 27 C (benches/detector_k.spice), measured on commit 9a27f72 with the core,
+the detector and the mux extracted; `make detector-check` measures it afresh in every CI run.
 
 Before the corners were closed, every bench ran once at the four crossings of process, supply,
 temperature and passives that the ranges allow. doc/records/crossings.md holds the last such run,
-made by `make crossings` on the extracted core of the loaded tank (commit a106fa7); every row held
-there, with the gain at 15.13 dB or more and the NF at 2.48 dB or less.
+made by `make crossings` on commit 7580bfc with all four of the macro's own cells extracted, in
+both gain modes. Every row that it measured held, with the gain at 14.86 dB or more, the NF at
+2.50 dB or less, the step 15.39 to 16.48 dB and testmode_supply at most 0.113 dB; the wake bench
+timed out at one crossing, run beside other simulations, so the record holds no wake, function or
+gs_edge figure (signoff/pending, crossings_wake; the run of commit a106fa7 had held them).
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which `make check`
 prints.

@@ -251,8 +251,13 @@ side.
 ## Curves
 
 `make plots` draws these curves from the benches' own output files, at tt unless the curve says
-otherwise. The pictures here were drawn on commit ac9c65f from runs made on commit 595ed00 (the
-commits between changed documents only), with all four of the macro's own cells extracted.
+otherwise, with all four of the macro's own cells extracted. The gain, noise and wake pictures were
+drawn by `make plots` started on commit b3e0003 (the design of commit 595ed00, the curves' code of
+the records' repair). The detector picture is that of commit ac9c65f, from runs of commit 595ed00:
+in that later run the three detector sweeps, run beside the crossings, had not
+finished within their 20 minutes, so it was not drawn again; its curve plots the test pin's own
+step, which equals V0 - V1 of the reading vdd - test while the supply holds, and its title names
+the core alone as extracted, as the curves' code did then.
 
 ![Gain and S11 from 2.3 to 2.6 GHz](plots/gain_s11.png)
 
@@ -275,7 +280,7 @@ Gain envelope of a -40 dBm tone at 2.44 GHz, one point a cycle, with enable belo
 
 Detector step V0 - V1 of the tester's reading vdd - test against the available input power at
 2.44 GHz, at tt and 1.2 V for -40, 27 and 85 C (`signoff sim plots/saclna_plots.toml detector_sweep
---corner C --samples 0`), with the core, detector and mux extracted.
+--corner C --samples 0`).
 The tone rises in 5 dB steps, each held 200 ns. At -30 dBm the sweep agrees with the testmode bench
 within 0.1 %.
 
@@ -350,6 +355,15 @@ not the small-signal one; ss_cold, with slope 3.0, reads +13.65 dBm. In two-tone
 transistors of commit 7f6862f at tt (core, detector and mux extracted) the null lies near -10 dBm,
 and the slope is 2.9 only from -35 to -30 dBm, where the IIP3 is +8.8 dBm. The low-gain P1dB is at least +3.4 dBm at every recorded corner, 11 dB over the
 -8 dBm row, and the CI run's settled -8 dBm tone compresses at most 0.080 dB (row p1db_low).
+
+The record's generator now sweeps the low gain's settled tone up to its 1 dB point or +14 dBm and
+takes the low gain's two tones at -35 and -30 dBm (commit 57275e3), but `make records` has not been
+run again on the final design (signoff/pending, records_gain_step). Single-corner trials of that
+generator on commit 7f6862f (core, detector and mux extracted) read, at ff_hot and at tt: low-gain
+P1dB +7.67 and +5.42 dBm on the transistors (+10.56 and +5.83 dBm on the model), low-gain IIP3
++8.39 and +8.77 dBm on the transistors (+18.66 and +13.78 dBm on the model), high-gain IIP3 -8.91
+and -10.05 dBm on the transistors. The model's low-gain cubic, fitted to one tone at +4 dBm, reads
+the low gain's intermodulation 5 to 10 dB too weak.
 
 The quad's small-signal cubic expands the high gain at four corners and compresses it at ss_cold,
 and higher orders take over from about -40 dBm, so the IIP3 describes small signals only. The
