@@ -60,51 +60,50 @@ cut from vdd whatever the level of tm, and its mux path is open.
 
 ## Results
 
-The whole-macro figures come from `signoff run signoff/saclna.toml` with the drawn core, detector
-and mux extracted (capacitance only, the gain step's devices drawn with the core) and the wake cell
-and quad as schematics with junction areas, coils as lumped Q 15 models, run in `.ci/run` with an
-empty HOME on a fresh clone of commit 9ef4163 (26.0 min on 8 cores, of which the whole macro's
-configuration took 1553 s: its rows 1168 s, its planted faults 384 s; the drawn cells' own
-configurations ran beside it in 28 to 61 s). Its rows all passed; the planted fault of the
-detector's constant, which then resized the load in the schematic alone, no longer reached the
-benches that simulate the drawn detector and was not caught (doc/failures.rst), and is now drawn
-and schematic alike (detector_cap_resized). signoff labels a row "met on the schematic" whenever
-any block of its bench is a schematic; its note lists those blocks (the wake cell and the quad).
+The whole-macro figures come from `signoff run signoff/saclna.toml` with all four of the macro's
+own cells drawn and extracted (capacitance only: the core with the gain step's devices, the wake
+cell, the detector and the mux) and the quad as a schematic with junction areas, coils as lumped
+Q 15 models, run in `.ci/run` with an empty HOME on a fresh clone of commit 5e4d18c. All five
+configurations ended SIGNOFF PASS, but CI took 32.8 min on 8 cores, over its 30 min (signoff/pending,
+ci_time): the whole macro's configuration took 1964 s, its rows 1520 s and its planted faults
+444 s, and the drawn cells' own configurations ran beside it in 29 to 85 s. signoff labels a row
+"met on the schematic" whenever any block of its bench is a schematic; its note lists those
+blocks (the quad).
 The worst corner is named, and the mismatch rows take 10 fixed-seed samples at tt. Rows marked low
 gain are taken with gs high; every other row with gs low.
 
 | row | limit | worst | at | all corners | from |
 |---|---|---|---|---|---|
-| gain | >= 11 dB | 13.67 dB | ff_hot | 13.67 to 17.28 dB | extracted core, detector and mux |
-| nf | <= 4.5 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | extracted core, detector and mux |
-| s11 (2.40 to 2.48 GHz) | <= -7 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | extracted core, detector and mux |
-| power | <= 10 mW, tt | 3.07 mW | tt | | extracted core, detector and mux |
-| wake | <= 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | extracted core, detector and mux |
-| standby | <= 2 uA, ff_hot | 0.199 uA | ff_hot, gs and tm high | | extracted core, detector and mux |
-| testmode | <= 2.5 dB | 0.74 dB | ss_hot | 0.04 to 0.74 dB | extracted core, detector and mux |
-| function_typical | >= 11 dB, tt | 15.27 dB | tt | | extracted core, detector and mux |
-| function | >= 11 dB | 13.32 dB | ff_hot | 13.32 to 16.84 dB | extracted core, detector and mux |
-| stability (mu, 0.1 to 10 GHz) | >= 1 | 1.98 | ss_cold | 1.98 to 2.23 | extracted core, detector and mux |
-| gain_mismatch | >= 11 dB | 15.32 dB | tt, sample 8 | 15.32 to 16.03 dB | extracted core, detector and mux |
-| testmode_mismatch | <= 2.5 dB | 0.45 dB | tt, sample 8 | 0.04 to 0.45 dB | extracted core, detector and mux |
-| nf_typical (stretch) | <= 3.5 dB, tt | 2.07 dB | tt | | extracted core, detector and mux |
-| iref_headroom (own) | >= 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | extracted core, detector and mux |
-| stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 1.98 | ss_cold | 1.98 to 2.23 | extracted core, detector and mux |
-| gain_room (own) | >= 13.5 dB | 13.67 dB | ff_hot | 13.67 to 17.28 dB | extracted core, detector and mux |
-| nf_room (own) | <= 3.0 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | extracted core, detector and mux |
-| s11_room (own) | <= -10 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | extracted core, detector and mux |
-| power_room (own) | <= 6 mW, tt | 3.07 mW | tt | | extracted core, detector and mux |
-| gain_step (own) | 12 to 20 dB | 16.89 dB | ss_cold | 15.17 to 16.89 dB | extracted core, detector and mux |
-| s11_low (own, low gain, 2.40 to 2.48 GHz) | <= -7 dB | -13.2 dB | ss_hot | -17.6 to -13.2 dB | extracted core, detector and mux |
-| nf_low (own, low gain) | <= 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | extracted core, detector and mux |
-| stability_low (own, low gain, mu) | >= 1 | 1.45 | ff_cold | 1.45 to 1.63 | extracted core, detector and mux |
-| p1db_low (own, low gain, compression at -8 dBm) | <= 1 dB | 0.080 dB | ss_cold | -0.039 to 0.080 dB | extracted core, detector and mux |
-| gs_edge (own, -10 dBm, each way) | <= 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | extracted core, detector and mux |
-| testmode_low (own, low gain at -15 dBm) | <= 2.5 dB | 0.65 dB | ff_cold | 0.02 to 0.65 dB | extracted core, detector and mux |
-| testmode_supply (own, 1 mV of supply between V1 and V1s, read as vdd - test) | <= 0.3 dB | 0.098 dB | ff_hot | 0.003 to 0.098 dB | extracted core, detector and mux |
-| standby_gs_mid (own, gs at half the supply) | <= 2 uA, ff_hot | 0.193 uA | ff_hot | | extracted core, detector and mux |
-| model_gain | <= 0.5 dB | 0.230 dB | ss_cold | 0.104 to 0.230 dB | model against the extracted core, detector and mux |
-| model_gain_low (own, worst over 2.40 to 2.48 GHz) | <= 0.5 dB | 0.008 dB | ff_cold | 0.007 to 0.008 dB | model against the extracted core, detector and mux |
+| gain | >= 11 dB | 13.67 dB | ff_hot | 13.68 to 17.28 dB | extracted core, wake, detector and mux |
+| nf | <= 4.5 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | extracted core, wake, detector and mux |
+| s11 (2.40 to 2.48 GHz) | <= -7 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | extracted core, wake, detector and mux |
+| power | <= 10 mW, tt | 3.07 mW | tt | | extracted core, wake, detector and mux |
+| wake | <= 400 ns | 122.5 ns | ss_cold | 75.0 to 122.5 ns | extracted core, wake, detector and mux |
+| standby | <= 2 uA, ff_hot | 0.199 uA | ff_hot, gs and tm high | | extracted core, wake, detector and mux |
+| testmode | <= 2.5 dB | 0.74 dB | ss_hot | 0.04 to 0.74 dB | extracted core, wake, detector and mux |
+| function_typical | >= 11 dB, tt | 15.27 dB | tt | | extracted core, wake, detector and mux |
+| function | >= 11 dB | 13.32 dB | ff_hot | 13.32 to 16.84 dB | extracted core, wake, detector and mux |
+| stability (mu, 0.1 to 10 GHz) | >= 1 | 1.98 | ss_cold | 1.98 to 2.23 | extracted core, wake, detector and mux |
+| gain_mismatch | >= 11 dB | 15.32 dB | tt, sample 8 | 15.32 to 16.03 dB | extracted core, wake, detector and mux |
+| testmode_mismatch | <= 2.5 dB | 0.45 dB | tt, sample 8 | 0.04 to 0.45 dB | extracted core, wake, detector and mux |
+| nf_typical (stretch) | <= 3.5 dB, tt | 2.07 dB | tt | | extracted core, wake, detector and mux |
+| iref_headroom (own) | >= 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | extracted core, wake, detector and mux |
+| stability_iref_pin (own, 1.5 nH and 20 pF on iref) | >= 1 | 1.98 | ss_cold | 1.98 to 2.23 | extracted core, wake, detector and mux |
+| gain_room (own) | >= 13.5 dB | 13.67 dB | ff_hot | 13.68 to 17.28 dB | extracted core, wake, detector and mux |
+| nf_room (own) | <= 3.0 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | extracted core, wake, detector and mux |
+| s11_room (own) | <= -10 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | extracted core, wake, detector and mux |
+| power_room (own) | <= 6 mW, tt | 3.07 mW | tt | | extracted core, wake, detector and mux |
+| gain_step (own) | 12 to 20 dB | 16.89 dB | ss_cold | 15.17 to 16.89 dB | extracted core, wake, detector and mux |
+| s11_low (own, low gain, 2.40 to 2.48 GHz) | <= -7 dB | -13.2 dB | ss_hot | -17.6 to -13.2 dB | extracted core, wake, detector and mux |
+| nf_low (own, low gain) | <= 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | extracted core, wake, detector and mux |
+| stability_low (own, low gain, mu) | >= 1 | 1.45 | ff_cold | 1.45 to 1.63 | extracted core, wake, detector and mux |
+| p1db_low (own, low gain, compression at -8 dBm) | <= 1 dB | 0.080 dB | ss_cold | -0.039 to 0.080 dB | extracted core, wake, detector and mux |
+| gs_edge (own, -10 dBm, each way) | <= 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | extracted core, wake, detector and mux |
+| testmode_low (own, low gain at -15 dBm) | <= 2.5 dB | 0.65 dB | ff_cold | 0.02 to 0.65 dB | extracted core, wake, detector and mux |
+| testmode_supply (own, 1 mV of supply between V1 and V1s, read as vdd - test) | <= 0.3 dB | 0.098 dB | ff_hot | 0.003 to 0.098 dB | extracted core, wake, detector and mux |
+| standby_gs_mid (own, gs at half the supply) | <= 2 uA, ff_hot | 0.193 uA | ff_hot | | extracted core, wake, detector and mux |
+| model_gain | <= 0.5 dB | 0.230 dB | ss_cold | 0.104 to 0.230 dB | model against the extracted cells |
+| model_gain_low (own, worst over 2.40 to 2.48 GHz) | <= 0.5 dB | 0.008 dB | ff_cold | 0.007 to 0.008 dB | model against the extracted cells |
 | iip3 (stretch) | >= -12 dBm | -10.50 dBm | ff_cold | -10.50 to -5.69 dBm | model |
 
 The high-gain mode is loaded for linearity. Rl across the tank is 85 ohm, where the quad's
@@ -263,7 +262,7 @@ Beside them it prints the model's NF, S11, wake time and P1dB, and its low-gain 
 the transistors' figures of that corner, and every fitted parameter (`fit_*`).
 
 The model's ports, noise and wake runs follow the transistors to within 0.23 dB of gain in the CI
-run of commit d6172da (0.07 dB before the gain step, `make records` on commit a106fa7), and its
+run of commit 5e4d18c (0.07 dB before the gain step, `make records` on commit a106fa7), and its
 two-tone IIP3 lies above the transistors' at the five corners (doc/records/compression.md). Its wake-up is a single time constant fitted to the 1 dB
 wake time, so it rises from the edge where the transistors wait about 40 ns for the reference to
 charge the iref pin and then rise faster.
@@ -272,16 +271,16 @@ The low-gain fit makes the model's Y equal to the transistors' at 2.44 GHz and i
 equal at 50 ohm, so at 2.44 GHz the low gain and its NF are the transistors' by construction;
 model.gain_err_low_db is therefore the worst gain error over 2.40 to 2.48 GHz, where the fit is not
 forced. The figures below come from the model bench at the five corners in the CI run of commit
-d6172da named under Results (the core extracted with the step's devices drawn). P1dB is the
+5e4d18c named under Results (all four of the macro's own cells extracted). P1dB is the
 model's beside the transistors' from the bench's single-tone levels.
 
 | corner | gain_err_db | gain_err_low_db | low gain (transistors), dB | low S11, model / transistors, dB | low NF, model / transistors, dB | iip3_dbm | P1dB, model / transistors, dBm |
 |---|---|---|---|---|---|---|---|
-| tt | 0.170 | 0.0083 | -0.40 | -15.73 / -15.77 | 8.17 / 8.17 | -9.57 | -12.95 / -13.01 |
-| ss_hot | 0.205 | 0.0070 | +0.15 | -13.16 / -13.19 | 8.83 / 8.83 | -7.45 | -15.01 / -15.01 |
-| ss_cold | 0.226 | 0.0079 | +0.39 | -13.23 / -13.26 | 7.19 / 7.19 | -5.69 | -15.83 / -15.92 |
-| ff_hot | 0.101 | 0.0072 | -1.49 | -17.61 / -17.68 | 9.35 / 9.35 | -8.49 | -10.25 / -10.75 |
-| ff_cold | 0.130 | 0.0084 | -1.05 | -17.60 / -17.65 | 7.62 / 7.62 | -10.50 | -12.05 / -12.17 |
+| tt | 0.173 | 0.0083 | -0.40 | -15.70 / -15.74 | 8.17 / 8.17 | -9.57 | -12.94 / -13.00 |
+| ss_hot | 0.209 | 0.0070 | +0.15 | -13.14 / -13.18 | 8.83 / 8.83 | -7.44 | -15.00 / -15.00 |
+| ss_cold | 0.230 | 0.0080 | +0.39 | -13.21 / -13.25 | 7.19 / 7.19 | -5.69 | -15.83 / -15.91 |
+| ff_hot | 0.104 | 0.0072 | -1.49 | -17.57 / -17.64 | 9.35 / 9.35 | -8.49 | -10.23 / -10.74 |
+| ff_cold | 0.133 | 0.0084 | -1.06 | -17.56 / -17.61 | 7.62 / 7.62 | -10.50 | -12.03 / -12.15 |
 
 On the scratch configuration of commit 624c3fb (the step's devices as schematic beside the core
 extracted at commit 6d2afc5) the bench took 2.4 to 2.5 CPU-min a corner, user and system time of

@@ -109,17 +109,17 @@ in both modes, and a gs edge moves it by about 1 mV.
 | standby with gs at half the supply | at most 2 uA at ff_hot (standby_gs_mid) | 0.209 uA | standby bench |
 
 Each corner, from the same CI run (`signoff run signoff/saclna.toml` on a fresh clone of commit
-d6172da, transistors with the core extracted); M1's gate swing is its 2.44 GHz amplitude over half
+5e4d18c, transistors with all four of the macro's own cells extracted); M1's gate swing is its 2.44 GHz amplitude over half
 the source's open-circuit voltage, and the gate's move is its DC 200 ns after the gs edge less at
 the edge:
 
 | corner | high gain (dB) | low gain (dB) | step (dB) | S11, low, worst in band (dB) | NF, low (dB) | mu, low | compression at -8 dBm, low (dB) | gs edge up / down (ns) | M1 gate moved, 200 ns after gs up / down (mV) | test mode, low-gain error (dB) | S12 high / low (dB) | M1 gate swing over Vs/2, high / low |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.67 | -0.40 | 16.07 | -15.8 | 8.17 | 1.52 | +0.032 | 1.6 / 1.6 | -0.3 / +1.5 | 0.01 | -33.1 / -6.4 | 2.96 / 0.12 |
-| ss_hot | 16.22 | +0.15 | 16.07 | -13.2 | 8.83 | 1.64 | +0.056 | 2.0 / 1.6 | -0.3 / +1.4 | 0.48 | -33.0 / -6.4 | 3.03 / 0.18 |
-| ss_cold | 17.28 | +0.39 | 16.89 | -13.3 | 7.19 | 1.56 | +0.080 | 2.0 / 1.6 | -0.3 / +1.9 | 0.43 | -33.8 / -6.0 | 2.89 / 0.15 |
-| ff_hot | 13.68 | -1.49 | 15.16 | -17.7 | 9.35 | 1.55 | -0.039 | 1.2 / 1.6 | -0.4 / +1.4 | 0.15 | -33.1 / -7.3 | 3.02 / 0.12 |
-| ff_cold | 14.99 | -1.05 | 16.05 | -17.6 | 7.62 | 1.45 | -0.000 | 1.2 / 1.6 | -0.0 / +1.2 | 0.64 | -33.5 / -6.8 | 2.86 / 0.09 |
+| tt | 15.67 | -0.40 | 16.07 | -15.7 | 8.17 | 1.52 | +0.032 | 1.6 / 1.6 | -0.3 / +1.7 | 0.02 | -33.1 / -6.4 | 2.96 / 0.12 |
+| ss_hot | 16.22 | +0.15 | 16.08 | -13.2 | 8.83 | 1.63 | +0.056 | 2.0 / 1.6 | -0.5 / +1.9 | 0.60 | -33.0 / -6.4 | 3.03 / 0.18 |
+| ss_cold | 17.28 | +0.39 | 16.89 | -13.2 | 7.19 | 1.56 | +0.080 | 2.0 / 1.6 | -0.3 / +2.0 | 0.19 | -33.8 / -6.0 | 2.89 / 0.15 |
+| ff_hot | 13.67 | -1.49 | 15.17 | -17.6 | 9.35 | 1.55 | -0.039 | 1.2 / 1.6 | -0.5 / +1.7 | 0.05 | -33.1 / -7.3 | 3.02 / 0.12 |
+| ff_cold | 14.99 | -1.06 | 16.05 | -17.6 | 7.62 | 1.45 | -0.000 | 1.2 / 1.6 | -0.2 / +1.8 | 0.65 | -33.5 / -6.8 | 2.86 / 0.09 |
 
 A receiver's gain control uses the step as one coarse step ahead of its own: switch to low gain
 when the wanted signal or a blocker at the LNA's input rises over about -25 dBm, where high gain is
@@ -287,41 +287,41 @@ within 0.1 %.
 ## Results
 
 These are the sign-off's figures, from `signoff run signoff/saclna.toml` in CI (`make check` with an
-empty HOME on a fresh clone of commit 9ef4163, whose rows all passed). The core, with the gain
-step's devices, the detector and the mux are extracted in every run, and the wake-up cell and the
-quad are schematics, so the sign-off labels the whole-macro rows as met on the schematic.
+empty HOME on a fresh clone of commit 5e4d18c, which ended SIGNOFF PASS). All four of the macro's
+own cells are extracted in every run, and the quad is a schematic, so the sign-off labels the
+whole-macro rows as met on the schematic.
 Mismatch rows take 10 fixed-seed samples at tt. The model's rows compare the fitted model with the
 transistors of the same corner. Rows marked low gain are taken with gs high, all others with gs low.
 
 | row | limit | worst | at | all corners | from |
 |---|---|---|---|---|---|
-| gain | at least 11 dB | 13.67 dB | ff_hot | 13.67 to 17.28 dB | transistors, extracted core, detector and mux |
-| nf | at most 4.5 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | transistors, extracted core, detector and mux |
-| s11, 2.40 to 2.48 GHz | at most -7 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | transistors, extracted core, detector and mux |
-| power | at most 10 mW at tt | 3.07 mW | tt | | transistors, extracted core, detector and mux |
-| wake | at most 400 ns | 120.1 ns | ss_cold | 73.8 to 120.1 ns | transistors, extracted core, detector and mux |
-| standby | at most 2 uA at ff_hot | 0.199 uA | ff_hot, gs and tm high | | transistors, extracted core, detector and mux |
-| testmode | at most 2.5 dB | 0.74 dB | ss_hot | 0.04 to 0.74 dB | transistors, extracted core, detector and mux |
-| function | at least 11 dB | 13.32 dB | ff_hot | 13.32 to 16.84 dB | transistors, extracted core, detector and mux |
-| stability (mu, 0.1 to 10 GHz) | at least 1 | 1.98 | ss_cold | 1.98 to 2.23 | transistors, extracted core, detector and mux |
-| gain_mismatch | at least 11 dB | 15.32 dB | tt, sample 8 | 15.32 to 16.03 dB | transistors, extracted core, detector and mux |
-| testmode_mismatch | at most 2.5 dB | 0.45 dB | tt, sample 8 | 0.04 to 0.45 dB | transistors, extracted core, detector and mux |
-| nf_typical (stretch) | at most 3.5 dB at tt | 2.07 dB | tt | | transistors, extracted core, detector and mux |
-| iref_headroom | at least 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | transistors, extracted core, detector and mux |
-| stability_iref_pin | at least 1 | 1.98 | ss_cold | 1.98 to 2.23 | transistors, extracted core, detector and mux |
-| gain_room | at least 13.5 dB | 13.67 dB | ff_hot | 13.67 to 17.28 dB | transistors, extracted core, detector and mux |
-| nf_room | at most 3.0 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | transistors, extracted core, detector and mux |
-| s11_room | at most -10 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | transistors, extracted core, detector and mux |
-| power_room | at most 6 mW at tt | 3.07 mW | tt | | transistors, extracted core, detector and mux |
-| gain_step, high less low gain | 12 to 20 dB | 16.89 dB | ss_cold | 15.17 to 16.89 dB | transistors, extracted core, detector and mux |
-| s11_low, low gain, 2.40 to 2.48 GHz | at most -7 dB | -13.2 dB | ss_hot | -17.6 to -13.2 dB | transistors, extracted core, detector and mux |
-| nf_low, low gain | at most 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | transistors, extracted core, detector and mux |
-| stability_low, low gain (mu) | at least 1 | 1.45 | ff_cold | 1.45 to 1.63 | transistors, extracted core, detector and mux |
-| p1db_low, low gain's compression at -8 dBm | at most 1 dB | 0.080 dB | ss_cold | -0.039 to 0.080 dB | transistors, extracted core, detector and mux |
-| gs_edge, -10 dBm, each way | at most 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | transistors, extracted core, detector and mux |
-| testmode_low, low gain at -15 dBm | at most 2.5 dB | 0.65 dB | ff_cold | 0.02 to 0.65 dB | transistors, extracted core, detector and mux |
-| testmode_supply, 1 mV of supply between the readings, read as vdd - test | at most 0.3 dB | 0.098 dB | ff_hot | 0.003 to 0.098 dB | transistors, extracted core, detector and mux |
-| standby_gs_mid, gs at half the supply | at most 2 uA at ff_hot | 0.193 uA | ff_hot | | transistors, extracted core, detector and mux |
+| gain | at least 11 dB | 13.67 dB | ff_hot | 13.68 to 17.28 dB | transistors, extracted core, wake, detector and mux |
+| nf | at most 4.5 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | transistors, extracted core, wake, detector and mux |
+| s11, 2.40 to 2.48 GHz | at most -7 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | transistors, extracted core, wake, detector and mux |
+| power | at most 10 mW at tt | 3.07 mW | tt | | transistors, extracted core, wake, detector and mux |
+| wake | at most 400 ns | 122.5 ns | ss_cold | 75.0 to 122.5 ns | transistors, extracted core, wake, detector and mux |
+| standby | at most 2 uA at ff_hot | 0.199 uA | ff_hot, gs and tm high | | transistors, extracted core, wake, detector and mux |
+| testmode | at most 2.5 dB | 0.74 dB | ss_hot | 0.04 to 0.74 dB | transistors, extracted core, wake, detector and mux |
+| function | at least 11 dB | 13.32 dB | ff_hot | 13.32 to 16.84 dB | transistors, extracted core, wake, detector and mux |
+| stability (mu, 0.1 to 10 GHz) | at least 1 | 1.98 | ss_cold | 1.98 to 2.23 | transistors, extracted core, wake, detector and mux |
+| gain_mismatch | at least 11 dB | 15.32 dB | tt, sample 8 | 15.32 to 16.03 dB | transistors, extracted core, wake, detector and mux |
+| testmode_mismatch | at most 2.5 dB | 0.45 dB | tt, sample 8 | 0.04 to 0.45 dB | transistors, extracted core, wake, detector and mux |
+| nf_typical (stretch) | at most 3.5 dB at tt | 2.07 dB | tt | | transistors, extracted core, wake, detector and mux |
+| iref_headroom | at least 0.3 V | 0.435 V | ss_cold | 0.435 to 0.851 V | transistors, extracted core, wake, detector and mux |
+| stability_iref_pin | at least 1 | 1.98 | ss_cold | 1.98 to 2.23 | transistors, extracted core, wake, detector and mux |
+| gain_room | at least 13.5 dB | 13.67 dB | ff_hot | 13.68 to 17.28 dB | transistors, extracted core, wake, detector and mux |
+| nf_room | at most 3.0 dB | 2.57 dB | ff_hot | 1.56 to 2.57 dB | transistors, extracted core, wake, detector and mux |
+| s11_room | at most -10 dB | -15.7 dB | ss_cold | -18.2 to -15.7 dB | transistors, extracted core, wake, detector and mux |
+| power_room | at most 6 mW at tt | 3.07 mW | tt | | transistors, extracted core, wake, detector and mux |
+| gain_step, high less low gain | 12 to 20 dB | 16.89 dB | ss_cold | 15.17 to 16.89 dB | transistors, extracted core, wake, detector and mux |
+| s11_low, low gain, 2.40 to 2.48 GHz | at most -7 dB | -13.2 dB | ss_hot | -17.6 to -13.2 dB | transistors, extracted core, wake, detector and mux |
+| nf_low, low gain | at most 12 dB | 9.35 dB | ff_hot | 7.19 to 9.35 dB | transistors, extracted core, wake, detector and mux |
+| stability_low, low gain (mu) | at least 1 | 1.45 | ff_cold | 1.45 to 1.63 | transistors, extracted core, wake, detector and mux |
+| p1db_low, low gain's compression at -8 dBm | at most 1 dB | 0.080 dB | ss_cold | -0.039 to 0.080 dB | transistors, extracted core, wake, detector and mux |
+| gs_edge, -10 dBm, each way | at most 200 ns | 2.0 ns | ss_cold | 1.6 to 2.0 ns | transistors, extracted core, wake, detector and mux |
+| testmode_low, low gain at -15 dBm | at most 2.5 dB | 0.65 dB | ff_cold | 0.02 to 0.65 dB | transistors, extracted core, wake, detector and mux |
+| testmode_supply, 1 mV of supply between the readings, read as vdd - test | at most 0.3 dB | 0.098 dB | ff_hot | 0.003 to 0.098 dB | transistors, extracted core, wake, detector and mux |
+| standby_gs_mid, gs at half the supply | at most 2 uA at ff_hot | 0.193 uA | ff_hot | | transistors, extracted core, wake, detector and mux |
 | model_gain | at most 0.5 dB | 0.230 dB | ss_cold | 0.104 to 0.230 dB | model against transistors |
 | model_gain_low, worst over 2.40 to 2.48 GHz | at most 0.5 dB | 0.008 dB | ff_cold | 0.007 to 0.008 dB | model against transistors |
 | iip3 (stretch) | at least -12 dBm | -10.50 dBm | ff_cold | -10.50 to -5.69 dBm | model |
