@@ -272,22 +272,25 @@ LOW_GAIN_KEYS = (("slope_low_tran_lower", "slope_low_tran_upper"),
                  ("iip3_low_tran_two_tone_dbm", "iip3_low_two_tone_dbm"))
 
 
-def high_gain_row(corner, figures):
-    slopes, iip3 = HIGH_GAIN_KEYS
+def intermodulation_cells(figures, keys):
+    """The transistors' IIP3, its IM3 slopes and the model's IIP3 less the transistors', as cells."""
+    slopes, iip3 = keys
     slope = f"{figures[slopes[0]]:.2f} / {figures[slopes[1]]:.2f}"
     difference = (f"{figures[iip3[1]] - figures[iip3[0]]:+.2f}" if small_signal(figures, slopes)
                   else "not compared")
+    return f"{intercept_text(figures, iip3[0], slopes)} | {slope} | {difference}"
+
+
+def high_gain_row(corner, figures):
+    iip3 = HIGH_GAIN_KEYS[1]
     return (f"| {corner} | {figures['p1db_dbm']:.2f} | {figures['p1db_tran_dbm']:.2f} | {figures['iip3_dbm']:.2f} "
-            f"| {figures[iip3[1]]:.2f} | {intercept_text(figures, iip3[0], slopes)} | {slope} | {difference} |")
+            f"| {figures[iip3[1]]:.2f} | {intermodulation_cells(figures, HIGH_GAIN_KEYS)} |")
 
 
 def low_gain_row(corner, figures):
-    slopes, iip3 = LOW_GAIN_KEYS
-    slope = f"{figures[slopes[0]]:.2f} / {figures[slopes[1]]:.2f}"
-    difference = (f"{figures[iip3[1]] - figures[iip3[0]]:+.2f}" if small_signal(figures, slopes)
-                  else "not compared")
+    iip3 = LOW_GAIN_KEYS[1]
     return (f"| {corner} | {figures['p1db_low'].text()} | {figures['p1db_low_tran'].text()} "
-            f"| {figures[iip3[1]]:.2f} | {intercept_text(figures, iip3[0], slopes)} | {slope} | {difference} |")
+            f"| {figures[iip3[1]]:.2f} | {intermodulation_cells(figures, LOW_GAIN_KEYS)} |")
 
 
 def markdown(results, command, commit):
