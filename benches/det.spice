@@ -30,11 +30,14 @@ Xrc cy vss vss rppd w=1u l=19.2u
 .ends mirror_input
 
 * out: the tank coil's DC (vdd) and a 60 mV peak tone from 100 ns, about the tank's amplitude at
-* -30 dBm (244 whole cycles before it starts)
+* -30 dBm (244 whole cycles before it starts). An ideal source stands for the tank: Rl's 85 ohm
+* across it is under a tenth of the 100 fF coupling cap's 650 ohm at 2.44 GHz, and the post reads
+* the tone's amplitude at the pin, so the constant is taken against what reaches out.
 Vtone out vdd dc 0 sin(0 60m 2.44g 100n)
 
 * next stage: the mux onto the tester (10 Mohm, 10 pF); the core's replica sink holds rep at vss
 Xmux det rep test en tm vdd 0 saclna_mux
+* (an ideal 0 V: with tm high the replica path is open, so only its off leakage reaches rep)
 Vrep rep 0 0
 Rtester test 0 10meg
 Ctester test 0 10p
