@@ -358,6 +358,12 @@ step and the test path's repair (G4) are now built.
        rows 1205 s and faults 309 s. The gs edges run in the wake deck after its second wake, the
        -15 dBm reading in the testmode transient, the low-gain cases in the sp, noise and standby
        decks, and the P1dB row is one settled -8 dBm run (strong bench).
+   * - G6
+     - Found by .noise at test: flicker noise scatters short or spaced reading pairs past 2.5 dB
+       at ff_hot (3 sigma).
+     - Tester risk
+     - Datasheet: V0, V1 back to back, each 1 ms or longer.
+     - Not covered: the testmode transient is noiseless.
 
 Review of the gain step before it was drawn
 -------------------------------------------

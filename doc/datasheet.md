@@ -151,7 +151,7 @@ open-circuit voltage, with the mixer quad as the load.
 
 | pin | state |
 |---|---|
-| vdd | a fixed value from 1.08 to 1.32 V; 1 mV of drift between the two detector readings moves the inferred gain by at most 0.10 dB (below) |
+| vdd | a fixed value from 1.08 to 1.32 V; with the reference current held constant, 1 mV of drift between the two detector readings moves the inferred gain by at most 0.10 dB, and a reference mirrored off the same vdd moves it further (below) |
 | en | high |
 | tm | high for V0 and V1, low for the replica check |
 | iref | 50 uA |
@@ -173,7 +173,11 @@ open-circuit voltage, with the mixer quad as the load.
 
 The tone lifts the test pin toward vdd, so V1 is the smaller reading. The waits are those of the
 testmode bench, which reads V0 over 150 to 180 ns after tm rises and V1 over 70 to 100 ns after
-the tone starts. A voltmeter that integrates longer only helps.
+the tone starts. The test pin carries the detector's flicker noise, so one pair of readings
+scatters. Read V0 and V1 back to back with an integrating voltmeter, each over 1 ms or longer, and
+turn the tone on between them, or average several such pairs. Readings as short as the testmode
+bench's windows, or spaced further apart than their length, scatter beyond the testmode row's
+2.5 dB at ff_hot.
 
 K is the step over the square of the tank's peak amplitude, taken once at tt and 27 C with the
 core, the detector and the mux extracted (`make detector-constant`, which runs
@@ -216,20 +220,23 @@ gain at .ac at every sign-off corner (row testmode_low, limit 2.5 dB).
 
 The inferred gain moves by 10 log10 of the ratio of two steps, so a 0.1 dB resolution needs V0 - V1
 to 2.3 % of itself. The smallest step at -30 dBm is 0.643 mV (ff_hot), so V0 - V1 must be known to
-15 uV. The voltmeter's offset cancels in the difference, but its resolution and noise enter both
-readings. Each reading therefore needs a resolution of about 7 uV at 0.62 to 0.78 V, the range of
-V0 over the corners.
+15 uV. The voltmeter's offset cancels in the difference. The test pin's own flicker noise, not the
+voltmeter's resolution, sets the scatter of one pair, so a resolution of about 7 uV a reading at
+0.62 to 0.78 V, the range of V0 over the corners, does not bring one pair to 0.1 dB.
 
 ### Supply between the readings
 
 The detector's output sits one PMOS Vsg below vdd, so the test pin alone follows the supply at
-0.93 to 0.95 V/V; read from vdd, it follows it at -0.011 to +0.013 V/V (operating points at vdd and
-vdd + 1 mV, five corners, schematic detector). The testmode bench raises the supply by 1 mV between
-V1 and a second reading V1s, 90 ns later, and row testmode_supply holds the change of the inferred
-gain at 0.3 dB; in the record's runs it is 0.003 dB (ss_hot) to 0.098 dB (ff_hot). A supply drift
-of up to 1 mV between V0 and V1 thus costs at most 0.10 dB of inferred gain, and the change scales
-with the drift. Both readings must be taken against the vdd pin itself: a voltmeter referred to
-ground sees the supply's whole drift, 1.3 to 3.0 dB for 1 mV.
+0.93 to 0.95 V/V; read from vdd with the reference current held constant, it follows it at -0.011
+to +0.013 V/V (operating points at vdd and vdd + 1 mV, five corners, schematic detector). The
+testmode bench raises the supply by 1 mV between V1 and a second reading V1s, 90 ns later, while its
+reference mirror runs from its own source at the nominal supply, and row testmode_supply holds the
+change of the inferred gain at 0.3 dB; in the record's runs it is 0.003 dB (ss_hot) to 0.098 dB
+(ff_hot). With the reference so held, a supply drift of up to 1 mV between V0 and V1 thus costs at
+most 0.10 dB of inferred gain, and the change scales with the drift. A reference mirrored off the
+same vdd, as under Reference current, follows the drift and moves the reading further. Both
+readings must be taken against the vdd pin itself: a voltmeter referred to ground sees the supply's
+whole drift, 1.3 to 3.0 dB for 1 mV.
 
 ### Replica-current check
 
